@@ -1,0 +1,61 @@
+* finsco data step at every code
+
+.include cells/finsco.spice
+.include benches/lib/finsco_fixture.spice
+
+xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
+ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
+
+* each code lasts 90 ns from 150 ns: 50 ns of bank settling, about ten
+* bias time constants at tt, then four 10 ns windows with data low, high,
+* low, high
+.param t_first=150n t_code=90n t_settle=50n t_window=10n
+venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
+vdata datadrive 0 pulse(0 {vdd} {t_first+t_settle+t_window} 0.1n 0.1n {t_window-0.1n} {2*t_window})
+vcode0 code0drive 0 pulse(0 {vdd} {t_first+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_code})
+vcode1 code1drive 0 pulse(0 {vdd} {t_first+2*t_code} 0.1n 0.1n {2*t_code-0.1n} {4*t_code})
+vcode2 code2drive 0 pulse(0 {vdd} {t_first+4*t_code} 0.1n 0.1n {4*t_code-0.1n} {8*t_code})
+vcode3 code3drive 0 pulse(0 {vdd} {t_first+8*t_code} 0.1n 0.1n {8*t_code-0.1n} {16*t_code})
+
+* fixed 2 ps step: the trapezoidal error of about 250 kHz is then the same
+* in every window and cancels in the step
+.save v(xdut.da) v(xdut.db)
+.tran 2p 1590n 0 2p
+
+.control
+run
+let tank = v(xdut.da) - v(xdut.db)
+let step_min = 1e9
+let step_max = -1e9
+let null_khz = 0
+let misses = 0
+let code = 0
+while code < 16
+  let frequency = vector(4)
+  let window = 0
+  while window < 4
+    let start = 150n + code * 90n + 50n + window * 10n + 2n
+    let first = -1
+    let last = -1
+    meas tran first when tank=0 rise=1 td=$&start
+    meas tran last when tank=0 rise=17 td=$&start
+    if first > 0 & last > first & last < start + 8n
+      let frequency[window] = 16 / (last - first)
+    else
+      let misses = misses + 1
+    end
+    let window = window + 1
+  end
+  let step = (2 * frequency[1] + frequency[3] - 2 * frequency[2] - frequency[0]) / 3 / 1e3
+  let drift = abs(frequency[2] - frequency[0]) / 1e3
+  echo "code $&code: step $&step kHz, drift $&drift kHz"
+  let step_min = min(step_min, step)
+  let step_max = max(step_max, step)
+  let null_khz = max(null_khz, drift)
+  let code = code + 1
+end
+if misses = 0
+  print step_min step_max null_khz
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* The deck drives endrive, datadrive and code0drive to code3drive.
+
+.param vthr_level=0.50 supply_offset=0
+* tank floor: 0.37 uA rms in 50 ps steps is 1.4e-23 A2/Hz, and into
+* Rp / (4 C) of the 600 ohm, 0.83 pF tank that is 50 uV rms differential.
+* Each step is a breakpoint, so a shorter step costs simulation time.
+.param floor_sigma=0.37u floor_step=50p
+.options klu
+
+* SUPPLY AND REFERENCES
+* iref comes off the bench supply, so power_mw counts it
+vsupply vdd 0 {vdd+supply_offset}
+ireference vdd iref 10u
+rreference vdd iref 1meg
+vthreshold thresholddrive 0 {vthr_level}
+rthreshold thresholddrive vthr 10k
+
+* INPUT DRIVE
+renable endrive en 1k
+rdata datadrive data 1k
+rcode3 code3drive code3 1k
+rcode2 code2drive code2 1k
+rcode1 code1drive code1 1k
+rcode0 code0drive code0 1k
+
+* LOADS
+xdriverp vdd 0 lo_p driverp finsco_padriver
+xdrivern vdd 0 lo_n drivern finsco_padriver
+xreadyload vdd 0 ready readyload finsco_logicload
+
+.include finsco_padriver.spice
+.include finsco_logicload.spice

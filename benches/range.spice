@@ -1,0 +1,42 @@
+* finsco coarse range: code 15, then code 0
+
+.include cells/finsco.spice
+.include benches/lib/finsco_fixture.spice
+
+xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
+ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
+
+venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
+vdata datadrive 0 0
+vcode3 code3drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
+vcode2 code2drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
+vcode1 code1drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
+vcode0 code0drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
+
+.save v(xdut.da) v(xdut.db)
+.tran 5p 200n 0 5p
+
+.control
+run
+let tank = v(xdut.da) - v(xdut.db)
+
+* 30 cycles from 140 ns (code 15) and from 180 ns (code 0)
+let first = -1
+let last = -1
+meas tran first when tank=0 rise=1 td=140n
+meas tran last when tank=0 rise=31 td=140n
+if first > 0 & last > first & last < 160n
+  let f_low_ghz = 30 / (last - first) / 1e9
+  print f_low_ghz
+end
+
+let first = -1
+let last = -1
+meas tran first when tank=0 rise=1 td=180n
+meas tran last when tank=0 rise=31 td=180n
+if first > 0 & last > first
+  let f_high_ghz = 30 / (last - first) / 1e9
+  print f_high_ghz
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+* finsco terminal stress: wake at code 0, data toggles, then code 15
+
+.include cells/finsco.spice
+.include benches/lib/finsco_fixture.spice
+
+xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
+ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
+
+venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
+vdata datadrive 0 pwl(0 0 150n 0 150.1n {vdd} 160n {vdd} 160.1n 0)
+vcode3 code3drive 0 pwl(0 0 170n 0 170.1n {vdd})
+vcode2 code2drive 0 pwl(0 0 170n 0 170.1n {vdd})
+vcode1 code1drive 0 pwl(0 0 170n 0 170.1n {vdd})
+vcode0 code0drive 0 pwl(0 0 170n 0 170.1n {vdd})
+
+* every node, resampled at 2 ps for the terminal-pair search
+.options interp
+.tran 2p 220n 0 5p
+
+.control
+run
+write stress.raw
+let tank = v(xdut.da) - v(xdut.db)
+let peak = -1
+meas tran peak max tank from=120n to=150n
+if peak > 0
+  let swing_mv = peak * 1e3
+  print swing_mv
+end
+.endc
+.end

@@ -1,0 +1,129 @@
+* finsco typical run: wake at code 8, code walk, short sleep, second wake
+
+.include cells/finsco.spice
+.include benches/lib/finsco_fixture.spice
+
+xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
+ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
+
+* 100 ps edges; wake at 5 ns, walk from 160 ns, sleep 640 to 660 ns
+.param t_walk=160n t_code=30n t_sleep=640n t_wake2=660n
+venable endrive 0 pwl(0 0 5n 0 5.1n {vdd} {t_sleep} {vdd} {t_sleep+0.1n} 0 {t_wake2} 0 {t_wake2+0.1n} {vdd})
+vdata datadrive 0 0
+* code 8 until the walk, then 0 to 15 and hold 15
+vcode3 code3drive 0 pwl(0 {vdd} {t_walk} {vdd} {t_walk+0.1n} 0 {t_walk+8*t_code} 0 {t_walk+8*t_code+0.1n} {vdd})
+vcode2 code2drive 0 pwl(0 0 {t_walk+4*t_code} 0 {t_walk+4*t_code+0.1n} {vdd} {t_walk+8*t_code} {vdd} {t_walk+8*t_code+0.1n} 0
++ {t_walk+12*t_code} 0 {t_walk+12*t_code+0.1n} {vdd})
+vcode1 code1drive 0 pulse(0 {vdd} {t_walk+2*t_code} 0.1n 0.1n {2*t_code-0.1n} {4*t_code})
+vcode0 code0drive 0 pulse(0 {vdd} {t_walk+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_code})
+
+.save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vdd) i(vsupply)
+.save v(xdut.xcore.xbank.gate3) v(xdut.xcore.xbank.xp3) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xp0)
+.tran 5p 820n 0 5p
+
+.control
+run
+let tank = v(xdut.da) - v(xdut.db)
+let supply = v(vdd)[0]
+let half = supply / 2
+
+* READY
+let t_en = -1
+let t_ready = -1
+meas tran t_en when v(en)=half rise=1
+meas tran t_ready when v(ready)=half rise=1
+if t_ready > 0
+  let t_ready_ns = (t_ready - t_en) * 1e9
+  print t_ready_ns
+end
+
+let t_en2 = -1
+let t_ready2 = -1
+meas tran t_en2 when v(en)=half rise=2
+meas tran t_ready2 when v(ready)=half rise=2
+if t_ready2 > 0
+  let t_ready2_ns = (t_ready2 - t_en2) * 1e9
+  print t_ready2_ns
+end
+
+* SWING AND CURRENT AT CODE 8
+let start = t_ready + 10n
+let stop = 155n
+let peak = -1
+let current = 0
+meas tran peak max tank from=$&start to=$&stop
+meas tran current avg i(vsupply) from=$&start to=$&stop
+if peak > 0
+  let swing_mv = peak * 1e3
+  let idd_ma = -current * 1e3
+  print swing_mv idd_ma
+end
+
+* CODE WALK
+set suffix = _ghz
+* frequency over the last 12 ns of each 30 ns code, driver swing there too
+let worst = 1e3
+let misses = 0
+let code = 0
+while code < 16
+  let tfrom = 160n + code * 30n + 17n
+  let tto = tfrom + 12n
+  let first = -1
+  let last = -1
+  meas tran first when tank=0 rise=1 td=$&tfrom
+  meas tran last when tank=0 rise=25 td=$&tfrom
+  let pmax = -1
+  let pmin = -1
+  let nmax = -1
+  let nmin = -1
+  meas tran pmax max v(driverp) from=$&tfrom to=$&tto
+  meas tran pmin min v(driverp) from=$&tfrom to=$&tto
+  meas tran nmax max v(drivern) from=$&tfrom to=$&tto
+  meas tran nmin min v(drivern) from=$&tfrom to=$&tto
+  if first > 0 & last > first & last < tto
+    let f = 24 / (last - first) / 1e9
+    if code < 10
+      echo "f_code0$&code$suffix = $&f"
+    else
+      echo "f_code$&code$suffix = $&f"
+    end
+  else
+    let misses = misses + 1
+    echo "no frequency at code $&code"
+  end
+  let swing = 100 * min(pmax - pmin, nmax - nmin) / supply
+  if swing < worst
+    let worst = swing
+  end
+  let code = code + 1
+end
+
+* driver swing right after ready as well
+let tfrom = t_ready
+let tto = t_ready + 2n
+meas tran pmax max v(driverp) from=$&tfrom to=$&tto
+meas tran pmin min v(driverp) from=$&tfrom to=$&tto
+meas tran nmax max v(drivern) from=$&tfrom to=$&tto
+meas tran nmin min v(drivern) from=$&tfrom to=$&tto
+let swing = 100 * min(pmax - pmin, nmax - nmin) / supply
+if swing < worst
+  let worst = swing
+end
+if misses = 0 & t_ready > 0
+  let driver_swing_pct = worst
+  print driver_swing_pct
+end
+
+* ON-SWITCH GATE DRIVE AT CODE 15
+let tfrom = 160n + 15 * 30n + 17n
+let tto = tfrom + 12n
+let vgs3 = v(xdut.xcore.xbank.gate3) - v(xdut.xcore.xbank.xp3)
+let vgs0 = v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xp0)
+let vgsmsb = 0
+let vgslsb = 0
+meas tran vgsmsb min vgs3 from=$&tfrom to=$&tto
+meas tran vgslsb min vgs0 from=$&tfrom to=$&tto
+let vgs_on_min_v = min(vgsmsb, vgslsb)
+print vgs_on_min_v
+.endc
+.end

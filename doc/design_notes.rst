@@ -1,0 +1,105 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and fix.
+Figures are from schematic simulation. Block figures come from block
+testbenches run while designing; whole-circuit figures name the bench and
+corner.
+
+PA driver and buffer
+--------------------
+
+- **The PA-driver inverter cannot follow a rail-to-rail input.** Driven by
+  an ideal 0 to vdd square at 2.44 GHz, its output swung 55 % of vdd at tt
+  and 7 % at ss_cold. Cause: pfet_01v8 has a threshold of 0.68 V at tt and
+  0.83 V at ss_cold, so 1 V of gate drive leaves it nearly off. Fix: the
+  buffer couples each secondary end, which swings beyond both rails, to the
+  driver input through a 150 fF MIM. A common-source stage cannot do this,
+  because its output is bounded by the rails.
+- **A replica-inverter bias for the driver input sat too low.** The
+  replica's output resistance near its switching point is comparable to
+  the 100 kohm divider that scaled it, so the bias came out at 0.18 V
+  instead of 0.33 V. Fix: a plain res_high_po divider at 0.35 vdd.
+- **Driver inputs parked at vdd pulled vb down at wake.** In sleep the
+  inputs sat at vdd, so each coupling capacitor had to move 1.45 V of
+  charge through the secondary at wake, and vb sagged by 60 mV while the
+  replica recovered. Fix: the divider is switched off in sleep so the
+  inputs sit at vss, and the input resistors are 25 kohm, so the
+  remaining charge moves while the bias fast path is still on.
+
+Core
+----
+
+- **The swing was capped by the primary DC level.** With an 80 um upper
+  pair and vb at 0.80 V, the differential primary amplitude was 0.62 V at
+  code 15, and the driver swung 74 % of vdd (block run, tt). Cause: the
+  single-ended primary swing is capped near vb - Vgs(M3). Raising vb by
+  45 mV fixed tt but puts the replica above the 0.9 V rail at ss_cold.
+  Fix: M3 and M4 are 120 um, which lowers Vgs(M3) and gave 0.78 V and a
+  104 % driver swing at code 15 (block run, tt).
+
+Bias
+----
+
+- **A pfet mirror cannot feed vb at ss_cold.** vb is about 0.88 V on a
+  0.9 V rail there, and the mirror's ratio moved with the corner so the
+  fast path stopped between 8 and 94 mV from the final value. Fix: vb is
+  the replica node itself. A wide pfet switch with res_high_po in series
+  charges it, and a trip detector made of replica copies ends the fast
+  phase.
+- **The stop latch did not resolve at ss_cold.** pfet thresholds near the
+  rail put inverter switching points near 0.1 V, and the detector was
+  released before the latch closed. Fix: the detector is released from
+  the stopped state instead of the armed one.
+- **The fast path stopped 1 to 2 ns late.** vb overshot by 86 to 150 mV at
+  tt and ff. Fix: the detector output also drives the switch gate
+  directly, ahead of the latch.
+- **Charge on the switch drain dumped into vb.** With the whole series
+  resistance below the switch, ff overshot by 20 to 40 mV. Fix: most of
+  the resistance sits above the switch.
+
+Bank
+----
+
+- **The on-switches never saw their gate drive at ss_cold.** The 0.42 um
+  bias inverters could not sink the MSB's bias current, and the
+  pfet_01v8 pull-ups give about 1.3 uA/um there. Fix: wider bias nfets and
+  pfet pull-ups of up to 85 um.
+- **The secondary LSB step came out 10 % low.** The parasitic capacitance
+  of its 178 um bias resistor sits on the switch node. Fix: its MIM is
+  2.7 um instead of 2.53 um.
+- **The MSB's Q was 46 against 56 for the other bits.** A low-impedance
+  gate driver absorbed the switch channel's common-mode current. Fix: the
+  MSB gate driver was resized like the others.
+
+Detector
+--------
+
+- **A resistor bleed drew too much at full amplitude.** A 7 kohm bleed
+  would draw 60 to 120 uA with the hold node at 0.5 to 0.9 V. Fix: a
+  replica-copy sink, limited to about 10 uA at any amplitude.
+- **The input pair cut off at ss_cold.** Longer pfet_01v8 devices have a
+  much higher threshold, and at L = 0.25 to 1 um the tail kept only 19 to
+  39 mV of headroom. Fix: L = 0.15 um throughout, with the pair split into
+  0.7 um fingers.
+- **The comparator took 44 to 65 ns to decide.** An inverter straight
+  after the five-transistor stage needed 60 to 100 mV of overdrive. Fix: a
+  current-loaded gain stage that trips near balance.
+- **Ready rose before the PA driver could swing.** With vthr at 0.22 V,
+  ready came 22 ns after enable with the tank at 0.47 V, and the driver
+  swung 48 % of vdd (startup bench, tt). Cause: vb's last approach is
+  slow, so the amplitude creeps up over about 40 ns after the first
+  growth. Fix: vthr is 0.50 V, giving ready at 61 ns with a 98 % driver
+  swing (startup bench, tt).
+
+Benches
+-------
+
+- **Figures printed as vectors.** Inside .control, vdd names the node
+  vector, so a figure divided by vdd became a vector. Fix: the benches
+  take the supply as v(vdd)[0].
+- **The tank floor doubled the run time.** Each trrandom step is a
+  breakpoint, so 10 ps steps forced two time points every 10 ps. Fix:
+  50 ps steps with 0.37 uA, the same density of 1.4e-23 A2/Hz.
+- **Trailing comments broke a cell.** ngspice does not read a `*` comment
+  after a device card. The cells use `$` for those.

@@ -1,0 +1,1 @@
+"""Measurements and model for the finsco oscillator."""
