@@ -6,10 +6,10 @@
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
 ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
 
-* each code lasts 90 ns from 150 ns: 50 ns of bank settling, about ten
-* bias time constants at tt, then four 10 ns windows with data low, high,
-* low, high
-.param t_first=150n t_code=90n t_settle=50n t_window=10n
+* each code lasts 72 ns from 150 ns: 40 ns of bank settling, eight bias
+* time constants at tt, then four 8 ns windows with data low, high, low,
+* high
+.param t_first=150n t_code=72n t_settle=40n t_window=8n
 venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
 vdata datadrive 0 pulse(0 {vdd} {t_first+t_settle+t_window} 0.1n 0.1n {t_window-0.1n} {2*t_window})
 vcode0 code0drive 0 pulse(0 {vdd} {t_first+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_code})
@@ -17,10 +17,10 @@ vcode1 code1drive 0 pulse(0 {vdd} {t_first+2*t_code} 0.1n 0.1n {2*t_code-0.1n} {
 vcode2 code2drive 0 pulse(0 {vdd} {t_first+4*t_code} 0.1n 0.1n {4*t_code-0.1n} {8*t_code})
 vcode3 code3drive 0 pulse(0 {vdd} {t_first+8*t_code} 0.1n 0.1n {8*t_code-0.1n} {16*t_code})
 
-* fixed 2 ps step: the trapezoidal error of about 250 kHz is then the same
-* in every window and cancels in the step
+* fixed 4 ps step: the trapezoidal error of about 1 MHz is then the same
+* in every window and cancels in the step to under 1 kHz
 .save v(xdut.da) v(xdut.db)
-.tran 2p 1590n 0 2p
+.tran 4p 1302n 0 4p
 
 .control
 run
@@ -34,13 +34,13 @@ while code < 16
   let frequency = vector(4)
   let window = 0
   while window < 4
-    let start = 150n + code * 90n + 50n + window * 10n + 2n
+    let start = 150n + code * 72n + 40n + window * 8n + 1.5n
     let first = -1
     let last = -1
     meas tran first when tank=0 rise=1 td=$&start
-    meas tran last when tank=0 rise=17 td=$&start
-    if first > 0 & last > first & last < start + 8n
-      let frequency[window] = 16 / (last - first)
+    meas tran last when tank=0 rise=14 td=$&start
+    if first > 0 & last > first & last < start + 6.5n
+      let frequency[window] = 13 / (last - first)
     else
       let misses = misses + 1
     end

@@ -13,9 +13,9 @@ vcode2 code2drive 0 pwl(0 0 170n 0 170.1n {vdd})
 vcode1 code1drive 0 pwl(0 0 170n 0 170.1n {vdd})
 vcode0 code0drive 0 pwl(0 0 170n 0 170.1n {vdd})
 
-* every node, resampled at 2 ps for the terminal-pair search
-.options interp
-.tran 2p 220n 0 5p
+* every node goes to the raw file for the terminal-pair search; interp is
+* left out because it wrote corrupt samples when tstep was below tmax
+.tran 5p 220n 0 5p
 
 .control
 run

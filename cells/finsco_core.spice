@@ -12,16 +12,18 @@ xm1 da gb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd
 xm2 db ga vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 
 * UPPER PAIR
-* 24 x 5 um near weak inversion. The primary DC level vb - Vgs(M3) caps
-* the swing, and the PA driver needs 0.9 V peak on the secondary at tt,
-* which 80 um only reached with vb 45 mV higher (above the rail at ss).
-xm3 vdd ga da vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
-xm4 vdd gb db vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=6.96 ps=17.54
+* 40 x 5 um near weak inversion. The primary DC level vb - Vgs(M3) caps
+* the swing and sets the tail pair's Vds at start-up: at 120 um the tail
+* pair sat in triode at 0.15 V on ss_hot and its gds held the loop gain
+* to 2.2. The gates now exceed 0.25 pF per secondary end, so more of C2
+* moves with process than MIM alone would.
+xm3 vdd ga da vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+xm4 vdd gb db vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 
 * FIXED CAPACITANCE
 * code 0 at 2.68 GHz and code 15 at 2.21 GHz at tt, with zeta near 1
-xfixedsecondary ga gb sky130_fd_pr__cap_mim_m3_1 w=5.76 l=5.76
-xfixedprimary da db sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+xfixedsecondary ga gb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xfixedprimary da db sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
 
 * WIRE LOAD ESTIMATES
 * core routing to the transformer ports and the banks, estimated
