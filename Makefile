@@ -17,6 +17,8 @@ tools:
 # through the code walk
 typ: deps tools
 	signoff sim $(CONFIG) typ --corner tt
+	@grep -E '^(t_ready|f_code|swing_mv|idd_ma|driver_swing_pct|vgs_on_min_v)' \
+	  build/signoff/finsco.sim.typ/spec/typ/tt/run.log
 
 # every bench at every corner, for reading while designing; sign-off is
 # make test

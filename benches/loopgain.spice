@@ -9,8 +9,8 @@ xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
 iprobea 0 xdut.da dc 0 ac 0.5
 iprobeb 0 xdut.db dc 0 ac 0.5 180
 
-.param bit3=0 bit2=0 bit1=0 bit0=0
-venable endrive 0 {vdd}
+.param bit3=0 bit2=0 bit1=0 bit0=0 awake=1
+venable endrive 0 {awake*vdd}
 vdata datadrive 0 0
 vcode3 code3drive 0 {bit3*vdd}
 vcode2 code2drive 0 {bit2*vdd}
@@ -50,11 +50,11 @@ while code < 16
   let fzero = -1
   meas ac fzero when susceptance=0 rise=1
   if fzero > 0
-    meas ac loss find conductance at=$&fzero
+    meas ac net find conductance at=$&fzero
     meas ac ratio find a0 at=$&fzero
     let negative = (ratio * gm1 + (ratio - 1) * gm3) / 2
-    let gain = negative / (negative + loss)
-    echo "code $&code: loop gain $&gain, a0 $&ratio, Re Y $&loss S, gm1 $&gm1, gm3 $&gm3 at $&fzero Hz"
+    let gain = negative / (negative + net)
+    echo "code $&code: loop gain $&gain, a0 $&ratio, Re Y $&net S, gm1 $&gm1, gm3 $&gm3 at $&fzero Hz"
     let gain_min = min(gain_min, gain)
     let a0_min = min(a0_min, ratio)
   else
@@ -66,5 +66,19 @@ end
 if misses = 0
   print gain_min a0_min
 end
+
+* TANK FLOOR
+* The transient benches start the tank from trrandom sized for 50 uV rms.
+* For comparison, the tank's own differential noise asleep at code 8,
+* where every device is off and only the passives make noise.
+alterparam awake = 0
+alterparam bit3 = 1
+alterparam bit2 = 0
+alterparam bit1 = 0
+alterparam bit0 = 0
+reset
+noise v(xdut.da, xdut.db) iprobea lin 601 1g 4g
+let tank_noise_uv = onoise_total * 1e6
+print tank_noise_uv
 .endc
 .end

@@ -14,6 +14,7 @@ vcode1 code1drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
 vcode0 code0drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
 
 .save v(xdut.da) v(xdut.db)
+.options klu
 .tran 5p 200n 0 5p
 
 .control

@@ -16,9 +16,10 @@ vcode1 code1drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 vcode0 code0drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 
 .save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vthr)
-.save v(xdut.xdetector.hold) v(vdd) i(vsupply) v(thresholddrive) i(vthreshold)
+.save v(xdut.xdetector.half) v(vdd) i(vsupply) v(thresholddrive) i(vthreshold)
 .save v(endrive) i(venable) v(datadrive) i(vdata)
 .save v(code3drive) i(vcode3) v(code2drive) i(vcode2) v(code1drive) i(vcode1) v(code0drive) i(vcode0)
+.options klu
 .tran 5p 250n 0 5p
 
 .control
@@ -42,27 +43,26 @@ else
 end
 
 * BIAS APPROACH
-* final value 30 to 35 ns after enable, before the tank has grown
-let tfrom = t_en + 30n
-let tto = t_en + 35n
+* overshoot of vb before ready over its settled value at code 15
 let vbfinal = -1
 let vbpeak = -1
-meas tran vbfinal avg v(xdut.vb) from=$&tfrom to=$&tto
-meas tran vbpeak max v(xdut.vb) from=$&t_en to=$&tto
-if vbfinal > 0
+meas tran vbfinal avg v(xdut.vb) from=185n to=195n
+meas tran vbpeak max v(xdut.vb) from=$&t_en to=$&t_ready
+if vbfinal > 0 & t_ready > t_en
   let vb_overshoot_mv = (vbpeak - vbfinal) * 1e3
   print vb_overshoot_mv
 end
 
 * DETECTOR MARGIN
-* hold node against vthr until the tank first reaches 10 mV
+* comparator input from the rectifier against vthr until the tank first
+* reaches 10 mV
 let t_small = -1
 let holdpeak = -1
 let threshold = -1
 let magnitude = abs(tank)
 meas tran t_small when magnitude=10m rise=1
 if t_small > t_en
-  meas tran holdpeak max v(xdut.xdetector.hold) from=$&t_en to=$&t_small
+  meas tran holdpeak max v(xdut.xdetector.half) from=$&t_en to=$&t_small
   meas tran threshold avg v(vthr) from=$&t_en to=$&t_small
   let detector_margin_mv = (threshold - holdpeak) * 1e3
   print detector_margin_mv

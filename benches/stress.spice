@@ -15,6 +15,7 @@ vcode0 code0drive 0 pwl(0 0 170n 0 170.1n {vdd})
 
 * every node goes to the raw file for the terminal-pair search; interp is
 * left out because it wrote corrupt samples when tstep was below tmax
+.options klu
 .tran 5p 220n 0 5p
 
 .control

@@ -19,6 +19,7 @@ vcode0 code0drive 0 pulse(0 {vdd} {t_walk+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_c
 
 .save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vdd) i(vsupply)
 .save v(xdut.xcore.xbank.gate3) v(xdut.xcore.xbank.xp3) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xp0)
+.options klu
 .tran 5p 820n 0 5p
 
 .control

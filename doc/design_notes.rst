@@ -89,11 +89,30 @@ Detector
   ready came 22 ns after enable with the tank at 0.47 V, and the driver
   swung 48 % of vdd (startup bench, tt). Cause: vb's last approach is
   slow, so the amplitude creeps up over about 40 ns after the first
-  growth. Fix: vthr is 0.50 V, giving ready at 61 ns with a 98 % driver
-  swing (startup bench, tt).
+  growth. Fix: the comparator trips at a hold level of 0.50 V (below).
+- **With vthr at 0.50 V the comparator never decided at ss_cold.** The
+  pfet pair's gates sat at 0.5 to 0.63 V under a 0.9 V rail, so its tail
+  went into triode and the pair was nearly off; ready had not risen by
+  200 ns (startup bench, ss_cold). Fix: a res_high_po divider feeds the
+  comparator half the hold node, and vthr is 0.25 V. Ready then came at
+  98 ns at ss_cold, with 216 mV of margin at the comparator input while
+  the tank was below 10 mV (startup bench, ss_cold).
 
 Benches
 -------
+
+- **The first loop-gain bench read about 1.7 at tt.** It opened the loop
+  at the secondary ends and used Middlebrook's double injection, which
+  gives the loop transmission T. With the upper pair loading its own
+  source, T = A0 Z (gm1 + gm3) / (1 + gm3 Z) is well below the start-up
+  margin Gn / Gloss that the specification's limit is written in, although
+  both reach 1 together. Fix: the bench reads the primary's admittance
+  with the loop closed and takes Gn from the operating point, so it
+  reports Gn / (Gn + Re Y) after Babaie et al., section II-C.
+- **ngspice's interp option wrote corrupt samples.** With tstep 2 ps below
+  tmax 5 ps, the stress raw file held a 105 ns gap and kilovolt node
+  voltages, and the run's own measure returned 0. Fix: the stress bench
+  writes the simulator's own time points.
 
 - **Figures printed as vectors.** Inside .control, vdd names the node
   vector, so a figure divided by vdd became a vector. Fix: the benches

@@ -1,11 +1,10 @@
 * The deck drives endrive, datadrive and code0drive to code3drive.
 
-.param vthr_level=0.50 supply_offset=0
+.param vthr_level=0.25 supply_offset=0
 * tank floor: 0.37 uA rms in 50 ps steps is 1.4e-23 A2/Hz, and into
 * Rp / (4 C) of the 600 ohm, 0.83 pF tank that is 50 uV rms differential.
 * Each step is a breakpoint, so a shorter step costs simulation time.
 .param floor_sigma=0.37u floor_step=50p
-.options klu
 
 * SUPPLY AND REFERENCES
 * iref comes off the bench supply, so power_mw counts it
