@@ -25,7 +25,7 @@ typ: deps tools
 corners: deps tools
 	@for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
 

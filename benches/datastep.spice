@@ -18,47 +18,15 @@ vcode2 code2drive 0 pulse(0 {vdd} {t_first+4*t_code} 0.1n 0.1n {4*t_code-0.1n} {
 vcode3 code3drive 0 pulse(0 {vdd} {t_first+8*t_code} 0.1n 0.1n {8*t_code-0.1n} {16*t_code})
 
 * fixed 4 ps step: the trapezoidal error of about 1 MHz is then the same
-* in every window and cancels in the step to under 1 kHz
+* in every window and cancels in the step to under 1 kHz. The crossings
+* are read from the raw file, since a control-mode measure keeps only
+* seven digits (1 ps here, or 400 kHz in an 8 ns window).
 .save v(xdut.da) v(xdut.db)
 .options klu
 .tran 4p 1430n 0 4p
 
 .control
 run
-let tank = v(xdut.da) - v(xdut.db)
-let step_min_khz = 1e9
-let step_max_khz = -1e9
-let null_khz = 0
-let misses = 0
-let code = 0
-while code < 16
-  let frequency = vector(4)
-  let window = 0
-  while window < 4
-    let start = 150n + code * 80n + 48n + window * 8n + 1.5n
-    let first = -1
-    let last = -1
-    meas tran first when tank=0 rise=1 td=$&start
-    meas tran last when tank=0 rise=14 td=$&start
-    if first > 0 & last > first & last < start + 6.5n
-      let frequency[window] = 13 / (last - first)
-    else
-      let misses = misses + 1
-    end
-    let window = window + 1
-  end
-  * weights -1, 3, -3, 1 cancel a linear drift of the carrier; vb is still
-  * settling from the code edge with its 30 ns time constant
-  let step = (3 * frequency[1] + frequency[3] - 3 * frequency[2] - frequency[0]) / 4 / 1e3
-  let drift = abs(frequency[2] - frequency[0]) / 1e3
-  echo "code $&code: step $&step kHz, drift $&drift kHz"
-  let step_min_khz = min(step_min_khz, step)
-  let step_max_khz = max(step_max_khz, step)
-  let null_khz = max(null_khz, drift)
-  let code = code + 1
-end
-if misses = 0
-  print step_min_khz step_max_khz null_khz
-end
+write datastep.raw v(xdut.da) v(xdut.db)
 .endc
 .end

@@ -38,6 +38,24 @@ Core
   Fix: M3 and M4 are 120 um, which lowers Vgs(M3) and gave 0.78 V and a
   104 % driver swing at code 15 (block run, tt).
 
+Data step
+---------
+
+- **The first data step came out at 140 to 410 kHz.** The first mod cell
+  used two series units and 4 to 7 shunt units (datastep bench, every
+  corner). The step fell toward code 15 faster than its code[3:2]
+  segments made up for (292 kHz at code 15 against 408 kHz at code 0 at
+  tt), and at ss the 1 um pfet of each bias inverter, about 400 kohm at
+  ss_cold, was slow to lift the switch nodes. Fix: three series units and
+  5 + 3 !code2 + 4 !code3 shunt units, sized from the step per unit of
+  capacitance that the first run measured in each segment, and 8 um bias
+  pfets. The step is now 487 to 580 kHz at tt and 440 to 538 kHz on ff.
+- **Still open: the step is small on ss.** It is 173 to 272 kHz at ss_cold
+  and 325 to 445 kHz at ss_hot, about 0.4 and 0.65 of tt at every code,
+  while capacitance and frequency alone account for about 0.77. The loss
+  is static (it holds at code 0, where the carrier has settled), and its
+  cause has not been isolated.
+
 Bias
 ----
 
@@ -97,6 +115,20 @@ Detector
   comparator half the hold node, and vthr is 0.25 V. Ready then came at
   98 ns at ss_cold, with 216 mV of margin at the comparator input while
   the tank was below 10 mV (startup bench, ss_cold).
+
+Settling after a code edge
+--------------------------
+
+- **The carrier drifts for tens of nanoseconds after a code edge.** Zero
+  crossings of the datastep bench at tt, codes 0 to 3, show the frequency
+  1.2 MHz high 12 ns after the edge, 0.4 MHz high after 40 ns and within
+  0.2 MHz only after about 50 ns, much slower than the bank's 4.5 ns bias
+  time constant. The likely cause is vb, which recovers through the
+  replica's output resistance of about 13 kohm on about 1.5 pF when the
+  tank's amplitude and common-mode charge change with the code; this was
+  not isolated. The datastep bench weights its four windows -1, 3, -3, 1,
+  which cancels a linear drift in the step, and it prints the remaining
+  drift as null_khz. A lower-impedance vb is left for the next cut.
 
 Benches
 -------

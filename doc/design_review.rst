@@ -79,15 +79,19 @@ changed and what now covers it. Severity is the reviewers' own.
      - Data-step windows opened while the bank still settled after a code
        edge, which reads as a 0.38 MHz error.
      - Minor
-     - Windows open 50 ns after each code edge and data toggles four
-       times within one code.
-     - datastep bench, null_khz. 50 ns is about ten bias time constants
-       at tt but only five at ss_cold after a bit turns off.
+     - Windows open 48 ns after each code edge and data toggles four
+       times within one code. The four windows are weighted -1, 3, -3, 1,
+       which cancels a linear drift of the carrier.
+     - datastep bench, null_khz. 48 ns is about ten bank bias time
+       constants at tt but only five at ss_cold after a bit turns off,
+       and the carrier still drifts from vb's slower recovery (see the
+       design notes), so null_khz is above 20 kHz.
    * - R9
      - The data-step run was budgeted too short for a 500 kHz step.
      - Minor
-     - datastep runs at a fixed 2 ps step, where the trapezoidal error
-       is the same in every window and cancels in the step.
+     - datastep runs at a fixed 4 ps step, where the trapezoidal error
+       is the same in every window and cancels in the step to under
+       1 kHz.
      - The CI log's time for the sign-off run.
 
 Changes after the review

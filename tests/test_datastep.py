@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from conftest import write_raw
+from finsco import datastep
+
+T_FIRST, T_CODE, T_SLOT = 150e-9, 80e-9, 8e-9
+STEP = 1e-12
+
+
+def carrier(steps_hz, drift_hz_per_s=0.0, data_sign=1):
+    """Tank voltage whose frequency moves by each code's step while data is high."""
+    time = np.arange(0, T_FIRST + 16 * T_CODE + 2e-9, STEP)
+    code = np.clip(((time - T_FIRST) // T_CODE).astype(int), 0, 15)
+    base = 2.68e9 - 0.03e9 * code
+    data_high = ((time - T_FIRST) // T_SLOT).astype(int) % 2 == 1
+    offset = np.where(data_high & (time >= T_FIRST), data_sign * np.asarray(steps_hz)[code], 0.0)
+    frequency = base + offset + drift_hz_per_s * (time - T_FIRST - code * T_CODE)
+    phase = 2 * np.pi * np.cumsum(frequency) * STEP
+    return time, 0.5 * np.sin(phase)
+
+
+def test_known_step_at_every_code():
+    time, tank = carrier([500e3] * 16)
+    results = datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)
+    assert len(results) == 16
+    for step, drift in results:
+        assert step == pytest.approx(500e3, abs=5e3)
+        assert drift < 5e3
+
+
+def test_linear_drift_cancels_but_is_reported():
+    # 10 kHz per ns of drift moves the two data-low slots 160 kHz apart
+    time, tank = carrier([500e3] * 16, drift_hz_per_s=10e3 / 1e-9)
+    results = datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)
+    for step, drift in results:
+        assert step == pytest.approx(500e3, abs=5e3)
+        assert drift == pytest.approx(160e3, abs=5e3)
+
+
+def test_inverted_data_gives_negative_step():
+    time, tank = carrier([500e3] * 16, data_sign=-1)
+    for step, _ in datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT):
+        assert step == pytest.approx(-500e3, abs=5e3)
+
+
+def test_extremes_found_in_either_order(tmp_path):
+    rising = list(np.linspace(400e3, 700e3, 16))
+    for order in (rising, rising[::-1]):
+        time, tank = carrier(order)
+        steps = [step for step, _ in datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)]
+        assert min(steps) == pytest.approx(400e3, abs=5e3)
+        assert max(steps) == pytest.approx(700e3, abs=5e3)
+
+
+def test_short_run_fails():
+    time, tank = carrier([500e3] * 16)
+    keep = time < T_FIRST + 10 * T_CODE
+    with pytest.raises(ValueError):
+        datastep.steps(time[keep], tank[keep], T_FIRST, T_CODE, T_SLOT)
+
+
+def test_flat_tank_fails():
+    time, tank = carrier([500e3] * 16)
+    with pytest.raises(ValueError):
+        datastep.steps(time, np.ones_like(tank), T_FIRST, T_CODE, T_SLOT)
+
+
+def test_timing_comes_from_the_deck():
+    deck = ".param vthr=1\n.param t_first=150n t_code=80n t_slot=8n\n"
+    assert datastep.timing(deck) == pytest.approx((150e-9, 80e-9, 8e-9))
+    with pytest.raises(ValueError):
+        datastep.timing(".param t_first=150n t_code=80n\n")
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    time, tank = carrier([450e3] * 8 + [550e3] * 8)
+    write_raw(tmp_path / "datastep.raw", {"time": time, "v(xdut.da)": tank / 2, "v(xdut.db)": -tank / 2})
+    (tmp_path / "run.sp").write_text(".param t_first=150n t_code=80n t_slot=8n\n")
+    datastep.main(["datastep", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "step_min_khz = 45" in out
+    assert "step_max_khz = 55" in out
