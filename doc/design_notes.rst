@@ -35,8 +35,16 @@ Core
   code 15, and the driver swung 74 % of vdd (block run, tt). Cause: the
   single-ended primary swing is capped near vb - Vgs(M3). Raising vb by
   45 mV fixed tt but puts the replica above the 0.9 V rail at ss_cold.
-  Fix: M3 and M4 are 120 um, which lowers Vgs(M3) and gave 0.78 V and a
-  104 % driver swing at code 15 (block run, tt).
+  Fix: M3 and M4 went to 120 um, which lowers Vgs(M3) and gave 0.78 V and
+  a 104 % driver swing at code 15 (block run, tt).
+- **The start-up loop gain was 2.24 at ss_hot.** At the start-up
+  operating point the tail pair sat at a Vds of 0.15 V, in triode, and
+  its gds was the largest loss across the primary (loopgain bench,
+  ss_hot). A wider or longer tail pair made it worse. Fix: M3 and M4 are
+  200 um, which raises the primary DC level; the loop gain is 2.62 at
+  ss_hot and 2.93 at ss_cold (loopgain bench). The fixed MIMs were
+  retuned so code 0 and code 15 still land near 2.68 and 2.21 GHz in a
+  block run at tt.
 
 Data step
 ---------

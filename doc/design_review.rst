@@ -103,5 +103,8 @@ independent review yet.
 - The buffer couples each secondary end to its PA-driver input through a
   MIM instead of a common-source stage. A rail-to-rail input cannot swing
   the specified driver at 2.68 GHz.
-- The upper pair grew from 80 to 120 um so the secondary swing reaches
-  0.9 V peak at tt without raising vb.
+- The upper pair grew from 80 to 200 um, for the secondary swing the PA
+  driver needs and for the start-up loop gain at ss_hot. Its gates now
+  put more than the planned 0.25 pF on each secondary end.
+- The detector compares half of its hold node against vthr (0.25 V), so
+  its pfet input pair stays in its working range at ss_cold.
