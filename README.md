@@ -49,19 +49,19 @@ modulated open loop by one small capacitor step.
 ## Results
 
 All figures are from schematic simulation; nothing is drawn or extracted
-yet, and the model does not exist yet. Except where noted, they come from
-`signoff run signoff/finsco.toml` on 2026-12-19. The data-step figures come
-from `signoff sim signoff/finsco.toml datastep`, run after the data-step
-cell last changed, and the tank floor from the loopgain bench at tt.
+yet, and the model does not exist yet. They come from `make test` (that is,
+`signoff run signoff/finsco.toml`) on a clean clone of this revision,
+2026-12-19, except the tank floor at tt, which comes from
+`signoff sim signoff/finsco.toml loopgain --corner tt`.
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
-| enable to ready | 150 ns max | 25.5 to 97.8 ns | ss_cold | startup |
-| enable to ready, 20 mismatch samples | 150 ns max | 37.1 to 58.5 ns | tt sample 4 | startup |
+| enable to ready | 150 ns max | 25.7 to 97.8 ns | ss_cold | startup |
+| enable to ready, 20 mismatch samples | 150 ns max | 35.5 to 62.2 ns | tt sample 13 | startup |
 | loop gain at resonance, worst code | 2.5 min | 2.62 (ss_hot), 2.93 (ss_cold) | ss_hot | loopgain |
-| PA-driver swing, code walk at tt | 90 % min | 99.4 % | tt | typ |
-| PA-driver swing after ready | 90 % min | 83.0 to 105.6 %, **unmet** at ss_cold and ss_hot | ss_cold | startup |
-| PA-driver swing, 20 mismatch samples | 90 % min | 90.9 to 105.7 % | tt sample 15 | startup |
+| PA-driver swing, code walk at tt | 90 % min | 99.2 % | tt | typ |
+| PA-driver swing after ready | 90 % min | 83.0 to 105.7 %, **unmet** at ss_cold and ss_hot (88.1 %) | ss_cold | startup |
+| PA-driver swing, 20 mismatch samples | 90 % min | 94.8 to 105.0 % | tt sample 15 | startup |
 | frequency at code 15 | 2.40 GHz max | 2.06 to 2.32 GHz | ff_hot | range |
 | frequency at code 0 | 2.48 GHz min | 2.53 to 2.75 GHz | ss_cold | range |
 | smallest data step | 375 kHz min | 172.7 kHz (ss_cold), 324.7 kHz (ss_hot), 440 to 487 kHz elsewhere, **unmet** | ss_cold | datastep |
@@ -70,15 +70,17 @@ cell last changed, and the tank floor from the loopgain bench at tt.
 | phase noise at 3 MHz | -115 dBc/Hz max | not built (model) | | noise |
 | total power at tt | 5 mW max | 1.66 mW | tt | startup |
 | model against transistors | 0.5 % max | not built (model) | | model |
-| supply pushing (stretch) | 40 MHz/V max | 20.5 to 33.4 MHz/V | ss_cold | pushing |
+| supply pushing (stretch) | 40 MHz/V max | 20.6 to 33.3 MHz/V | ss_cold | pushing |
 
-Other figures of the same runs: ready 41 ns after enable and 56 ns after a
+Other figures of the same run: ready 41 ns after enable and 56 ns after a
 20 ns sleep at tt (typ), code 0 to code 15 walking from 2.64 to 2.19 GHz
 (typ, tt), 0.92 V differential primary swing and 1.55 mA at code 8 (typ,
 tt), smallest on-switch Vgs 0.94 V at 1.0 V (typ, tt), A0 of 1.91 at worst
-on the ss corners (loopgain), a tank floor of 51 uV rms by .noise against the 50 uV the
-transient benches inject (loopgain, tt), and 150 to 200 kHz of carrier
-drift between the two data-low windows of a code (datastep, null_khz).
+on the ss corners (loopgain), a tank floor by .noise of 47 uV rms at
+ss_cold and 51 uV at tt against the 50 uV the transient benches inject
+(loopgain), and 150 to 200 kHz of carrier drift between the two data-low
+windows of a code (datastep, null_khz). The whole sign-off run took 18
+minutes on 8 cores.
 
 ## Set-up
 
