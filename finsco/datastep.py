@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from finsco import raw
+from finsco import netlist, raw
 
 CODES = 16
-SETTLE_SLOTS = 6
+READ_SLOTS = 4
 GAP = 1.5e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -50,7 +50,8 @@ def frequency(crossings, start, stop):
 def steps(time, tank, t_first, t_code, t_slot):
     """(step_hz, drift_hz) for every code.
 
-    The four slots after the settling time hold data low, high, low, high.
+    The last four slots of each code hold data low, high, low, high; the
+    slots before them are the bank's settling time.
     Weights -1, 3, -3, 1 cancel a linear drift of the carrier; the drift is
     the difference between the two data-low slots.
     """
@@ -59,8 +60,8 @@ def steps(time, tank, t_first, t_code, t_slot):
     crossings = rising_crossings(time, tank)
     results = []
     for code in range(CODES):
-        base = t_first + code * t_code + SETTLE_SLOTS * t_slot
-        slots = [frequency(crossings, base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(4)]
+        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
+        slots = [frequency(crossings, base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(READ_SLOTS)]
         step = (-slots[0] + 3 * slots[1] - 3 * slots[2] + slots[3]) / 4
         results.append((step, abs(slots[2] - slots[0])))
     return results
@@ -68,7 +69,7 @@ def steps(time, tank, t_first, t_code, t_slot):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"])
-    deck = "\n".join(path.read_text() for path in sorted(folder.glob("*.sp")))
+    deck = netlist.read_deck(folder)
     vectors = raw.read(folder / "datastep.raw")
     tank = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
     results = steps(vectors["time"], tank, *timing(deck))
