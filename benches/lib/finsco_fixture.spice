@@ -7,10 +7,10 @@
 .param floor_sigma=0.37u floor_step=50p
 
 * SUPPLY AND REFERENCES
-* iref comes off the bench supply, so power_mw counts it
+* iref comes off the bench supply through the chip's reference mirror, so
+* power_mw counts it and the pin sees a real compliance limit
 vsupply vdd 0 {vdd+supply_offset}
-ireference vdd iref 10u
-rreference vdd iref 1meg
+xreference vdd 0 iref finsco_reference
 vthreshold thresholddrive 0 {vthr_level}
 rthreshold thresholddrive vthr 10k
 
@@ -28,4 +28,5 @@ xdrivern vdd 0 lo_n drivern finsco_padriver
 xreadyload vdd 0 ready readyload finsco_logicload
 
 .include finsco_padriver.spice
+.include finsco_reference.spice
 .include finsco_logicload.spice
