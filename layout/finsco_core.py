@@ -1,0 +1,739 @@
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "finsco_core.gds")
+
+# PORTS
+# The core's port order; vb is drawn once the schematic core has it.
+PORTS = ["vdd", "vss", "da", "db", "ga", "gb", "vb",
+         "code3", "code2", "code1", "code0", "data"]
+
+# CORE PAIRS
+# (w, l, nf) as in the schematic; each row is A B B A with a dummy at each end
+TAIL = dict(w=40.0, l=0.15, nf=8)
+UPPER = dict(w=200.0, l=0.15, nf=40)
+
+# FIXED CAPACITANCE (side in um)
+FIXED_PRIMARY = 16.75
+FIXED_SECONDARY = 3.9
+
+# BANK
+# Unit per side: MIM side, switch (w, nf), bias resistor length per bit.
+# Row order is listed from the top, so the LSB sits in the middle.
+PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7),
+               res=[43.80, 21.41, 10.21, 4.62], units=[1, 2, 4, 8])
+SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
+                 res=[175.25, 87.13, 43.08, 21.05], units=[1, 2, 4, 8])
+BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]
+
+# CODE DRIVERS (w, nf) per bit
+BIAS_N = [(0.84, 1), (1.68, 1), (3.36, 1), (6.72, 1)]
+BIAS_P = [(12, 3), (25, 5), (45, 9), (85, 17)]
+GATE_N = [(0.42, 1), (0.42, 1), (0.84, 1), (0.84, 1)]
+GATE_P = [(2, 1), (6, 3), (15, 5), (27, 9)]
+
+# DATA STEP
+# MIM counts per side and their bottom plates; 1 x 1 um units
+MOD_SERIES = 3
+MOD_SHUNTS = [("vss", 5), ("z2", 3), ("z3", 4)]
+MOD_SWITCH = (2.0, 1)
+MOD_GROUND = (2.0, 1)
+MOD_RES = 20.0
+MOD_INVERTERS = [  # name, input, output, (wp, wn)
+    ("datainv", "data", "datab", (2, 1)),
+    ("databuf", "datab", "datahigh", (8, 2)),
+    ("code2inv", "code2", "code2b", (2, 1)),
+    ("code2buf", "code2b", "code2high", (8, 2)),
+    ("code3inv", "code3", "code3b", (2, 1)),
+    ("code3buf", "code3b", "code3high", (8, 2)),
+]
+
+# RULES
+PITCH = 0.48      # finger pitch
+SD = 0.33         # source/drain region width
+GATE_GAP = 0.2    # diffusion to gate poly bar
+BAR = 0.4         # met2 bar height
+TRACK = 0.26      # met1 track width
+TRACK_PITCH = 0.6
+RES_W = 0.35
+RES_PITCH = 0.8
+RES_HEAD = 2.08
+MIM_PLATE = 0.2   # met3 beyond capm
+MIM_GAP = 1.3     # between bottom plates
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "capm": (89, 44), "met1.label": (68, 5), "met3.label": (70, 5),
+    "met4.label": (71, 5),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("finsco_core")
+index = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.Box(grid(min(x1, x2)), grid(min(y1, y2)),
+                                           grid(max(x1, x2)), grid(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    top.shapes(index[layer + ".label"]).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+
+# ROUTING
+# Verticals are met1, met3 or met4; bars are horizontal met2. A via (or a
+# stack) is placed wherever a bar crosses a vertical of its own net.
+verticals = []
+bars = []
+
+
+def vertical(net, layer, x, y1, y2, width=TRACK):
+    rect(layer, x - width / 2, y1, x + width / 2, y2)
+    verticals.append((net, layer, x, min(y1, y2), max(y1, y2), width))
+
+
+def bar(net, y, x1, x2, height=BAR):
+    rect("met2", min(x1, x2), y - height / 2, max(x1, x2), y + height / 2)
+    bars.append((net, y, min(x1, x2), max(x1, x2), height))
+
+
+def stitch():
+    for net, y, x1, x2, height in bars:
+        for vnet, layer, x, y1, y2, width in verticals:
+            if vnet != net or not (x1 <= x <= x2 and y1 <= y <= y2):
+                continue
+            if layer == "met1":
+                square("via1", x, y, 0.15)
+            elif layer == "met3":
+                square("via2", x, y, 0.2)
+            else:
+                square("via2", x, y, 0.2)
+                square("met3", x, y, 0.6)
+                square("via3", x, y, 0.2)
+
+
+def check():
+    errors = []
+    for i, (n1, y1, a1, b1, h1) in enumerate(bars):
+        for n2, y2, a2, b2, h2 in bars[i + 1:]:
+            if n1 != n2 and a1 < b2 + 0.2 and a2 < b1 + 0.2 and abs(y1 - y2) < (h1 + h2) / 2 + 0.14:
+                errors.append(f"bars {n1} and {n2} at y {y1:.2f}, {y2:.2f}")
+    for i, (n1, l1, x1, a1, b1, w1) in enumerate(verticals):
+        for n2, l2, x2, a2, b2, w2 in verticals[i + 1:]:
+            space = 0.14 if l1 == "met1" else 0.4
+            if n1 != n2 and l1 == l2 and a1 < b2 + space and a2 < b1 + space \
+                    and abs(x1 - x2) < (w1 + w2) / 2 + space:
+                errors.append(f"{l1} {n1} and {n2} at x {x1:.2f}, {x2:.2f}")
+    if errors:
+        sys.exit("routing conflicts:\n  " + "\n  ".join(errors))
+
+
+# DEVICES
+
+def contacts(x, y1, y2, cut="licon"):
+    count = max(1, int((y2 - y1 - 0.17) / 0.34) + 1)
+    start = (y1 + y2) / 2 - (count - 1) * 0.17
+    for i in range(count):
+        square(cut, x, start + i * 0.34, 0.17)
+
+
+def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
+        reach=None, gate_reach=None, well=True):
+    """One row of fingers. regions has one net per source/drain region,
+    gates one (net, side) per finger, side +1 for a gate bar above and -1
+    below. reach stretches the source/drain met1 to that y, gate_reach
+    runs a met1 stub from each gate bar to that y."""
+    nf = len(gates)
+    x1 = x0 + nf * PITCH + SD
+    y1 = y0 + width
+    rect("diff", x0, y0, x1, y1)
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "n":
+        rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    for i, net in enumerate(regions):
+        centre = x0 + i * PITCH + SD / 2
+        contacts(centre, y0 + 0.1, y1 - 0.1)
+        rect("li", centre - 0.085, y0 + 0.0, centre + 0.085, y1 - 0.0)
+        contacts(centre, y0 + 0.1, y1 - 0.1, "mcon")
+        vertical(net, "met1", centre, min(y0, reach if reach is not None else y0),
+                 max(y1, reach if reach is not None else y1))
+
+    # gate bars by group of equal net and side
+    groups = []
+    for i, (net, side) in enumerate(gates):
+        if groups and groups[-1][0] == net and groups[-1][1] == side and groups[-1][3] == i - 1:
+            groups[-1][3] = i
+        else:
+            groups.append([net, side, i, i])
+    pins = {}
+    for side in (1, -1):
+        poly_y = y1 + GATE_GAP if side > 0 else y0 - GATE_GAP - 0.33
+        chosen = [g for g in groups if g[1] == side]
+        if chosen:
+            left = x0 + chosen[0][2] * PITCH + SD - 0.09
+            right = x0 + chosen[-1][3] * PITCH + SD + 0.15 + 0.09
+            rect("npc", left - 0.02, poly_y - 0.02, right + 0.02, poly_y + 0.35)
+    for net, side, first, last in groups:
+        poly_y = y1 + GATE_GAP if side > 0 else y0 - GATE_GAP - 0.33
+        left = x0 + first * PITCH + SD - 0.09
+        right = x0 + last * PITCH + SD + 0.15 + 0.09
+        rect("poly", left, poly_y, right, poly_y + 0.33)
+        for i in range(first, last + 1):
+            fx = x0 + i * PITCH + SD
+            if side > 0:
+                rect("poly", fx, y0 - 0.13, fx + 0.15, poly_y + 0.1)
+            else:
+                rect("poly", fx, poly_y + 0.2, fx + 0.15, y1 + 0.13)
+            square("licon", fx + 0.075, poly_y + 0.165, 0.17)
+            square("mcon", fx + 0.075, poly_y + 0.165, 0.17)
+            if net != body and gate_reach is None:
+                square("via1", fx + 0.075, poly_y + 0.165, 0.15)
+        rect("li", left, poly_y, right, poly_y + 0.33)
+        if net != body:
+            rect("met1", left, poly_y + 0.02, right, poly_y + 0.31)
+            pins.setdefault(net, []).append((left, right, poly_y + 0.165))
+            if gate_reach is not None:
+                vertical(net, "met1", (left + right) / 2, poly_y + 0.02 if side > 0 else gate_reach,
+                         gate_reach if side > 0 else poly_y + 0.31)
+        else:
+            # dummy gates reach the body tap on li
+            reach_x = x0 - 0.45 if first == 0 else x1 + 0.45
+            rect("li", min(left, reach_x), poly_y, max(right, reach_x), poly_y + 0.33)
+            tap_top = poly_y + 0.33 if side > 0 else y1
+            tap_bottom = y0 if side > 0 else poly_y
+            rect("li", reach_x - 0.17, min(tap_bottom, y0), reach_x + 0.17, max(tap_top, y1))
+
+    # body taps beside the diffusion
+    tap_kind = "psdm" if kind == "n" else "nsdm"
+    for present, tx in zip(taps, (x0 - 0.3 - 0.41, x1 + 0.3)):
+        if not present:
+            continue
+        rect("tap", tx, y0, tx + 0.41, y1)
+        rect(tap_kind, tx - 0.125, y0 - 0.125, tx + 0.41 + 0.125, y1 + 0.125)
+        contacts(tx + 0.205, y0 + 0.1, y1 - 0.1)
+        rect("li", tx + 0.12, y0, tx + 0.29, y1)
+        contacts(tx + 0.205, y0 + 0.1, y1 - 0.1, "mcon")
+        vertical(body, "met1", tx + 0.205, min(y0, reach if reach is not None else y0),
+                 max(y1, reach if reach is not None else y1))
+    if kind == "p" and well:
+        rect("nwell", x0 - 1.2, y0 - 0.6, x1 + 1.2, y1 + 0.6)
+    return (x0, y0, x1, y1), pins
+
+
+def fet_width(nf):
+    return nf * PITCH + SD
+
+
+def gate_bars(pins, extend=None):
+    """Met2 over each gate bar, stretched to the given x limits by net."""
+    for net, spans in pins.items():
+        for left, right, y in spans:
+            lo, hi = left, right
+            if extend and net in extend:
+                lo, hi = min(lo, extend[net][0]), max(hi, extend[net][1])
+            bar(net, y, lo, hi, 0.33)
+
+
+def tap_column(x, y1, y2, net="vss"):
+    rect("tap", x - 0.205, y1, x + 0.205, y2)
+    rect("psdm", x - 0.33, y1 - 0.125, x + 0.33, y2 + 0.125)
+    contacts(x, y1 + 0.1, y2 - 0.1)
+    rect("li", x - 0.085, y1, x + 0.085, y2)
+    contacts(x, y1 + 0.1, y2 - 0.1, "mcon")
+    vertical(net, "met1", x, y1, y2)
+
+
+def mim(x1, y1, side_x, side_y, top_net, bottom_net, reach=0.0, top_strip=True):
+    """MIM with capm at (x1, y1). The bottom plate reaches sideways by reach
+    (negative to the left) as a met3 vertical for vias from bars."""
+    x2, y2 = x1 + side_x, y1 + side_y
+    rect("capm", x1, y1, x2, y2)
+    plate = [x1 - MIM_PLATE, y1 - MIM_PLATE, x2 + MIM_PLATE, y2 + MIM_PLATE]
+    if reach > 0:
+        plate[2] = x2 + MIM_PLATE + reach
+    elif reach < 0:
+        plate[0] = x1 - MIM_PLATE + reach
+    rect("met3", *plate)
+    if reach:
+        centre = plate[2] - 0.4 if reach > 0 else plate[0] + 0.4
+        verticals.append((bottom_net, "met3", centre, plate[1], plate[3], 0.8))
+    count_x = max(1, int((side_x - 0.6 + 0.2) / 0.4))
+    count_y = max(1, int((side_y - 0.6 + 0.2) / 0.4))
+    for i in range(count_x):
+        for j in range(count_y):
+            cx = (x1 + x2) / 2 + (i - (count_x - 1) / 2) * 0.4
+            cy = (y1 + y2) / 2 + (j - (count_y - 1) / 2) * 0.4
+            square("via3", cx, cy, 0.2)
+    if top_strip:
+        rect("met4", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    return plate
+
+
+def segments_for(length, longest):
+    count = 2
+    while length / count > longest:
+        count += 2
+    return count
+
+
+def resistor_field(slots, y_top, resistors):
+    """Straight res_high_po segments in series, hanging from y_top and
+    joined on li. Each resistor is (first_net, last_net, length, segments)
+    with an even count, so both ends come out at the top. Returns the met1
+    stubs as (net, x, y) and the lowest poly edge."""
+    stubs = []
+    lowest = y_top
+    used = 0
+    for first_net, last_net, length, count in resistors:
+        body = grid(length / count) / 1000
+        xs = slots[used:used + count]
+        used += count
+        body_top = y_top - RES_HEAD
+        body_bottom = body_top - body
+        foot = body_bottom - RES_HEAD
+        lowest = min(lowest, foot)
+        for i, x in enumerate(xs):
+            rect("poly", x - RES_W / 2, foot, x + RES_W / 2, y_top)
+            rect("polyres", x - RES_W / 2, body_bottom, x + RES_W / 2, body_top)
+            for lo in (body_top, foot):
+                rect("licon", x - 0.095, lo + 0.04, x + 0.095, lo + 2.04)
+                rect("li", x - RES_W / 2, lo, x + RES_W / 2, lo + RES_HEAD)
+            if i in (0, count - 1):
+                for k in range(5):
+                    square("mcon", x, body_top + 0.25 + k * 0.36, 0.17)
+                stubs.append((first_net if i == 0 else last_net, x, body_top + 0.1))
+            if i < count - 1:
+                lo = body_top if i % 2 else foot
+                rect("li", x, lo + 0.5, xs[i + 1], lo + 1.5)
+    return stubs, used, lowest
+
+
+def slots_between(inner, outer, blocked, step=RES_PITCH):
+    """Segment positions from inner outward, clear of met1 lines in blocked."""
+    direction = 1 if outer > inner else -1
+    found = []
+    x = inner
+    while (outer - x) * direction >= 0:
+        if all(abs(x - b) > 0.5 for b in blocked):
+            found.append(round(x, 3))
+            x += step * direction
+        else:
+            x += 0.1 * direction
+    return found
+
+
+def implant_res(x1, y1, x2, y2):
+    rect("rpm", x1 - 0.46, y1 - 0.2, x2 + 0.46, y2 + 0.2)
+    rect("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    rect("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+def rows_of(groups, lead):
+    """Finger gates and region nets for an A B B A row with end dummies.
+    groups is [(gate, drain), ...] by group, lead the net shared at group
+    ends, and a group of n fingers starts and ends on lead."""
+    gates = [("vss", -1)]
+    regions = [lead, lead]
+    for (gate, side, other), count in groups:
+        for i in range(count):
+            gates.append((gate, side))
+            regions.append(other if i % 2 == 0 else lead)
+    gates.append(("vss", -1))
+    regions.append(lead)
+    return regions, gates
+
+
+# FLOORPLAN
+# x = 0 is the differential axis: da, ga and every x node sit left,
+# db, gb and every y node right. y falls from the transformer edge at 0.
+fingers_primary = PRIMARY["switch"][1]
+fingers_secondary = SECONDARY["switch"][1]
+half_primary = fet_width(fingers_primary) / 2
+half_secondary = fet_width(fingers_secondary) / 2
+tap_primary = half_primary + 0.5
+tap_secondary = half_secondary + 0.5
+inner_primary = [tap_primary + 0.7 + i * TRACK_PITCH for i in range(4)]
+inner_secondary = [tap_secondary + 0.7 + i * TRACK_PITCH for i in range(4)]
+mim_secondary = inner_secondary[-1] + 0.6 + 0.8 + MIM_PLATE
+gate_trunk = (mim_secondary + 0.1, mim_secondary + min(SECONDARY["mim"]) - 0.1)
+mim_primary = max(gate_trunk[1] + 0.6, FIXED_PRIMARY / 2 + 0.1 + 0.4 + 0.1)
+drain_trunk = (mim_primary + 0.1, mim_primary + PRIMARY["mim"][0] - 0.1)
+upper_fingers = 2 * UPPER["nf"] + 2
+upper_half = fet_width(upper_fingers) / 2
+side_tracks = [upper_half + 1.2 + i * TRACK_PITCH for i in range(6)]
+outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(8)]
+OUTER_NETS = ["gate0", "gate1", "gate2", "gate3", "bias0", "bias1", "bias2", "bias3"]
+vss_trunk = outer[-1] + 1.5
+vdd_trunk = vss_trunk + 2.0
+TRUNK = 1.2
+
+
+def mirror(x, net):
+    swap = {"da": "db", "ga": "gb", "x": "y", "z2": "w2", "z3": "w3"}
+    swap.update({v: k for k, v in swap.items()})
+    for k in range(4):
+        swap[f"xp{k}"], swap[f"yp{k}"] = f"yp{k}", f"xp{k}"
+        swap[f"xs{k}"], swap[f"ys{k}"] = f"ys{k}", f"xs{k}"
+    return -x, swap.get(net, net)
+
+
+y = -1.0
+
+# UPPER PAIR
+# M3 (gate ga, source da) as A, M4 (gate gb, source db) as B; drains on vdd
+quarter = UPPER["nf"] // 2
+width = UPPER["w"] / UPPER["nf"]
+regions, gates = rows_of([(("ga", 1, "da"), quarter), (("gb", -1, "db"), UPPER["nf"]),
+                          (("ga", 1, "da"), quarter)], "vdd")
+y0 = y - width
+box, pins = fet(-upper_half, y0, width, regions, gates, body="vss")
+gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
+bar("vdd", y0 + 0.6, -vdd_trunk, vdd_trunk)
+bar("da", y0 + 1.9, -drain_trunk[1], box[2])
+bar("db", y0 + 3.2, box[0], drain_trunk[1])
+bar("vss", y0 + 4.4, -vss_trunk, vss_trunk)
+y = y0 - 1.5
+
+# TAIL PAIR
+# M1 (gate gb, drain da) as A, M2 (gate ga, drain db) as B
+quarter = TAIL["nf"] // 2
+width = TAIL["w"] / TAIL["nf"]
+regions, gates = rows_of([(("gb", 1, "da"), quarter), (("ga", -1, "db"), TAIL["nf"]),
+                          (("gb", 1, "da"), quarter)], "vss")
+tail_half = fet_width(len(gates)) / 2
+y0 = y - width
+box, pins = fet(-tail_half, y0, width, regions, gates, body="vss")
+gate_bars(pins, {"gb": (0, gate_trunk[1]), "ga": (-gate_trunk[1], 0)})
+bar("vss", y0 + 0.6, -vss_trunk, vss_trunk)
+bar("da", y0 + 2.0, -drain_trunk[1], box[2])
+bar("db", y0 + 3.4, box[0], drain_trunk[1])
+y = y0 - 1.5
+core_bottom = y
+
+# FIXED SECONDARY
+side = FIXED_SECONDARY
+y0 = y - side
+mim(-side / 2, y0, side, side, "ga", "gb", reach=(gate_trunk[1] - side / 2) - MIM_PLATE)
+rect("met4", -gate_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
+for i in range(3):
+    for j in range(int(side / 0.5)):
+        square("via3", gate_trunk[0] + 0.4 + i * 0.5, y0 + 0.3 + j * 0.5, 0.2)
+y = y0 - 1.8
+trunk_ga_top = 0.0
+
+
+def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
+    """One bank half: rows of MIM, switch, MIM, then its bias resistors."""
+    top_y = y
+    w_switch, nf = spec["switch"]
+    fw = w_switch / nf
+    order = BANK_ORDER
+    xs = name[0] + "x"
+    for r, bit in enumerate(order):
+        y0 = y - (r + 1) * pitch + (pitch - fw) / 2
+        regions = [f"x{name}{bit}" if i % 2 == 0 else f"y{name}{bit}" for i in range(nf + 1)]
+        fet(-half, y0, fw, regions, [(f"gate{bit}", 1)] * nf, taps=(False, False), body="vss")
+        gate_y = y0 + fw + GATE_GAP + 0.165
+        bar(f"gate{bit}", gate_y, -outer[3], outer[3], 0.33)
+        side = spec["mim"][bit]
+        cy = y0 + fw / 2
+        mim(-mim_x - side, cy - side / 2, side, side, "da" if name == "p" else "ga",
+            f"x{name}{bit}", reach=mim_x - (inner[-1] + 0.6) - MIM_PLATE)
+        mim(mim_x, cy - side / 2, side, side, "db" if name == "p" else "gb",
+            f"y{name}{bit}", reach=-(mim_x - (inner[-1] + 0.6) - MIM_PLATE))
+        bar(f"x{name}{bit}", y0 + 0.25 * fw, -(inner[-1] + 1.0), half)
+        bar(f"y{name}{bit}", y0 + 0.75 * fw, -half, inner[-1] + 1.0)
+    bottom = y - len(order) * pitch
+
+    # channel
+    nets = ["vss"] + [f"x{name}{k}" for k in range(4)] + [f"y{name}{k}" for k in range(4)] \
+        + [f"bias{k}" for k in range(4)]
+    channel_top = bottom - 0.6
+    bar_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(nets)}
+    channel_bottom = channel_top - 0.6 - len(nets) * 0.56
+    for side_sign in (-1, 1):
+        tap_column(side_sign * tap_x, bar_y["vss"] - 0.3, top_y)
+        for k, x in enumerate(inner):
+            net = f"{'x' if side_sign < 0 else 'y'}{name}{k}"
+            vertical(net, "met1", side_sign * x, channel_bottom, top_y)
+
+    # resistors
+    field_top = channel_bottom - 0.6
+    blocked = [tap_x] + inner
+    left = slots_between(-0.8, -(outer[0] - 1.5), [-b for b in blocked])
+    right = [-x for x in left]
+    resistors_left, resistors_right = [], []
+    for k in range(4):
+        count = segments_for(spec["res"][k], longest)
+        resistors_left.append((f"x{name}{k}", f"bias{k}", spec["res"][k], count))
+        resistors_right.append((f"y{name}{k}", f"bias{k}", spec["res"][k], count))
+    lowest = field_top
+    for slots, resistors in ((left, resistors_left), (right, resistors_right)):
+        stubs, used, low = resistor_field(slots, field_top, resistors)
+        lowest = min(lowest, low)
+        for net, x, y_stub in stubs:
+            vertical(net, "met1", x, y_stub, channel_top)
+        xs_used = slots[:used]
+        implant_res(min(xs_used) - RES_W / 2, low, max(xs_used) + RES_W / 2, field_top)
+    extents = {}
+    for net, yb in bar_y.items():
+        points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
+        if net == "vss":
+            points += [-vss_trunk, vss_trunk]
+        if net.startswith("bias"):
+            k = int(net[-1])
+            points += [-outer[4 + k], outer[4 + k]]
+        bar(net, yb, min(points), max(points))
+    return lowest - 1.0
+
+
+# SECONDARY BANK
+y = bank(y, SECONDARY, half_secondary, tap_secondary, inner_secondary, mim_secondary,
+         4.6, 2.9, 22.0, "s")
+trunk_ga_bottom = y
+
+# FIXED PRIMARY
+side = FIXED_PRIMARY
+y0 = y - side
+mim(-side / 2, y0, side, side, "da", "db", reach=drain_trunk[1] - side / 2 - MIM_PLATE)
+rect("met4", -drain_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
+for i in range(8):
+    for j in range(int(side / 0.5)):
+        square("via3", drain_trunk[0] + 0.5 + i * 0.5, y0 + 0.3 + j * 0.5, 0.2)
+y = y0 - 1.8
+
+# PRIMARY BANK
+y = bank(y, PRIMARY, half_primary, tap_primary, inner_primary, mim_primary,
+         7.2, 5.0, 11.0, "p")
+bank_bottom = y
+
+# DATA STEP
+# gate channel, devices, channel, bias resistors, then the MIM columns
+mod_gate_nets = ["datab", "code2b", "code3b"]
+mod_gate_y = {net: y - 0.3 - i * 0.56 for i, net in enumerate(mod_gate_nets)}
+y = y - 0.6 - len(mod_gate_nets) * 0.56 - 0.6
+mod_nets = ["x", "y", "z2", "z3", "w2", "w3", "vss", "datahigh", "code2high", "code3high"]
+row_top = y
+fw = MOD_SWITCH[0] / MOD_SWITCH[1]
+y0 = row_top - fw
+channel_top = y0 - 0.6
+mod_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(mod_nets)}
+channel_bottom = channel_top - 0.6 - len(mod_nets) * 0.56
+gate_top = row_top + 0.6 + len(mod_gate_nets) * 0.56
+fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
+    reach=channel_bottom, gate_reach=gate_top)
+ground_x = 3.0
+for sign in (-1, 1):
+    for k, (z, offset) in enumerate((("z2", 0.0), ("z3", 2.4))):
+        x0 = -(ground_x + offset) - fet_width(1) if sign < 0 else ground_x + offset
+        net = z if sign < 0 else mirror(0, z)[1]
+        regions = [net, "vss"] if sign < 0 else ["vss", net]
+        fet(x0, y0, MOD_GROUND[0], regions, [(f"code{2 + k}b", 1)], body="vss",
+            reach=channel_bottom, gate_reach=gate_top)
+
+# resistors under the channel
+field_top = channel_bottom - 0.6
+switch_blocked = [0.0]
+blocked = [x for n, layer, x, y1, y2, w in verticals
+           if layer == "met1" and y1 <= channel_top and y2 >= channel_bottom]
+left = slots_between(-1.0, -(side_tracks[0] - 1.5), blocked)
+resistors = [("x", "datahigh", MOD_RES, 2), ("z2", "code2high", MOD_RES, 2),
+             ("z3", "code3high", MOD_RES, 2)]
+lowest = field_top
+for sign in (-1, 1):
+    slots = left if sign < 0 else [-x for x in left]
+    chosen = resistors if sign < 0 else [(mirror(0, a)[1], b, c, d) for a, b, c, d in resistors]
+    stubs, used, low = resistor_field(slots, field_top, chosen)
+    lowest = min(lowest, low)
+    for net, x, y_stub in stubs:
+        vertical(net, "met1", x, y_stub, channel_top)
+    implant_res(min(slots[:used]) - RES_W / 2, low, max(slots[:used]) + RES_W / 2, field_top)
+y = lowest - 2.0
+
+# MIM columns: shunts stacked on one column, series units under the trunk
+unit = 1.0
+column_x = 3.0
+series_x = mim_primary + 2.0
+for sign in (-1, 1):
+    def place(x):
+        return x if sign > 0 else -x - unit
+
+    def net_of(net):
+        return net if sign < 0 else mirror(0, net)[1]
+
+    y_cursor = y
+    ext_x = {"z3": column_x + unit + 1.4, "z2": column_x + unit + 2.4, "vss": column_x + unit + 3.4}
+    shunts = [("z3", 4), ("z2", 3), ("vss", 5)]
+    shunt_top = y_cursor
+    for bottom_net, count in shunts:
+        plate_top = y_cursor
+        for i in range(count):
+            cy = y_cursor - MIM_PLATE - unit - i * (unit + 0.84)
+            mim(place(column_x), cy, unit, unit, net_of("x"), net_of(bottom_net), top_strip=False)
+        plate_bottom = y_cursor - 2 * MIM_PLATE - unit - (count - 1) * (unit + 0.84)
+        ex = ext_x[bottom_net]
+        lo, hi = column_x + unit + MIM_PLATE, ex + 0.2
+        rect("met3", sign * lo, plate_bottom, sign * hi, plate_bottom + 0.6)
+        vertical(net_of(bottom_net) if bottom_net != "vss" else "vss", "met3", sign * ex,
+                 plate_bottom, channel_top, 0.4)
+        y_cursor = plate_bottom - MIM_GAP - 0.2
+    strip = (column_x + 0.1, column_x + unit - 0.1)
+    vertical(net_of("x"), "met4", sign * (column_x + unit / 2), y_cursor + MIM_GAP, channel_top,
+             unit - 0.2)
+    for i in range(MOD_SERIES):
+        cy = y - MIM_PLATE - unit - i * (unit + 0.84)
+        mim(place(series_x), cy, unit, unit, net_of("da"), net_of("x"), top_strip=False)
+    series_bottom = y - 2 * MIM_PLATE - unit - (MOD_SERIES - 1) * (unit + 0.84)
+    vertical(net_of("x"), "met3", sign * (series_x + unit / 2), series_bottom, channel_top, 0.6)
+    mod_bottom = y_cursor
+da_bottom = series_bottom
+for net, yb in mod_y.items():
+    points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
+    if net == "vss":
+        points += [-vss_trunk, vss_trunk]
+    if net in ("datahigh", "code2high", "code3high"):
+        points.append(side_tracks[3 + ["datahigh", "code2high", "code3high"].index(net)])
+    bar(net, yb, min(points), max(points))
+for net, yb in mod_gate_y.items():
+    points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
+    points.append(side_tracks[mod_gate_nets.index(net)])
+    bar(net, yb, min(points), max(points))
+y = mod_bottom - 2.0
+
+# CODE DRIVERS
+# gates from the outer channels, drains into the middle channel
+gate_nets = ["code0", "code1", "code2", "code3", "data", "datab", "code2b", "code3b",
+             "bias0", "bias1", "bias2", "bias3"]
+out_nets = ["bias0", "bias1", "bias2", "bias3", "gate0", "gate1", "gate2", "gate3",
+            "datab", "datahigh", "code2b", "code2high", "code3b", "code3high"]
+pmos, nmos = [], []
+for k in range(4):
+    pmos.append((f"code{k}", f"bias{k}", BIAS_P[k]))
+    nmos.append((f"code{k}", f"bias{k}", BIAS_N[k]))
+for k in range(4):
+    pmos.append((f"bias{k}", f"gate{k}", GATE_P[k]))
+    nmos.append((f"bias{k}", f"gate{k}", GATE_N[k]))
+for name, source, drain, (wp, wn) in MOD_INVERTERS:
+    pmos.append((source, drain, (wp, 1 if wp <= 4 else 2)))
+    nmos.append((source, drain, (wn, 1)))
+top_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
+top_channel_bottom = y - 0.6 - len(gate_nets) * 0.56
+
+
+def row_width(devices, longest):
+    total = 0.0
+    for _, _, (w, nf) in devices:
+        nf = max(nf, math.ceil(w / longest - 1e-9))
+        total += fet_width(nf) + 0.4
+    return total
+
+
+p_longest = max(w / nf for _, _, (w, nf) in pmos)
+p_top = top_channel_bottom - 0.6 - 0.6
+p_y0 = p_top - 0.6 - 0.33 - GATE_GAP - p_longest
+middle_top = p_y0 - 0.6
+upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(["vdd"] + out_nets)}
+middle_mid = middle_top - 0.6 - (1 + len(out_nets)) * 0.56
+lower = {net: middle_mid - 0.3 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
+middle_bottom = middle_mid - 0.6 - (1 + len(out_nets)) * 0.56
+n_longest = 3.4
+n_y1 = middle_bottom - 0.6
+n_bottom = n_y1 - n_longest - GATE_GAP - 0.33 - 0.6 - 0.6
+bottom_channel = {net: n_bottom - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
+bottom_edge = n_bottom - 0.6 - len(gate_nets) * 0.56 - 1.0
+
+for kind, devices, longest in (("p", pmos, p_longest), ("n", nmos, n_longest)):
+    x = -row_width(devices, longest) / 2
+    start = x
+    for i, (gate, drain, (w, nf)) in enumerate(devices):
+        nf = max(nf, math.ceil(w / longest - 1e-9))
+        fw = round(w / nf, 3)
+        lead = "vdd" if kind == "p" else "vss"
+        regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
+        taps = (i == 0, i == len(devices) - 1)
+        if kind == "p":
+            fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body="vdd",
+                reach=middle_mid + 0.3, gate_reach=top_channel_bottom, well=False)
+        else:
+            fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body="vss",
+                reach=middle_mid - 0.3, gate_reach=n_bottom)
+        x += fet_width(nf) + 0.4
+    if kind == "p":
+        rect("nwell", start - 1.3, p_y0 - 0.6, x + 0.9, p_top + 0.2)
+
+for channel in (top_channel, upper, lower, bottom_channel):
+    for net, yb in channel.items():
+        points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
+        if net in OUTER_NETS:
+            points += [-outer[OUTER_NETS.index(net)], outer[OUTER_NETS.index(net)]]
+        elif net in ("code0", "code1", "code2", "code3", "data"):
+            points.append(-side_tracks[["code0", "code1", "code2", "code3", "data"].index(net)])
+        elif net in ("datab", "code2b", "code3b", "datahigh", "code2high", "code3high"):
+            points.append(side_tracks[["datab", "code2b", "code3b", "datahigh", "code2high",
+                                       "code3high"].index(net)])
+        elif net == "vdd":
+            points += [-vdd_trunk, vdd_trunk]
+        elif net == "vss":
+            points += [-vss_trunk, vss_trunk]
+        bar(net, yb, min(points), max(points))
+
+# TRACKS AND TRUNKS
+bank_top = trunk_ga_bottom
+for sign in (-1, 1):
+    for i, net in enumerate(OUTER_NETS):
+        vertical(net, "met1", sign * outer[i], (bottom_channel if net in bottom_channel else lower)[net] - 0.3,
+                 core_bottom)
+    vertical("vss", "met3", sign * vss_trunk, bottom_edge, 0.0, TRUNK)
+    vertical("vdd", "met3", sign * vdd_trunk, bottom_edge, 0.0, TRUNK)
+for i, net in enumerate(["code0", "code1", "code2", "code3", "data"]):
+    vertical(net, "met1", -side_tracks[i], bottom_edge, top_channel[net] + 0.3)
+for i, net in enumerate(["datab", "code2b", "code3b", "datahigh", "code2high", "code3high"]):
+    top_y = mod_gate_y[net] if net in mod_gate_y else mod_y[net]
+    vertical(net, "met1", side_tracks[i], lower[net] - 0.3, top_y + 0.3)
+gate_width = gate_trunk[1] - gate_trunk[0]
+drain_width = drain_trunk[1] - drain_trunk[0]
+vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
+vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
+vertical("da", "met4", -(drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
+vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
+
+# PINS
+with open(os.path.join(ROOT, "cells", "finsco_core.spice")) as schematic:
+    header = re.search(r"^\.subckt\s+finsco_core\s+(.*)$", schematic.read(), re.M).group(1).split()
+for net, x in (("da", -(drain_trunk[0] + drain_trunk[1]) / 2), ("db", (drain_trunk[0] + drain_trunk[1]) / 2),
+               ("ga", -(gate_trunk[0] + gate_trunk[1]) / 2), ("gb", (gate_trunk[0] + gate_trunk[1]) / 2)):
+    label("met4", net, x, -0.3)
+label("met3", "vss", -vss_trunk, bottom_edge + 0.5)
+label("met3", "vdd", -vdd_trunk, bottom_edge + 0.5)
+for i, net in enumerate(["code0", "code1", "code2", "code3", "data"]):
+    label("met1", net, -side_tracks[i], bottom_edge + 0.3)
+if "vb" in header:
+    sys.exit("the schematic core has vb: draw its pin and charge-cancellation devices first")
+
+stitch()
+check()
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+box = top.bbox()
+print(f"finsco_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um -> {OUTPUT}")
+
