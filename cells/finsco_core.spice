@@ -25,13 +25,6 @@ xm4 vdd gb db vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 
 xfixedsecondary ga gb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xfixedprimary da db sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
 
-* WIRE LOAD ESTIMATES
-* core routing to the transformer ports and the banks, estimated
-cwireda da vss 15f
-cwiredb db vss 15f
-cwirega ga vss 10f
-cwiregb gb vss 10f
-
 xbank vdd vss da db ga gb code3 code2 code1 code0 finsco_bank
 xmod vdd vss da db data code3 code2 finsco_mod
 

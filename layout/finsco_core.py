@@ -119,7 +119,7 @@ def bar(net, y, x1, x2, height=BAR):
 def stitch():
     for net, y, x1, x2, height in bars:
         for vnet, layer, x, y1, y2, width in verticals:
-            if vnet != net or not (x1 <= x <= x2 and y1 <= y <= y2):
+            if vnet != net or not (x1 - 1e-6 <= x <= x2 + 1e-6 and y1 - 1e-6 <= y <= y2 + 1e-6):
                 continue
             if layer == "met1":
                 square("via1", x, y, 0.15)
@@ -206,22 +206,23 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
                 rect("poly", fx, poly_y + 0.2, fx + 0.15, y1 + 0.13)
             square("licon", fx + 0.075, poly_y + 0.165, 0.17)
             square("mcon", fx + 0.075, poly_y + 0.165, 0.17)
-            if net != body and gate_reach is None:
+            if gate_reach is None and not (first == 0 and net == regions[0]) \
+                    and not (last == nf - 1 and net == regions[-1]):
                 square("via1", fx + 0.075, poly_y + 0.165, 0.15)
         rect("li", left, poly_y, right, poly_y + 0.33)
-        if net != body:
+        tied = (first == 0 and net == regions[0]) or (last == nf - 1 and net == regions[-1])
+        if not tied:
             rect("met1", left, poly_y + 0.02, right, poly_y + 0.31)
             pins.setdefault(net, []).append((left, right, poly_y + 0.165))
             if gate_reach is not None:
                 vertical(net, "met1", (left + right) / 2, poly_y + 0.02 if side > 0 else gate_reach,
                          gate_reach if side > 0 else poly_y + 0.31)
         else:
-            # dummy gates reach the body tap on li
-            reach_x = x0 - 0.45 if first == 0 else x1 + 0.45
-            rect("li", min(left, reach_x), poly_y, max(right, reach_x), poly_y + 0.33)
-            tap_top = poly_y + 0.33 if side > 0 else y1
-            tap_bottom = y0 if side > 0 else poly_y
-            rect("li", reach_x - 0.17, min(tap_bottom, y0), reach_x + 0.17, max(tap_top, y1))
+            # an end dummy's gate is tied to its outer region on li
+            centre = x0 + SD / 2 if first == 0 else x1 - SD / 2
+            lo, hi = (y1, poly_y + 0.33) if side > 0 else (poly_y, y0)
+            rect("li", centre - 0.085, lo, centre + 0.085, hi)
+            rect("li", min(left, centre - 0.085), poly_y, max(right, centre + 0.085), poly_y + 0.33)
 
     # body taps beside the diffusion
     tap_kind = "psdm" if kind == "n" else "nsdm"
@@ -263,7 +264,7 @@ def tap_column(x, y1, y2, net="vss"):
     vertical(net, "met1", x, y1, y2)
 
 
-def mim(x1, y1, side_x, side_y, top_net, bottom_net, reach=0.0, top_strip=True):
+def mim(x1, y1, side_x, side_y, top_net, bottom_net, reach=0.0, top_strip=True, draw_plate=True):
     """MIM with capm at (x1, y1). The bottom plate reaches sideways by reach
     (negative to the left) as a met3 vertical for vias from bars."""
     x2, y2 = x1 + side_x, y1 + side_y
@@ -273,7 +274,8 @@ def mim(x1, y1, side_x, side_y, top_net, bottom_net, reach=0.0, top_strip=True):
         plate[2] = x2 + MIM_PLATE + reach
     elif reach < 0:
         plate[0] = x1 - MIM_PLATE + reach
-    rect("met3", *plate)
+    if draw_plate:
+        rect("met3", *plate)
     if reach:
         centre = plate[2] - 0.4 if reach > 0 else plate[0] + 0.4
         verticals.append((bottom_net, "met3", centre, plate[1], plate[3], 0.8))
@@ -352,13 +354,13 @@ def rows_of(groups, lead):
     """Finger gates and region nets for an A B B A row with end dummies.
     groups is [(gate, drain), ...] by group, lead the net shared at group
     ends, and a group of n fingers starts and ends on lead."""
-    gates = [("vss", -1)]
+    gates = [(lead, -1)]
     regions = [lead, lead]
     for (gate, side, other), count in groups:
         for i in range(count):
             gates.append((gate, side))
             regions.append(other if i % 2 == 0 else lead)
-    gates.append(("vss", -1))
+    gates.append((lead, -1))
     regions.append(lead)
     return regions, gates
 
@@ -374,7 +376,7 @@ tap_primary = half_primary + 0.5
 tap_secondary = half_secondary + 0.5
 inner_primary = [tap_primary + 0.7 + i * TRACK_PITCH for i in range(4)]
 inner_secondary = [tap_secondary + 0.7 + i * TRACK_PITCH for i in range(4)]
-mim_secondary = inner_secondary[-1] + 0.6 + 0.8 + MIM_PLATE
+mim_secondary = inner_secondary[-1] + 2.8
 gate_trunk = (mim_secondary + 0.1, mim_secondary + min(SECONDARY["mim"]) - 0.1)
 mim_primary = max(gate_trunk[1] + 0.6, FIXED_PRIMARY / 2 + 0.1 + 0.4 + 0.1)
 drain_trunk = (mim_primary + 0.1, mim_primary + PRIMARY["mim"][0] - 0.1)
@@ -409,8 +411,8 @@ y0 = y - width
 box, pins = fet(-upper_half, y0, width, regions, gates, body="vss")
 gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
 bar("vdd", y0 + 0.6, -vdd_trunk, vdd_trunk)
-bar("da", y0 + 1.9, -drain_trunk[1], box[2])
-bar("db", y0 + 3.2, box[0], drain_trunk[1])
+bar("da", y0 + 1.9, min(-drain_trunk[1], box[0]), box[2])
+bar("db", y0 + 3.2, box[0], max(drain_trunk[1], box[2]))
 bar("vss", y0 + 4.4, -vss_trunk, vss_trunk)
 y = y0 - 1.5
 
@@ -459,11 +461,22 @@ def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
         cy = y0 + fw / 2
         mim(-mim_x - side, cy - side / 2, side, side, "da" if name == "p" else "ga",
             f"x{name}{bit}", reach=mim_x - (inner[-1] + 0.6) - MIM_PLATE)
-        mim(mim_x, cy - side / 2, side, side, "db" if name == "p" else "gb",
-            f"y{name}{bit}", reach=-(mim_x - (inner[-1] + 0.6) - MIM_PLATE))
+        # the schematic puts the y side's top plate on the switch, so the
+        # bottom plates share one met3 column on db or gb
+        mim(mim_x, cy - side / 2, side, side, f"y{name}{bit}", "db" if name == "p" else "gb",
+            draw_plate=False)
+        ext = inner[-1] + 1.0
+        rect("met4", ext - 0.3, cy - side / 2 + 0.1, mim_x + 0.1, cy + side / 2 - 0.1)
+        verticals.append((f"y{name}{bit}", "met4", ext, cy - side / 2 + 0.1, cy + side / 2 - 0.1, 0.6))
         bar(f"x{name}{bit}", y0 + 0.25 * fw, -(inner[-1] + 1.0), half)
         bar(f"y{name}{bit}", y0 + 0.75 * fw, -half, inner[-1] + 1.0)
     bottom = y - len(order) * pitch
+    column_bottom = bottom - (2.0 if name == "p" else 0.5)
+    rect("met3", mim_x - MIM_PLATE, column_bottom, mim_x + max(spec["mim"]) + MIM_PLATE, top_y + 2.0)
+    if name == "p":
+        for i in range(8):
+            for j in range(3):
+                square("via3", drain_trunk[0] + 0.5 + i * 0.5, column_bottom + 0.3 + j * 0.45, 0.2)
 
     # channel
     nets = ["vss"] + [f"x{name}{k}" for k in range(4)] + [f"y{name}{k}" for k in range(4)] \
@@ -508,6 +521,7 @@ def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
 
 
 # SECONDARY BANK
+secondary_top = y
 y = bank(y, SECONDARY, half_secondary, tap_secondary, inner_secondary, mim_secondary,
          4.6, 2.9, 22.0, "s")
 trunk_ga_bottom = y
@@ -523,6 +537,8 @@ for i in range(8):
 y = y0 - 1.8
 
 # PRIMARY BANK
+primary_top = y
+primary_rows_bottom = y - len(BANK_ORDER) * 7.2
 y = bank(y, PRIMARY, half_primary, tap_primary, inner_primary, mim_primary,
          7.2, 5.0, 11.0, "p")
 bank_bottom = y
@@ -531,6 +547,7 @@ bank_bottom = y
 # gate channel, devices, channel, bias resistors, then the MIM columns
 mod_gate_nets = ["datab", "code2b", "code3b"]
 mod_gate_y = {net: y - 0.3 - i * 0.56 for i, net in enumerate(mod_gate_nets)}
+gate_top = y
 y = y - 0.6 - len(mod_gate_nets) * 0.56 - 0.6
 mod_nets = ["x", "y", "z2", "z3", "w2", "w3", "vss", "datahigh", "code2high", "code3high"]
 row_top = y
@@ -539,7 +556,6 @@ y0 = row_top - fw
 channel_top = y0 - 0.6
 mod_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(mod_nets)}
 channel_bottom = channel_top - 0.6 - len(mod_nets) * 0.56
-gate_top = row_top + 0.6 + len(mod_gate_nets) * 0.56
 fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
     reach=channel_bottom, gate_reach=gate_top)
 ground_x = 3.0
@@ -589,8 +605,11 @@ for sign in (-1, 1):
         plate_top = y_cursor
         for i in range(count):
             cy = y_cursor - MIM_PLATE - unit - i * (unit + 0.84)
-            mim(place(column_x), cy, unit, unit, net_of("x"), net_of(bottom_net), top_strip=False)
+            mim(place(column_x), cy, unit, unit, net_of("x"), net_of(bottom_net), top_strip=False,
+                draw_plate=False)
         plate_bottom = y_cursor - 2 * MIM_PLATE - unit - (count - 1) * (unit + 0.84)
+        rect("met3", sign * (column_x - MIM_PLATE), plate_bottom, sign * (column_x + unit + MIM_PLATE),
+             plate_top)
         ex = ext_x[bottom_net]
         lo, hi = column_x + unit + MIM_PLATE, ex + 0.2
         rect("met3", sign * lo, plate_bottom, sign * hi, plate_bottom + 0.6)
@@ -602,8 +621,10 @@ for sign in (-1, 1):
              unit - 0.2)
     for i in range(MOD_SERIES):
         cy = y - MIM_PLATE - unit - i * (unit + 0.84)
-        mim(place(series_x), cy, unit, unit, net_of("da"), net_of("x"), top_strip=False)
+        mim(place(series_x), cy, unit, unit, net_of("da"), net_of("x"), top_strip=False,
+            draw_plate=False)
     series_bottom = y - 2 * MIM_PLATE - unit - (MOD_SERIES - 1) * (unit + 0.84)
+    rect("met3", sign * (series_x - MIM_PLATE), series_bottom, sign * (series_x + unit + MIM_PLATE), y)
     vertical(net_of("x"), "met3", sign * (series_x + unit / 2), series_bottom, channel_top, 0.6)
     mod_bottom = y_cursor
 da_bottom = series_bottom
@@ -637,6 +658,7 @@ for name, source, drain, (wp, wn) in MOD_INVERTERS:
     pmos.append((source, drain, (wp, 1 if wp <= 4 else 2)))
     nmos.append((source, drain, (wn, 1)))
 top_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
+top_channel_top = y
 top_channel_bottom = y - 0.6 - len(gate_nets) * 0.56
 
 
@@ -660,7 +682,8 @@ n_longest = 3.4
 n_y1 = middle_bottom - 0.6
 n_bottom = n_y1 - n_longest - GATE_GAP - 0.33 - 0.6 - 0.6
 bottom_channel = {net: n_bottom - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
-bottom_edge = n_bottom - 0.6 - len(gate_nets) * 0.56 - 1.0
+bottom_channel_bottom = n_bottom - 0.6 - len(gate_nets) * 0.56
+bottom_edge = bottom_channel_bottom - 1.0
 
 for kind, devices, longest in (("p", pmos, p_longest), ("n", nmos, n_longest)):
     x = -row_width(devices, longest) / 2
@@ -673,10 +696,10 @@ for kind, devices, longest in (("p", pmos, p_longest), ("n", nmos, n_longest)):
         taps = (i == 0, i == len(devices) - 1)
         if kind == "p":
             fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body="vdd",
-                reach=middle_mid + 0.3, gate_reach=top_channel_bottom, well=False)
+                reach=middle_mid + 0.3, gate_reach=top_channel_top, well=False)
         else:
             fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body="vss",
-                reach=middle_mid - 0.3, gate_reach=n_bottom)
+                reach=middle_mid - 0.3, gate_reach=bottom_channel_bottom)
         x += fet_width(nf) + 0.4
     if kind == "p":
         rect("nwell", start - 1.3, p_y0 - 0.6, x + 0.9, p_top + 0.2)
@@ -709,13 +732,16 @@ for i, net in enumerate(["code0", "code1", "code2", "code3", "data"]):
     vertical(net, "met1", -side_tracks[i], bottom_edge, top_channel[net] + 0.3)
 for i, net in enumerate(["datab", "code2b", "code3b", "datahigh", "code2high", "code3high"]):
     top_y = mod_gate_y[net] if net in mod_gate_y else mod_y[net]
-    vertical(net, "met1", side_tracks[i], lower[net] - 0.3, top_y + 0.3)
+    low_y = bottom_channel[net] if net in bottom_channel else lower[net]
+    vertical(net, "met1", side_tracks[i], low_y - 0.3, top_y + 0.3)
 gate_width = gate_trunk[1] - gate_trunk[0]
 drain_width = drain_trunk[1] - drain_trunk[0]
 vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
-vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
+vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, secondary_top + 1.8, 0.0, gate_width)
 vertical("da", "met4", -(drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
-vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
+vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, primary_top + 1.8, 0.0, drain_width)
+vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, primary_rows_bottom - 0.3,
+         drain_width)
 
 # PINS
 with open(os.path.join(ROOT, "cells", "finsco_core.spice")) as schematic:
@@ -732,6 +758,11 @@ if "vb" in header:
 
 stitch()
 check()
+if os.environ.get("FINSCO_NET_LABELS"):
+    # debugging aid: every bar named, so the extracted netlist reads by net
+    top.layout().layer(69, 5)
+    for net, yb, x1, x2, height in bars:
+        top.shapes(layout.layer(69, 5)).insert(db.Text(net, db.Trans(grid((x1 + x2) / 2), grid(yb))))
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.bbox()
