@@ -65,6 +65,7 @@ RES_PITCH = 0.8
 RES_HEAD = 2.08
 MIM_PLATE = 0.2   # met3 beyond capm
 MIM_GAP = 1.3     # between bottom plates
+MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -112,8 +113,9 @@ def vertical(net, layer, x, y1, y2, width=TRACK):
 
 
 def bar(net, y, x1, x2, height=BAR):
-    rect("met2", min(x1, x2), y - height / 2, max(x1, x2), y + height / 2)
-    bars.append((net, y, min(x1, x2), max(x1, x2), height))
+    x1, x2 = min(x1, x2) - 0.25, max(x1, x2) + 0.25
+    rect("met2", x1, y - height / 2, x2, y + height / 2)
+    bars.append((net, y, x1, x2, height))
 
 
 def stitch():
@@ -123,11 +125,12 @@ def stitch():
                 continue
             if layer == "met1":
                 square("via1", x, y, 0.15)
+                rect("met1", x - width / 2, y - 0.2, x + width / 2, y + 0.2)
             elif layer == "met3":
                 square("via2", x, y, 0.2)
             else:
                 square("via2", x, y, 0.2)
-                square("met3", x, y, 0.6)
+                square("met3", x, y, 0.5)
                 square("via3", x, y, 0.2)
 
 
@@ -150,14 +153,15 @@ def check():
 # DEVICES
 
 def contacts(x, y1, y2, cut="licon"):
-    count = max(1, int((y2 - y1 - 0.17) / 0.34) + 1)
-    start = (y1 + y2) / 2 - (count - 1) * 0.17
+    pitch = 0.34 if cut == "licon" else 0.36
+    count = max(1, int((y2 - y1 - 0.17) / pitch) + 1)
+    start = (y1 + y2) / 2 - (count - 1) * pitch / 2
     for i in range(count):
-        square(cut, x, start + i * 0.34, 0.17)
+        square(cut, x, start + i * pitch, 0.17)
 
 
 def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
-        reach=None, gate_reach=None, well=True):
+        reach=None, gate_reach=None, well=True, implants=True):
     """One row of fingers. regions has one net per source/drain region,
     gates one (net, side) per finger, side +1 for a gate bar above and -1
     below. reach stretches the source/drain met1 to that y, gate_reach
@@ -167,9 +171,10 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
     y1 = y0 + width
     rect("diff", x0, y0, x1, y1)
     implant = "nsdm" if kind == "n" else "psdm"
-    rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if kind == "n":
-        rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if implants:
+        rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        if kind == "n":
+            rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
     for i, net in enumerate(regions):
         centre = x0 + i * PITCH + SD / 2
         contacts(centre, y0 + 0.1, y1 - 0.1)
@@ -205,7 +210,8 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
             else:
                 rect("poly", fx, poly_y + 0.2, fx + 0.15, y1 + 0.13)
             square("licon", fx + 0.075, poly_y + 0.165, 0.17)
-            square("mcon", fx + 0.075, poly_y + 0.165, 0.17)
+            if not ((first == 0 and net == regions[0]) or (last == nf - 1 and net == regions[-1])):
+                square("mcon", fx + 0.075, poly_y + 0.165, 0.17)
             if gate_reach is None and not (first == 0 and net == regions[0]) \
                     and not (last == nf - 1 and net == regions[-1]):
                 square("via1", fx + 0.075, poly_y + 0.165, 0.15)
@@ -414,7 +420,7 @@ bar("vdd", y0 + 0.6, -vdd_trunk, vdd_trunk)
 bar("da", y0 + 1.9, min(-drain_trunk[1], box[0]), box[2])
 bar("db", y0 + 3.2, box[0], max(drain_trunk[1], box[2]))
 bar("vss", y0 + 4.4, -vss_trunk, vss_trunk)
-y = y0 - 1.5
+y = y0 - 2.0
 
 # TAIL PAIR
 # M1 (gate gb, drain da) as A, M2 (gate ga, drain db) as B
@@ -501,13 +507,14 @@ def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
         resistors_left.append((f"x{name}{k}", f"bias{k}", spec["res"][k], count))
         resistors_right.append((f"y{name}{k}", f"bias{k}", spec["res"][k], count))
     lowest = field_top
+    spread = 0.0
     for slots, resistors in ((left, resistors_left), (right, resistors_right)):
         stubs, used, low = resistor_field(slots, field_top, resistors)
         lowest = min(lowest, low)
         for net, x, y_stub in stubs:
             vertical(net, "met1", x, y_stub, channel_top)
-        xs_used = slots[:used]
-        implant_res(min(xs_used) - RES_W / 2, low, max(xs_used) + RES_W / 2, field_top)
+        spread = max(spread, max(abs(x) for x in slots[:used]))
+    implant_res(-spread - RES_W / 2, lowest, spread + RES_W / 2, field_top)
     extents = {}
     for net, yb in bar_y.items():
         points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
@@ -528,6 +535,7 @@ trunk_ga_bottom = y
 
 # FIXED PRIMARY
 side = FIXED_PRIMARY
+y = y - 1.0
 y0 = y - side
 mim(-side / 2, y0, side, side, "da", "db", reach=drain_trunk[1] - side / 2 - MIM_PLATE)
 rect("met4", -drain_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
@@ -558,9 +566,9 @@ mod_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(mod_nets)}
 channel_bottom = channel_top - 0.6 - len(mod_nets) * 0.56
 fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
     reach=channel_bottom, gate_reach=gate_top)
-ground_x = 3.0
+ground_x = 3.2
 for sign in (-1, 1):
-    for k, (z, offset) in enumerate((("z2", 0.0), ("z3", 2.4))):
+    for k, (z, offset) in enumerate((("z2", 0.0), ("z3", 3.0))):
         x0 = -(ground_x + offset) - fet_width(1) if sign < 0 else ground_x + offset
         net = z if sign < 0 else mirror(0, z)[1]
         regions = [net, "vss"] if sign < 0 else ["vss", net]
@@ -583,7 +591,8 @@ for sign in (-1, 1):
     lowest = min(lowest, low)
     for net, x, y_stub in stubs:
         vertical(net, "met1", x, y_stub, channel_top)
-    implant_res(min(slots[:used]) - RES_W / 2, low, max(slots[:used]) + RES_W / 2, field_top)
+    spread = max(abs(x) for x in slots[:used])
+implant_res(-spread - RES_W / 2, lowest, spread + RES_W / 2, field_top)
 y = lowest - 2.0
 
 # MIM columns: shunts stacked on one column, series units under the trunk
@@ -598,16 +607,16 @@ for sign in (-1, 1):
         return net if sign < 0 else mirror(0, net)[1]
 
     y_cursor = y
-    ext_x = {"z3": column_x + unit + 1.4, "z2": column_x + unit + 2.4, "vss": column_x + unit + 3.4}
+    ext_x = {"z3": column_x + unit + 1.6, "z2": column_x + unit + 2.6, "vss": column_x + unit + 3.6}
     shunts = [("z3", 4), ("z2", 3), ("vss", 5)]
     shunt_top = y_cursor
     for bottom_net, count in shunts:
         plate_top = y_cursor
         for i in range(count):
-            cy = y_cursor - MIM_PLATE - unit - i * (unit + 0.84)
+            cy = y_cursor - MIM_PLATE - unit - i * (unit + MOD_SPACING)
             mim(place(column_x), cy, unit, unit, net_of("x"), net_of(bottom_net), top_strip=False,
                 draw_plate=False)
-        plate_bottom = y_cursor - 2 * MIM_PLATE - unit - (count - 1) * (unit + 0.84)
+        plate_bottom = y_cursor - 2 * MIM_PLATE - unit - (count - 1) * (unit + MOD_SPACING)
         rect("met3", sign * (column_x - MIM_PLATE), plate_bottom, sign * (column_x + unit + MIM_PLATE),
              plate_top)
         ex = ext_x[bottom_net]
@@ -620,10 +629,10 @@ for sign in (-1, 1):
     vertical(net_of("x"), "met4", sign * (column_x + unit / 2), y_cursor + MIM_GAP, channel_top,
              unit - 0.2)
     for i in range(MOD_SERIES):
-        cy = y - MIM_PLATE - unit - i * (unit + 0.84)
+        cy = y - MIM_PLATE - unit - i * (unit + MOD_SPACING)
         mim(place(series_x), cy, unit, unit, net_of("da"), net_of("x"), top_strip=False,
             draw_plate=False)
-    series_bottom = y - 2 * MIM_PLATE - unit - (MOD_SERIES - 1) * (unit + 0.84)
+    series_bottom = y - 2 * MIM_PLATE - unit - (MOD_SERIES - 1) * (unit + MOD_SPACING)
     rect("met3", sign * (series_x - MIM_PLATE), series_bottom, sign * (series_x + unit + MIM_PLATE), y)
     vertical(net_of("x"), "met3", sign * (series_x + unit / 2), series_bottom, channel_top, 0.6)
     mod_bottom = y_cursor
@@ -672,12 +681,12 @@ def row_width(devices, longest):
 
 p_longest = max(w / nf for _, _, (w, nf) in pmos)
 p_top = top_channel_bottom - 0.6 - 0.6
-p_y0 = p_top - 0.6 - 0.33 - GATE_GAP - p_longest
+p_y0 = p_top - 1.6 - 0.33 - GATE_GAP - p_longest
 middle_top = p_y0 - 0.6
 upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(["vdd"] + out_nets)}
 middle_mid = middle_top - 0.6 - (1 + len(out_nets)) * 0.56
-lower = {net: middle_mid - 0.3 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
-middle_bottom = middle_mid - 0.6 - (1 + len(out_nets)) * 0.56
+lower = {net: middle_mid - 0.7 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
+middle_bottom = middle_mid - 1.0 - (1 + len(out_nets)) * 0.56
 n_longest = 3.4
 n_y1 = middle_bottom - 0.6
 n_bottom = n_y1 - n_longest - GATE_GAP - 0.33 - 0.6 - 0.6
@@ -696,13 +705,33 @@ for kind, devices, longest in (("p", pmos, p_longest), ("n", nmos, n_longest)):
         taps = (i == 0, i == len(devices) - 1)
         if kind == "p":
             fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body="vdd",
-                reach=middle_mid + 0.3, gate_reach=top_channel_top, well=False)
+                reach=middle_mid + 0.05, gate_reach=top_channel_top, well=False, implants=False)
         else:
             fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body="vss",
-                reach=middle_mid - 0.3, gate_reach=bottom_channel_bottom)
+                reach=middle_mid - 0.35, gate_reach=bottom_channel_bottom, implants=False)
+        if i == 0:
+            first_top = p_y0 + fw if kind == "p" else n_y1 - fw
         x += fet_width(nf) + 0.4
+    end = x - 0.4
+    last_top = p_y0 + fw if kind == "p" else n_y1 - fw
     if kind == "p":
-        rect("nwell", start - 1.3, p_y0 - 0.6, x + 0.9, p_top + 0.2)
+        rect("psdm", start - 0.125, p_y0 - 0.125, end + 0.125, p_y0 + longest + 0.125)
+
+        # n-tap strip above the gate bars keeps every p-diffusion near a tap
+        strip = p_y0 + longest + GATE_GAP + 0.33 + 0.4
+        left_tap, right_tap = start - 0.505, end + 0.505
+        rect("tap", left_tap - 0.205, strip, right_tap + 0.205, strip + 0.41)
+        rect("nsdm", left_tap - 0.33, strip - 0.125, right_tap + 0.33, strip + 0.535)
+        count = int((right_tap - left_tap) / 0.6)
+        for i in range(count + 1):
+            square("licon", left_tap + i * (right_tap - left_tap) / count, strip + 0.205, 0.17)
+        rect("li", left_tap - 0.165, strip + 0.04, right_tap + 0.165, strip + 0.37)
+        rect("li", left_tap - 0.085, first_top, left_tap + 0.085, strip + 0.2)
+        rect("li", right_tap - 0.085, last_top, right_tap + 0.085, strip + 0.2)
+        rect("nwell", start - 1.3, p_y0 - 0.6, end + 1.3, strip + 0.7)
+    else:
+        rect("nsdm", start - 0.125, n_y1 - longest - 0.125, end + 0.125, n_y1 + 0.125)
+        rect("lvtn", start - 0.18, n_y1 - longest - 0.18, end + 0.18, n_y1 + 0.18)
 
 for channel in (top_channel, upper, lower, bottom_channel):
     for net, yb in channel.items():
