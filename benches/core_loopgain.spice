@@ -1,0 +1,99 @@
+* finsco_core start-up loop gain at resonance with the transformer alone, every code
+
+.include cells/finsco_core.spice
+.include cells/finsco_xfmr.spice
+
+xcore vdd 0 da db ga gb code3 code2 code1 code0 data finsco_core
+xxfmr da db ga gb vb finsco_xfmr
+
+* 0.5 A into da and out of db
+iprobea 0 da dc 0 ac 0.5
+iprobeb 0 db dc 0 ac 0.5 180
+
+.param bit3=0 bit2=0 bit1=0 bit0=0 rbias=5k
+vsupply vdd 0 {vdd}
+
+* CENTRE TAP
+* vb comes from a copy of the bias block's replica branch, so it follows
+* process and temperature, and reaches the tap through its own resistance
+* with the bias block's 0.3 pF of decoupling.
+ireference vdd replica 10u
+xreplica replica replica replica_source 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_res replica_source 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.5
+rbias replica vb {rbias}
+cbias vb 0 0.3p
+
+* GM COPIES
+* The extracted core has lost its device names, so gm is read from copies of
+* M1 and M3 (same sizes as in cells/finsco_core.spice) held at the core's own
+* terminal voltages by ideal followers, which draw nothing from the core.
+efollow_da copy_da 0 da 0 1
+efollow_ga copy_ga 0 ga 0 1
+efollow_gb copy_gb 0 gb 0 1
+xm1copy copy_da copy_gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+xm3copy vdd copy_ga copy_da 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+
+* INPUT DRIVE
+vdata datadrive 0 0
+vcode3 code3drive 0 {bit3*vdd}
+vcode2 code2drive 0 {bit2*vdd}
+vcode1 code1drive 0 {bit1*vdd}
+vcode0 code0drive 0 {bit0*vdd}
+rdata datadrive data 1k
+rcode3 code3drive code3 1k
+rcode2 code2drive code2 1k
+rcode1 code1drive code1 1k
+rcode0 code0drive code0 1k
+
+.control
+set num_threads=1
+* The loop gain is Gn / (Gn + Re Y), after Babaie et al., section II-C:
+* Gn = (A0 gm1 + (A0 - 1) gm3) / 2 is the negative conductance the two
+* pairs present across the primary, and Y = Gloss - Gn is the primary's
+* admittance with the loop closed, read where its imaginary part is zero.
+let gain_min = 1e3
+let a0_min = 1e3
+let misses = 0
+let code = 0
+while code < 16
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam bit3 = $&bit3
+  alterparam bit2 = $&bit2
+  alterparam bit1 = $&bit1
+  alterparam bit0 = $&bit0
+  reset
+  op
+  let gm1 = @m.xm1copy.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm3 = @m.xm3copy.msky130_fd_pr__nfet_01v8_lvt[gm]
+  set opplot = $curplot
+  ac lin 281 1.8g 3.2g
+  let gm1 = {$opplot}.gm1
+  let gm3 = {$opplot}.gm3
+  let admittance = 0.5 / (v(da) - v(db))
+  let susceptance = imag(admittance)
+  let conductance = real(admittance)
+  let a0 = mag((v(ga) - v(gb)) / (v(da) - v(db)))
+  let fzero = -1
+  meas ac fzero when susceptance=0 rise=1
+  if fzero > 0
+    meas ac net find conductance at=$&fzero
+    meas ac ratio find a0 at=$&fzero
+    let negative = (ratio * gm1 + (ratio - 1) * gm3) / 2
+    let gain = negative / (negative + net)
+    echo "code $&code: loop gain $&gain, a0 $&ratio, Re Y $&net S, gm1 $&gm1, gm3 $&gm3 at $&fzero Hz"
+    let gain_min = min(gain_min, gain)
+    let a0_min = min(a0_min, ratio)
+  else
+    let misses = misses + 1
+    echo "code $&code: no resonance between 1.8 and 3.2 GHz"
+  end
+  let code = code + 1
+end
+if misses = 0
+  print gain_min a0_min
+end
+.endc
+.end
