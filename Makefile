@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/finsco.toml
-BENCHES := startup typ loopgain stress range datastep pushing
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
+ALL_CORNERS := tt,$(CORNERS)
+JOBS ?= 4
 
-.PHONY: deps tools typ corners pytest test
+.PHONY: deps tools typ corners table pytest test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -16,18 +17,24 @@ tools:
 # the whole oscillator at tt, 1.0 V, 27 C, from enable to ready and
 # through the code walk
 typ: deps tools
-	signoff sim $(CONFIG) typ --corner tt
-	@grep -E '^(t_ready|f_code|swing_mv|idd_ma|driver_swing_pct|vgs_on_min_v)' \
-	  build/signoff/finsco.sim.typ/spec/typ/tt/run.log
+	signoff sim $(CONFIG) typ --corner tt --out build/typ
+	@$(MAKE) --no-print-directory table RUN=build/typ/spec/typ/tt
 
-# every bench at every corner, for reading while designing; sign-off is
-# make test
+# typ at the other four corners, the fixed-seed mismatch run of start-up
+# and the ready threshold, repeated wakes at every corner, and pulling
 corners: deps tools
-	@for corner in $(CORNERS); do \
-	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
+	signoff sim $(CONFIG) typ --corner $(CORNERS) -j $(JOBS) --out build/corners/typ
+	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  $(MAKE) --no-print-directory table RUN=build/corners/typ/spec/typ/$$corner; \
 	done
+	signoff sim $(CONFIG) startup -j $(JOBS) --out build/corners/mismatch
+	signoff sim $(CONFIG) wake --corner $(ALL_CORNERS) -j $(JOBS) --out build/corners/wake
+	signoff sim $(CONFIG) pulling --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners/pulling
+
+table:
+	@echo "$(notdir $(RUN))"
+	@grep -hE '^(t_ready_ns|t_ready2_ns|f_code[0-9]+_ghz|swing_mv|idd_ma|driver_swing_pct) = ' \
+	  $(RUN)/run.log $(RUN)/post.log | sed 's/^/  /'
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

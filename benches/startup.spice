@@ -1,4 +1,4 @@
-* finsco start-up: wake at code 15, then code 0 from 200 ns
+* finsco start-up: wake at code 15, code 0 and back after ready, short sleep, second wake
 
 .include cells/finsco.spice
 .include benches/lib/finsco_fixture.spice
@@ -6,51 +6,86 @@
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
 ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
 
-* code 15 is the slowest start; code 0 gives the PA driver its shortest
-* half period, so it follows once ready is up at any legal time
-venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
+* Code 15 is the slowest start and code 0 gives the PA driver its shortest
+* half period; both code edges move the whole bank while ready is high.
+* The second wake follows 5 ns of sleep, again at code 15.
+.param t_wake=5n t_code0=200n t_code15=240n t_sleep=280n t_wake2=285n t_stop=440n
+.csparam t_code0={t_code0}
+.csparam t_sleep={t_sleep}
+.csparam t_wake2={t_wake2}
+venable endrive 0 pwl(0 0 {t_wake} 0 {t_wake+0.1n} {vdd} {t_sleep} {vdd} {t_sleep+0.1n} 0 {t_wake2} 0 {t_wake2+0.1n} {vdd})
 vdata datadrive 0 0
-vcode3 code3drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
-vcode2 code2drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
-vcode1 code1drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
-vcode0 code0drive 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+vcode3 code3drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t_code15+0.1n} {vdd})
+vcode2 code2drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t_code15+0.1n} {vdd})
+vcode1 code1drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t_code15+0.1n} {vdd})
+vcode0 code0drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t_code15+0.1n} {vdd})
 
-.save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vthr)
+.save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(iref) v(vthr)
 .save v(xdut.xdetector.half) v(vdd) i(vsupply) v(thresholddrive) i(vthreshold)
 .save v(endrive) i(venable) v(datadrive) i(vdata)
 .save v(code3drive) i(vcode3) v(code2drive) i(vcode2) v(code1drive) i(vcode1) v(code0drive) i(vcode0)
 .options klu
-.tran 5p 250n 0 5p
+.tran 5p {t_stop} 0 5p
 
 .control
 run
+write startup.raw v(vdd) v(en) v(ready) v(driverp) v(drivern)
 let tank = v(xdut.da) - v(xdut.db)
+let magnitude = abs(tank)
 let supply = v(vdd)[0]
 let half = supply / 2
-let ok = 1
 
-* READY
+* READY, BOTH WAKES
+* ready must be low at the end of the sleep, or the second wake has no edge
 let t_en = -1
 let t_ready = -1
+let t_en2 = -1
+let t_ready2 = -1
+let asleep = 1
 meas tran t_en when v(en)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
-if t_ready > t_en & t_en > 0
-  let t_ready_ns = (t_ready - t_en) * 1e9
+meas tran t_en2 when v(en)=half rise=2
+meas tran asleep find v(ready) at=$&t_wake2
+meas tran t_ready2 when v(ready)=half rise=1 td=$&t_wake2
+let wake1_ns = (t_ready - t_en) * 1e9
+let wake2_ns = (t_ready2 - t_en2) * 1e9
+print wake1_ns wake2_ns
+if t_ready > t_en & t_en > 0 & asleep < half & t_ready2 > t_en2 & t_en2 > 0
+  let t_ready_ns = max(wake1_ns, wake2_ns)
   print t_ready_ns
 else
-  let ok = 0
-  echo "ready never rose"
+  echo "ready did not rise on both wakes, or stayed high through the sleep"
 end
 
-* BIAS APPROACH
-* overshoot of vb before ready over its settled value at code 15
+* AMPLITUDE AT THE READY EDGE
+let edge = -1
+let tfrom = t_ready - 0.5n
+meas tran edge max magnitude from=$&tfrom to=$&t_ready
+if edge > 0
+  let ready_amplitude_mv = edge * 1e3
+  print ready_amplitude_mv
+end
+
+* BIAS APPROACH AND HEADROOM
+* overshoot of vb before ready over its settled value at code 15, the
+* headroom of vb and of the iref pin, and the largest move of vb over
+* both code edges
 let vbfinal = -1
 let vbpeak = -1
+let irefpin = -1
+let vblow = -1
+let vbhigh = -1
 meas tran vbfinal avg v(xdut.vb) from=185n to=195n
+meas tran irefpin avg v(iref) from=185n to=195n
 meas tran vbpeak max v(xdut.vb) from=$&t_en to=$&t_ready
+meas tran vblow min v(xdut.vb) from=$&t_code0 to=$&t_sleep
+meas tran vbhigh max v(xdut.vb) from=$&t_code0 to=$&t_sleep
 if vbfinal > 0 & t_ready > t_en
   let vb_overshoot_mv = (vbpeak - vbfinal) * 1e3
-  print vb_overshoot_mv
+  let vb_headroom_mv = (supply - vbfinal) * 1e3
+  let iref_headroom_mv = (supply - irefpin) * 1e3
+  let vb_code_step_mv = max(vbhigh - vbfinal, vbfinal - vblow) * 1e3
+  print vb_overshoot_mv vb_headroom_mv iref_headroom_mv vb_code_step_mv
 end
 
 * DETECTOR MARGIN
@@ -59,48 +94,12 @@ end
 let t_small = -1
 let holdpeak = -1
 let threshold = -1
-let magnitude = abs(tank)
 meas tran t_small when magnitude=10m rise=1
 if t_small > t_en
   meas tran holdpeak max v(xdut.xdetector.half) from=$&t_en to=$&t_small
   meas tran threshold avg v(vthr) from=$&t_en to=$&t_small
   let detector_margin_mv = (threshold - holdpeak) * 1e3
   print detector_margin_mv
-end
-
-* DRIVER SWING AFTER READY
-* worst of 2 ns windows at ready, before the code change and at code 0
-let worst = 1e3
-let window = 0
-while window < 4
-  if window = 0
-    let tfrom = t_ready
-  end
-  if window = 1
-    let tfrom = 193n
-  end
-  if window = 2
-    let tfrom = 215n
-  end
-  if window = 3
-    let tfrom = 247n
-  end
-  let tto = tfrom + 2n
-  let pmax = -1
-  let pmin = -1
-  let nmax = -1
-  let nmin = -1
-  meas tran pmax max v(driverp) from=$&tfrom to=$&tto
-  meas tran pmin min v(driverp) from=$&tfrom to=$&tto
-  meas tran nmax max v(drivern) from=$&tfrom to=$&tto
-  meas tran nmin min v(drivern) from=$&tfrom to=$&tto
-  let swing = 100 * min(pmax - pmin, nmax - nmin) / supply
-  let worst = min(worst, swing)
-  let window = window + 1
-end
-if ok = 1
-  let driver_swing_pct = worst
-  print driver_swing_pct
 end
 
 * POWER, CURRENT AND SWING AT CODE 15
@@ -116,7 +115,7 @@ let peak = -1
 meas tran average avg power from=$&tfrom to=$&tto
 meas tran current avg i(vsupply) from=$&tfrom to=$&tto
 meas tran peak max tank from=$&tfrom to=$&tto
-if ok = 1 & average > 0
+if average > 0 & tto > tfrom
   let power_mw = average * 1e3
   let idd_ma = -current * 1e3
   let swing_mv = peak * 1e3

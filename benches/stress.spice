@@ -1,4 +1,4 @@
-* finsco terminal stress: wake at code 0, data toggles, then code 15
+* finsco terminal stress: wake at code 0, data toggles, code 15 and back to 0 after vb has settled
 
 .include cells/finsco.spice
 .include benches/lib/finsco_fixture.spice
@@ -6,17 +6,18 @@
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
 ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
 
+* the data toggle and both code edges come after vb has settled
 venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
 vdata datadrive 0 pwl(0 0 150n 0 150.1n {vdd} 160n {vdd} 160.1n 0)
-vcode3 code3drive 0 pwl(0 0 170n 0 170.1n {vdd})
-vcode2 code2drive 0 pwl(0 0 170n 0 170.1n {vdd})
-vcode1 code1drive 0 pwl(0 0 170n 0 170.1n {vdd})
-vcode0 code0drive 0 pwl(0 0 170n 0 170.1n {vdd})
+vcode3 code3drive 0 pwl(0 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0)
+vcode2 code2drive 0 pwl(0 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0)
+vcode1 code1drive 0 pwl(0 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0)
+vcode0 code0drive 0 pwl(0 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0)
 
 * every node goes to the raw file for the terminal-pair search; interp is
 * left out because it wrote corrupt samples when tstep was below tmax
 .options klu
-.tran 5p 220n 0 5p
+.tran 5p 250n 0 5p
 
 .control
 run

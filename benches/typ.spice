@@ -24,6 +24,7 @@ vcode0 code0drive 0 pulse(0 {vdd} {t_walk+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_c
 
 .control
 run
+write typ.raw v(vdd) v(en) v(ready) v(driverp) v(drivern)
 let tank = v(xdut.da) - v(xdut.db)
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -61,10 +62,8 @@ if peak > 0
 end
 
 * CODE WALK
+* frequency over the last 12 ns of each 30 ns code
 set suffix = _ghz
-* frequency over the last 12 ns of each 30 ns code, driver swing there too
-let worst = 1e3
-let misses = 0
 let code = 0
 while code < 16
   let tfrom = 160n + code * 30n + 17n
@@ -73,14 +72,6 @@ while code < 16
   let last = -1
   meas tran first when tank=0 rise=1 td=$&tfrom
   meas tran last when tank=0 rise=25 td=$&tfrom
-  let pmax = -1
-  let pmin = -1
-  let nmax = -1
-  let nmin = -1
-  meas tran pmax max v(driverp) from=$&tfrom to=$&tto
-  meas tran pmin min v(driverp) from=$&tfrom to=$&tto
-  meas tran nmax max v(drivern) from=$&tfrom to=$&tto
-  meas tran nmin min v(drivern) from=$&tfrom to=$&tto
   if first > 0 & last > first & last < tto
     let f = 24 / (last - first) / 1e9
     if code < 10
@@ -89,30 +80,9 @@ while code < 16
       echo "f_code$&code$suffix = $&f"
     end
   else
-    let misses = misses + 1
     echo "no frequency at code $&code"
   end
-  let swing = 100 * min(pmax - pmin, nmax - nmin) / supply
-  if swing < worst
-    let worst = swing
-  end
   let code = code + 1
-end
-
-* driver swing right after ready as well
-let tfrom = t_ready
-let tto = t_ready + 2n
-meas tran pmax max v(driverp) from=$&tfrom to=$&tto
-meas tran pmin min v(driverp) from=$&tfrom to=$&tto
-meas tran nmax max v(drivern) from=$&tfrom to=$&tto
-meas tran nmin min v(drivern) from=$&tfrom to=$&tto
-let swing = 100 * min(pmax - pmin, nmax - nmin) / supply
-if swing < worst
-  let worst = swing
-end
-if misses = 0 & t_ready > 0
-  let driver_swing_pct = worst
-  print driver_swing_pct
 end
 
 * ON-SWITCH GATE DRIVE AT CODE 15

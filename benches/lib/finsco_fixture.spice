@@ -1,6 +1,6 @@
 * The deck drives endrive, datadrive and code0drive to code3drive.
 
-.param vthr_level=0.25 supply_offset=0
+.param vthr_level=0.25 supply_offset=0 driver_offset=0 driver_load=20f
 * tank floor: 0.37 uA rms in 50 ps steps is 1.4e-23 A2/Hz, and into
 * Rp / (4 C) of the 600 ohm, 0.83 pF tank that is 50 uV rms differential.
 * Each step is a breakpoint, so a shorter step costs simulation time.
@@ -23,8 +23,11 @@ rcode1 code1drive code1 1k
 rcode0 code0drive code0 1k
 
 * LOADS
-xdriverp vdd 0 lo_p driverp finsco_padriver
-xdrivern vdd 0 lo_n drivern finsco_padriver
+* the PA drivers hang from vdd through their own source, which the pulling
+* bench moves; power still reaches the bench through vsupply
+vdriver driversupply vdd {driver_offset}
+xdriverp driversupply 0 lo_p driverp finsco_padriver cload={driver_load}
+xdrivern driversupply 0 lo_n drivern finsco_padriver cload={driver_load}
 xreadyload vdd 0 ready readyload finsco_logicload
 
 .include finsco_padriver.spice
