@@ -20,13 +20,14 @@ vcode3 code3drive 0 pulse(0 {vdd} {t_first+8*t_code} 0.1n 0.1n {8*t_code-0.1n} {
 * fixed 4 ps step: the trapezoidal error of about 1 MHz is then the same
 * in every window and cancels in the step to under 1 kHz. The crossings
 * are read from the raw file, since a control-mode measure keeps only
-* seven digits (1 ps here, or 400 kHz in an 8 ns window).
-.save v(xdut.da) v(xdut.db)
+* seven digits (1 ps here, or 400 kHz in an 8 ns window). The data switch
+* gate (datab) goes with them, to show it is up as each window opens.
+.save v(xdut.da) v(xdut.db) v(xdut.xcore.xmod.datab) v(vdd)
 .options klu
 .tran 4p 1430n 0 4p
 
 .control
 run
-write datastep.raw v(xdut.da) v(xdut.db)
+write datastep.raw v(xdut.da) v(xdut.db) v(xdut.xcore.xmod.datab) v(vdd)
 .endc
 .end

@@ -67,17 +67,36 @@ def steps(time, tank, t_first, t_code, t_slot):
     return results
 
 
+def gate_drive(time, gate, supply, t_first, t_code, t_slot):
+    """Lowest switch-gate level, as a share of the supply, where a data-low window opens.
+
+    In the data-low slots the switch is on, so its gate must be up by the
+    time each read window opens.
+    """
+    if time[-1] < t_first + CODES * t_code - GAP:
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
+    opening = []
+    for code in range(CODES):
+        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
+        opening += [base + k * t_slot + GAP for k in range(0, READ_SLOTS, 2)]
+    return float(np.min(np.interp(opening, time, gate))) / supply
+
+
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"])
     deck = netlist.read_deck(folder)
     vectors = raw.read(folder / "datastep.raw")
     tank = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
-    results = steps(vectors["time"], tank, *timing(deck))
+    slots = timing(deck)
+    results = steps(vectors["time"], tank, *slots)
+    supply = float(vectors["v(vdd)"][0])
+    share = gate_drive(vectors["time"], vectors["v(xdut.xcore.xmod.datab)"], supply, *slots)
     for code, (step, drift) in enumerate(results):
         print(f"code {code}: step {step / 1e3:.1f} kHz, drift {drift / 1e3:.1f} kHz")
     print(f"step_min_khz = {min(step for step, _ in results) / 1e3:.2f}")
     print(f"step_max_khz = {max(step for step, _ in results) / 1e3:.2f}")
     print(f"null_khz = {max(drift for _, drift in results) / 1e3:.2f}")
+    print(f"switch_gate_pct = {100 * share:.1f}")
 
 
 if __name__ == "__main__":

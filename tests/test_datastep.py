@@ -75,9 +75,38 @@ def test_timing_comes_from_the_deck():
 
 def test_main_prints_figures(tmp_path, capsys):
     time, tank = carrier([450e3] * 8 + [550e3] * 8)
-    write_raw(tmp_path / "datastep.raw", {"time": time, "v(xdut.da)": tank / 2, "v(xdut.db)": -tank / 2})
+    gate = switch_gate(time, 0.2e-9)
+    vectors = {"time": time, "v(xdut.da)": tank / 2, "v(xdut.db)": -tank / 2}
+    vectors.update({"v(xdut.xcore.xmod.datab)": gate, "v(vdd)": np.ones_like(time)})
+    write_raw(tmp_path / "datastep.raw", vectors)
     (tmp_path / "run.sp").write_text(".param t_first=150n t_code=80n t_slot=8n\n")
     datastep.main(["datastep", str(tmp_path)])
     out = capsys.readouterr().out
     assert "step_min_khz = 45" in out
     assert "step_max_khz = 55" in out
+    assert "switch_gate_pct = 99.9" in out
+
+
+def switch_gate(time, tau, slow_code=None, slow_tau=None):
+    """Gate of the data switch: rises with tau in data-low slots, falls at once in data-high ones."""
+    slot = ((time - T_FIRST) // T_SLOT).astype(int)
+    since = time - T_FIRST - slot * T_SLOT
+    code = np.clip(((time - T_FIRST) // T_CODE).astype(int), 0, 15)
+    constant = np.where(code == slow_code, slow_tau, tau) if slow_code is not None else tau
+    gate = np.where(slot % 2 == 0, 1 - np.exp(-since / constant), 0.0)
+    return np.where(time >= T_FIRST, gate, 1.0)
+
+
+def test_gate_level_at_window_opening():
+    # 1.5 ns after the slot edge: 95 % with tau 0.5 ns, 52.8 % with 2 ns
+    time = np.arange(0, T_FIRST + 16 * T_CODE + 2e-9, 10e-12)
+    for tau, expected in ((0.5e-9, 0.950), (2e-9, 0.528)):
+        share = datastep.gate_drive(time, switch_gate(time, tau), 1.0, T_FIRST, T_CODE, T_SLOT)
+        assert share == pytest.approx(expected, abs=0.005)
+
+
+def test_one_slow_code_sets_the_gate_level():
+    time = np.arange(0, T_FIRST + 16 * T_CODE + 2e-9, 10e-12)
+    gate = switch_gate(time, 0.2e-9, slow_code=9, slow_tau=2e-9)
+    share = datastep.gate_drive(time, 0.9 * gate, 0.9, T_FIRST, T_CODE, T_SLOT)
+    assert share == pytest.approx(0.528, abs=0.005)
