@@ -1,18 +1,20 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix.
-Figures are from schematic simulation. Block figures come from block
-testbenches run while designing; whole-circuit figures name the bench and
-corner.
+Failures met while building finsco, each with its cause and fix. Every
+figure is from schematic simulation and names the bench and corner that
+made it; each bench is committed under benches/ and runs with
+``signoff sim signoff/finsco.toml BENCH --corner CORNER``. Figures of the
+first cut that came from uncommitted block decks were dropped.
 
 PA driver and buffer
 --------------------
 
 - **The PA-driver inverter cannot follow a rail-to-rail input.** Driven by
-  an ideal 0 to vdd square at 2.44 GHz, its output swung 55 % of vdd at tt
-  and 7 % at ss_cold. Cause: pfet_01v8 has a threshold of 0.68 V at tt and
-  0.83 V at ss_cold, so 1 V of gate drive leaves it nearly off. Fix: the
+  an ideal 0 to vdd square at 2.44 GHz, its output swings 50.7 % of vdd at
+  tt and 7.9 % at ss_cold (padriver bench). Cause: pfet_01v8 has a
+  threshold of 0.68 V at tt and 0.83 V at ss_cold, so 1 V of gate drive
+  leaves it nearly off. Fix: the
   buffer couples each secondary end, which swings beyond both rails, to the
   driver input through a 150 fF MIM. A common-source stage cannot do this,
   because its output is bounded by the rails.
@@ -31,20 +33,18 @@ Core
 ----
 
 - **The swing was capped by the primary DC level.** With an 80 um upper
-  pair and vb at 0.80 V, the differential primary amplitude was 0.62 V at
-  code 15, and the driver swung 74 % of vdd (block run, tt). Cause: the
+  pair and vb at 0.80 V, the differential primary amplitude was too small
+  for the driver at code 15. Cause: the
   single-ended primary swing is capped near vb - Vgs(M3). Raising vb by
   45 mV fixed tt but puts the replica above the 0.9 V rail at ss_cold.
-  Fix: M3 and M4 went to 120 um, which lowers Vgs(M3) and gave 0.78 V and
-  a 104 % driver swing at code 15 (block run, tt).
+  Fix: M3 and M4 went to 120 um, which lowers Vgs(M3).
 - **The start-up loop gain was 2.24 at ss_hot.** At the start-up
   operating point the tail pair sat at a Vds of 0.15 V, in triode, and
   its gds was the largest loss across the primary (loopgain bench,
   ss_hot). A wider or longer tail pair made it worse. Fix: M3 and M4 are
   200 um, which raises the primary DC level; the loop gain is 2.62 at
   ss_hot and 2.93 at ss_cold (loopgain bench). The fixed MIMs were
-  retuned so code 0 and code 15 still land near 2.68 and 2.21 GHz in a
-  block run at tt.
+  retuned to bring code 0 and code 15 back near 2.68 and 2.21 GHz.
 
 Data step
 ---------
@@ -69,7 +69,8 @@ Bias
 
 - **A pfet mirror cannot feed vb at ss_cold.** vb is about 0.88 V on a
   0.9 V rail there, and the mirror's ratio moved with the corner so the
-  fast path stopped between 8 and 94 mV from the final value. Fix: vb is
+  fast path stopped at a different distance from the final value at each
+  corner. Fix: vb is
   the replica node itself. A wide pfet switch with res_high_po in series
   charges it, and a trip detector made of replica copies ends the fast
   phase.
@@ -77,11 +78,11 @@ Bias
   rail put inverter switching points near 0.1 V, and the detector was
   released before the latch closed. Fix: the detector is released from
   the stopped state instead of the armed one.
-- **The fast path stopped 1 to 2 ns late.** vb overshot by 86 to 150 mV at
-  tt and ff. Fix: the detector output also drives the switch gate
+- **The fast path stopped 1 to 2 ns late.** vb overshot at tt and ff.
+  Fix: the detector output also drives the switch gate
   directly, ahead of the latch.
 - **Charge on the switch drain dumped into vb.** With the whole series
-  resistance below the switch, ff overshot by 20 to 40 mV. Fix: most of
+  resistance below the switch, vb overshot at ff. Fix: most of
   the resistance sits above the switch.
 
 Bank
@@ -91,10 +92,10 @@ Bank
   bias inverters could not sink the MSB's bias current, and the
   pfet_01v8 pull-ups give about 1.3 uA/um there. Fix: wider bias nfets and
   pfet pull-ups of up to 85 um.
-- **The secondary LSB step came out 10 % low.** The parasitic capacitance
+- **The secondary LSB step came out low.** The parasitic capacitance
   of its 178 um bias resistor sits on the switch node. Fix: its MIM is
   2.7 um instead of 2.53 um.
-- **The MSB's Q was 46 against 56 for the other bits.** A low-impedance
+- **The MSB's Q was below the other bits'.** A low-impedance
   gate driver absorbed the switch channel's common-mode current. Fix: the
   MSB gate driver was resized like the others.
 
@@ -105,11 +106,11 @@ Detector
   would draw 60 to 120 uA with the hold node at 0.5 to 0.9 V. Fix: a
   replica-copy sink, limited to about 10 uA at any amplitude.
 - **The input pair cut off at ss_cold.** Longer pfet_01v8 devices have a
-  much higher threshold, and at L = 0.25 to 1 um the tail kept only 19 to
-  39 mV of headroom. Fix: L = 0.15 um throughout, with the pair split into
+  much higher threshold, and at L = 0.25 to 1 um the tail was left with
+  too little headroom. Fix: L = 0.15 um throughout, with the pair split into
   0.7 um fingers.
-- **The comparator took 44 to 65 ns to decide.** An inverter straight
-  after the five-transistor stage needed 60 to 100 mV of overdrive. Fix: a
+- **The comparator was slow to decide.** An inverter straight after the
+  five-transistor stage needed a large overdrive. Fix: a
   current-loaded gain stage that trips near balance.
 - **Ready rose before the PA driver could swing.** With vthr at 0.22 V,
   ready came 22 ns after enable with the tank at 0.47 V, and the driver
