@@ -4,7 +4,7 @@ CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 ALL_CORNERS := tt,$(CORNERS)
 JOBS ?= 4
 
-.PHONY: deps tools typ corners table pytest test
+.PHONY: deps tools typ corners table crossed pytest test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,13 @@ corners: deps tools
 	signoff sim $(CONFIG) startup -j $(JOBS) --out build/corners/mismatch
 	signoff sim $(CONFIG) wake --corner $(ALL_CORNERS) -j $(JOBS) --out build/corners/wake
 	signoff sim $(CONFIG) pulling --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners/pulling
+
+# each block's shortest bench where process, supply, temperature and
+# passives cross in ways that the sign-off corners do not pair
+CROSSED := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+crossed: deps tools
+	signoff sim benches/crossed.toml loopgain range startup stress datastep \
+	  --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 table:
 	@echo "$(notdir $(RUN))"
