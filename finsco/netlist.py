@@ -65,8 +65,8 @@ def parse(text):
     return subcircuits, top
 
 
-def transistors(text):
-    """(path, drain, gate, source, bulk) of every kit MOS, with flat node names."""
+def mos_devices(text):
+    """(path, model, [drain, gate, source, bulk]) of every kit MOS, with flat node names."""
     subcircuits, top = parse(text)
     found = []
 
@@ -80,7 +80,7 @@ def transistors(text):
             if MOS.match(cell):
                 if len(nodes) != 4:
                     raise NetlistError(f"{path}: a MOS needs four nodes, has {len(nodes)}")
-                found.append((path, *nodes))
+                found.append((path, cell, nodes))
             elif cell in subcircuits:
                 ports, body = subcircuits[cell]
                 if len(ports) != len(nodes):
@@ -89,6 +89,32 @@ def transistors(text):
 
     expand(top, "", {})
     return found
+
+
+def transistors(text):
+    """(path, drain, gate, source, bulk) of every kit MOS, with flat node names."""
+    return [(path, *nodes) for path, _, nodes in mos_devices(text)]
+
+
+def with_includes(path, root):
+    """A SPICE file with every .include it makes written in place.
+
+    An include is looked up beside the including file first, then under
+    root, as ngspice and the project's decks expect.
+    """
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            name = words[1].strip("\"'")
+            target = next((base / name for base in (path.parent, Path(root)) if (base / name).is_file()), None)
+            if target is None:
+                raise NetlistError(f"{path}: included file {name} not found")
+            lines.append(with_includes(target, root))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def read_deck(folder):
