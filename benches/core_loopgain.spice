@@ -23,16 +23,6 @@ xreplica_res replica_source 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.5
 rbias replica vb {rbias}
 cbias vb 0 0.3p
 
-* GM COPIES
-* The extracted core has lost its device names, so gm is read from copies of
-* M1 and M3 (same sizes as in cells/finsco_core.spice) held at the core's own
-* terminal voltages by ideal followers, which draw nothing from the core.
-efollow_da copy_da 0 da 0 1
-efollow_ga copy_ga 0 ga 0 1
-efollow_gb copy_gb 0 gb 0 1
-xm1copy copy_da copy_gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-xm3copy vdd copy_ga copy_da 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
-
 * INPUT DRIVE
 vdata datadrive 0 0
 vcode3 code3drive 0 {bit3*vdd}
@@ -66,8 +56,8 @@ while code < 16
   alterparam bit0 = $&bit0
   reset
   op
-  let gm1 = @m.xm1copy.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let gm3 = @m.xm3copy.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm1 = @m.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm3 = @m.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
   set opplot = $curplot
   ac lin 281 1.8g 3.2g
   let gm1 = {$opplot}.gm1
