@@ -23,13 +23,13 @@ FIXED_PRIMARY = 16.75
 FIXED_SECONDARY = 3.9
 
 # BANK
-# Unit per side: MIM side, switch (w, nf), bias resistor length per bit.
-# Row order is listed from the top, so the LSB sits in the middle.
+# Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch and
+# the longest straight resistor segment. Rows are listed from the top.
 PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7),
-               res=[43.80, 21.41, 10.21, 4.62], units=[1, 2, 4, 8])
+               res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0)
 SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
-                 res=[175.25, 87.13, 43.08, 21.05], units=[1, 2, 4, 8])
-BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]
+                 res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0)
+BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
 # CODE DRIVERS (w, nf) per bit
 BIAS_N = [(0.84, 1), (1.68, 1), (3.36, 1), (6.72, 1)]
@@ -40,7 +40,7 @@ GATE_P = [(2, 1), (6, 3), (15, 5), (27, 9)]
 # DATA STEP
 # MIM counts per side and their bottom plates; 1 x 1 um units
 MOD_SERIES = 3
-MOD_SHUNTS = [("vss", 5), ("z2", 3), ("z3", 4)]
+MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 5)]  # from the top
 MOD_SWITCH = (2.0, 1)
 MOD_GROUND = (2.0, 1)
 MOD_RES = 20.0
@@ -54,12 +54,12 @@ MOD_INVERTERS = [  # name, input, output, (wp, wn)
 ]
 
 # RULES
-PITCH = 0.48      # finger pitch
 SD = 0.33         # source/drain region width
 GATE_GAP = 0.2    # diffusion to gate poly bar
 BAR = 0.4         # met2 bar height
 TRACK = 0.26      # met1 track width
 TRACK_PITCH = 0.6
+INNER_PITCH = 0.9 # x and y node tracks, wider to keep the bits apart
 RES_W = 0.35
 RES_PITCH = 0.8
 RES_HEAD = 2.08
@@ -161,13 +161,14 @@ def contacts(x, y1, y2, cut="licon"):
 
 
 def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
-        reach=None, gate_reach=None, well=True, implants=True):
+        reach=None, gate_reach=None, well=True, implants=True, length=0.15):
     """One row of fingers. regions has one net per source/drain region,
     gates one (net, side) per finger, side +1 for a gate bar above and -1
     below. reach stretches the source/drain met1 to that y, gate_reach
     runs a met1 stub from each gate bar to that y."""
     nf = len(gates)
-    x1 = x0 + nf * PITCH + SD
+    pitch = SD + length
+    x1 = x0 + nf * pitch + SD
     y1 = y0 + width
     rect("diff", x0, y0, x1, y1)
     implant = "nsdm" if kind == "n" else "psdm"
@@ -176,7 +177,7 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
         if kind == "n":
             rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
     for i, net in enumerate(regions):
-        centre = x0 + i * PITCH + SD / 2
+        centre = x0 + i * pitch + SD / 2
         contacts(centre, y0 + 0.1, y1 - 0.1)
         rect("li", centre - 0.085, y0 + 0.0, centre + 0.085, y1 - 0.0)
         contacts(centre, y0 + 0.1, y1 - 0.1, "mcon")
@@ -195,28 +196,27 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
         poly_y = y1 + GATE_GAP if side > 0 else y0 - GATE_GAP - 0.33
         chosen = [g for g in groups if g[1] == side]
         if chosen:
-            left = x0 + chosen[0][2] * PITCH + SD - 0.09
-            right = x0 + chosen[-1][3] * PITCH + SD + 0.15 + 0.09
+            left = x0 + chosen[0][2] * pitch + SD - 0.09
+            right = x0 + chosen[-1][3] * pitch + SD + length + 0.09
             rect("npc", left - 0.02, poly_y - 0.02, right + 0.02, poly_y + 0.35)
     for net, side, first, last in groups:
         poly_y = y1 + GATE_GAP if side > 0 else y0 - GATE_GAP - 0.33
-        left = x0 + first * PITCH + SD - 0.09
-        right = x0 + last * PITCH + SD + 0.15 + 0.09
+        left = x0 + first * pitch + SD - 0.09
+        right = x0 + last * pitch + SD + length + 0.09
+        tied = (first == 0 and net == regions[0]) or (last == nf - 1 and net == regions[-1])
         rect("poly", left, poly_y, right, poly_y + 0.33)
         for i in range(first, last + 1):
-            fx = x0 + i * PITCH + SD
+            fx = x0 + i * pitch + SD
             if side > 0:
-                rect("poly", fx, y0 - 0.13, fx + 0.15, poly_y + 0.1)
+                rect("poly", fx, y0 - 0.13, fx + length, poly_y + 0.1)
             else:
-                rect("poly", fx, poly_y + 0.2, fx + 0.15, y1 + 0.13)
-            square("licon", fx + 0.075, poly_y + 0.165, 0.17)
-            if not ((first == 0 and net == regions[0]) or (last == nf - 1 and net == regions[-1])):
-                square("mcon", fx + 0.075, poly_y + 0.165, 0.17)
-            if gate_reach is None and not (first == 0 and net == regions[0]) \
-                    and not (last == nf - 1 and net == regions[-1]):
-                square("via1", fx + 0.075, poly_y + 0.165, 0.15)
+                rect("poly", fx, poly_y + 0.2, fx + length, y1 + 0.13)
+            square("licon", fx + length / 2, poly_y + 0.165, 0.17)
+            if not tied:
+                square("mcon", fx + length / 2, poly_y + 0.165, 0.17)
+            if not tied and gate_reach is None:
+                square("via1", fx + length / 2, poly_y + 0.165, 0.15)
         rect("li", left, poly_y, right, poly_y + 0.33)
-        tied = (first == 0 and net == regions[0]) or (last == nf - 1 and net == regions[-1])
         if not tied:
             rect("met1", left, poly_y + 0.02, right, poly_y + 0.31)
             pins.setdefault(net, []).append((left, right, poly_y + 0.165))
@@ -247,8 +247,8 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
     return (x0, y0, x1, y1), pins
 
 
-def fet_width(nf):
-    return nf * PITCH + SD
+def fet_width(nf, length=0.15):
+    return nf * (SD + length) + SD
 
 
 def gate_bars(pins, extend=None):
@@ -380,14 +380,16 @@ half_primary = fet_width(fingers_primary) / 2
 half_secondary = fet_width(fingers_secondary) / 2
 tap_primary = half_primary + 0.5
 tap_secondary = half_secondary + 0.5
-inner_primary = [tap_primary + 0.7 + i * TRACK_PITCH for i in range(4)]
-inner_secondary = [tap_secondary + 0.7 + i * TRACK_PITCH for i in range(4)]
+inner_primary = [tap_primary + 0.7 + i * INNER_PITCH for i in range(4)]
+inner_secondary = [tap_secondary + 0.7 + i * INNER_PITCH for i in range(4)]
 mim_secondary = inner_secondary[-1] + 2.8
 gate_trunk = (mim_secondary + 0.1, mim_secondary + min(SECONDARY["mim"]) - 0.1)
 mim_primary = max(gate_trunk[1] + 0.6, FIXED_PRIMARY / 2 + 0.1 + 0.4 + 0.1)
 drain_trunk = (mim_primary + 0.1, mim_primary + PRIMARY["mim"][0] - 0.1)
-upper_fingers = 2 * UPPER["nf"] + 2
-upper_half = fet_width(upper_fingers) / 2
+for pair in (TAIL, UPPER):
+    if pair["nf"] % 4:
+        sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
+upper_half = fet_width(2 * UPPER["nf"] + 2, UPPER["l"]) / 2
 side_tracks = [upper_half + 1.2 + i * TRACK_PITCH for i in range(6)]
 outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(8)]
 OUTER_NETS = ["gate0", "gate1", "gate2", "gate3", "bias0", "bias1", "bias2", "bias3"]
@@ -397,7 +399,7 @@ TRUNK = 1.2
 
 
 def mirror(x, net):
-    swap = {"da": "db", "ga": "gb", "x": "y", "z2": "w2", "z3": "w3"}
+    swap = {"da": "db", "ga": "gb", "x": "y", "za2": "zb2", "za3": "zb3"}
     swap.update({v: k for k, v in swap.items()})
     for k in range(4):
         swap[f"xp{k}"], swap[f"yp{k}"] = f"yp{k}", f"xp{k}"
@@ -414,7 +416,7 @@ width = UPPER["w"] / UPPER["nf"]
 regions, gates = rows_of([(("ga", 1, "da"), quarter), (("gb", -1, "db"), UPPER["nf"]),
                           (("ga", 1, "da"), quarter)], "vdd")
 y0 = y - width
-box, pins = fet(-upper_half, y0, width, regions, gates, body="vss")
+box, pins = fet(-upper_half, y0, width, regions, gates, body="vss", length=UPPER["l"])
 gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
 bar("vdd", y0 + 0.6, -vdd_trunk, vdd_trunk)
 bar("da", y0 + 1.9, min(-drain_trunk[1], box[0]), box[2])
@@ -428,9 +430,9 @@ quarter = TAIL["nf"] // 2
 width = TAIL["w"] / TAIL["nf"]
 regions, gates = rows_of([(("gb", 1, "da"), quarter), (("ga", -1, "db"), TAIL["nf"]),
                           (("gb", 1, "da"), quarter)], "vss")
-tail_half = fet_width(len(gates)) / 2
+tail_half = fet_width(len(gates), TAIL["l"]) / 2
 y0 = y - width
-box, pins = fet(-tail_half, y0, width, regions, gates, body="vss")
+box, pins = fet(-tail_half, y0, width, regions, gates, body="vss", length=TAIL["l"])
 gate_bars(pins, {"gb": (0, gate_trunk[1]), "ga": (-gate_trunk[1], 0)})
 bar("vss", y0 + 0.6, -vss_trunk, vss_trunk)
 bar("da", y0 + 2.0, -drain_trunk[1], box[2])
@@ -447,16 +449,15 @@ for i in range(3):
     for j in range(int(side / 0.5)):
         square("via3", gate_trunk[0] + 0.4 + i * 0.5, y0 + 0.3 + j * 0.5, 0.2)
 y = y0 - 1.8
-trunk_ga_top = 0.0
 
 
-def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
-    """One bank half: rows of MIM, switch, MIM, then its bias resistors."""
+def bank(y, spec, half, tap_x, inner, mim_x, name):
+    """One bank: rows of MIM, switch, MIM, then its bias resistors."""
     top_y = y
     w_switch, nf = spec["switch"]
     fw = w_switch / nf
+    pitch, longest = spec["pitch"], spec["longest"]
     order = BANK_ORDER
-    xs = name[0] + "x"
     for r, bit in enumerate(order):
         y0 = y - (r + 1) * pitch + (pitch - fw) / 2
         regions = [f"x{name}{bit}" if i % 2 == 0 else f"y{name}{bit}" for i in range(nf + 1)]
@@ -494,7 +495,8 @@ def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
         tap_column(side_sign * tap_x, bar_y["vss"] - 0.3, top_y)
         for k, x in enumerate(inner):
             net = f"{'x' if side_sign < 0 else 'y'}{name}{k}"
-            vertical(net, "met1", side_sign * x, channel_bottom, top_y)
+            first_row = order.index(k)
+            vertical(net, "met1", side_sign * x, channel_bottom, y - first_row * pitch - 0.2)
 
     # resistors
     field_top = channel_bottom - 0.6
@@ -529,8 +531,7 @@ def bank(y, spec, half, tap_x, inner, mim_x, pitch, width, longest, name):
 
 # SECONDARY BANK
 secondary_top = y
-y = bank(y, SECONDARY, half_secondary, tap_secondary, inner_secondary, mim_secondary,
-         4.6, 2.9, 22.0, "s")
+y = bank(y, SECONDARY, half_secondary, tap_secondary, inner_secondary, mim_secondary, "s")
 trunk_ga_bottom = y
 
 # FIXED PRIMARY
@@ -546,10 +547,8 @@ y = y0 - 1.8
 
 # PRIMARY BANK
 primary_top = y
-primary_rows_bottom = y - len(BANK_ORDER) * 7.2
-y = bank(y, PRIMARY, half_primary, tap_primary, inner_primary, mim_primary,
-         7.2, 5.0, 11.0, "p")
-bank_bottom = y
+primary_rows_bottom = y - len(BANK_ORDER) * PRIMARY["pitch"]
+y = bank(y, PRIMARY, half_primary, tap_primary, inner_primary, mim_primary, "p")
 
 # DATA STEP
 # gate channel, devices, channel, bias resistors, then the MIM columns
@@ -557,7 +556,7 @@ mod_gate_nets = ["datab", "code2b", "code3b"]
 mod_gate_y = {net: y - 0.3 - i * 0.56 for i, net in enumerate(mod_gate_nets)}
 gate_top = y
 y = y - 0.6 - len(mod_gate_nets) * 0.56 - 0.6
-mod_nets = ["x", "y", "z2", "z3", "w2", "w3", "vss", "datahigh", "code2high", "code3high"]
+mod_nets = ["x", "y", "za2", "za3", "zb2", "zb3", "vss", "datahigh", "code2high", "code3high"]
 row_top = y
 fw = MOD_SWITCH[0] / MOD_SWITCH[1]
 y0 = row_top - fw
@@ -568,7 +567,7 @@ fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
     reach=channel_bottom, gate_reach=gate_top)
 ground_x = 3.2
 for sign in (-1, 1):
-    for k, (z, offset) in enumerate((("z2", 0.0), ("z3", 3.0))):
+    for k, (z, offset) in enumerate((("za2", 0.0), ("za3", 3.0))):
         x0 = -(ground_x + offset) - fet_width(1) if sign < 0 else ground_x + offset
         net = z if sign < 0 else mirror(0, z)[1]
         regions = [net, "vss"] if sign < 0 else ["vss", net]
@@ -577,12 +576,11 @@ for sign in (-1, 1):
 
 # resistors under the channel
 field_top = channel_bottom - 0.6
-switch_blocked = [0.0]
 blocked = [x for n, layer, x, y1, y2, w in verticals
            if layer == "met1" and y1 <= channel_top and y2 >= channel_bottom]
 left = slots_between(-1.0, -(side_tracks[0] - 1.5), blocked)
-resistors = [("x", "datahigh", MOD_RES, 2), ("z2", "code2high", MOD_RES, 2),
-             ("z3", "code3high", MOD_RES, 2)]
+resistors = [("x", "datahigh", MOD_RES, 2), ("za2", "code2high", MOD_RES, 2),
+             ("za3", "code3high", MOD_RES, 2)]
 lowest = field_top
 for sign in (-1, 1):
     slots = left if sign < 0 else [-x for x in left]
@@ -607,10 +605,9 @@ for sign in (-1, 1):
         return net if sign < 0 else mirror(0, net)[1]
 
     y_cursor = y
-    ext_x = {"z3": column_x + unit + 1.6, "z2": column_x + unit + 2.6, "vss": column_x + unit + 3.6}
-    shunts = [("z3", 4), ("z2", 3), ("vss", 5)]
-    shunt_top = y_cursor
-    for bottom_net, count in shunts:
+    # Magic wants 1.34 um from a capm to any met3 outside its plate
+    ext_x = {net: column_x + unit + 1.6 + i for i, (net, _) in enumerate(MOD_SHUNTS)}
+    for bottom_net, count in MOD_SHUNTS:
         plate_top = y_cursor
         for i in range(count):
             cy = y_cursor - MIM_PLATE - unit - i * (unit + MOD_SPACING)
@@ -622,10 +619,8 @@ for sign in (-1, 1):
         ex = ext_x[bottom_net]
         lo, hi = column_x + unit + MIM_PLATE, ex + 0.2
         rect("met3", sign * lo, plate_bottom, sign * hi, plate_bottom + 0.6)
-        vertical(net_of(bottom_net) if bottom_net != "vss" else "vss", "met3", sign * ex,
-                 plate_bottom, channel_top, 0.4)
+        vertical(net_of(bottom_net), "met3", sign * ex, plate_bottom, channel_top, 0.4)
         y_cursor = plate_bottom - MIM_GAP - 0.2
-    strip = (column_x + 0.1, column_x + unit - 0.1)
     vertical(net_of("x"), "met4", sign * (column_x + unit / 2), y_cursor + MIM_GAP, channel_top,
              unit - 0.2)
     for i in range(MOD_SERIES):
@@ -783,7 +778,10 @@ label("met3", "vdd", -vdd_trunk, bottom_edge + 0.5)
 for i, net in enumerate(["code0", "code1", "code2", "code3", "data"]):
     label("met1", net, -side_tracks[i], bottom_edge + 0.3)
 if "vb" in header:
-    sys.exit("the schematic core has vb: draw its pin and charge-cancellation devices first")
+    # the pin alone: the bank's charge-cancellation devices are not drawn yet
+    rect("met4", -0.5, -1.0, 0.5, 0.0)
+    label("met4", "vb", 0.0, -0.5)
+    print("vb is drawn as a lone pin; lvs will fail until its devices are drawn", file=sys.stderr)
 
 stitch()
 check()
