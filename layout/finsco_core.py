@@ -65,6 +65,7 @@ RES_PITCH = 0.8
 RES_HEAD = 2.08
 MIM_PLATE = 0.2   # met3 beyond capm
 MIM_GAP = 1.3     # between bottom plates
+DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
 
 LAYERS = {
@@ -385,7 +386,8 @@ inner_secondary = [tap_secondary + 0.7 + i * INNER_PITCH for i in range(4)]
 mim_secondary = inner_secondary[-1] + 2.8
 gate_trunk = (mim_secondary + 0.1, mim_secondary + min(SECONDARY["mim"]) - 0.1)
 mim_primary = max(gate_trunk[1] + 0.6, FIXED_PRIMARY / 2 + 0.1 + 0.4 + 0.1)
-drain_trunk = (mim_primary + 0.1, mim_primary + PRIMARY["mim"][0] - 0.1)
+drain_trunk = (mim_primary + PRIMARY["mim"][0] - 0.1 - DRAIN_TRUNK, mim_primary + PRIMARY["mim"][0] - 0.1)
+trunk_vias = [drain_trunk[0] + 0.4 + i * 0.5 for i in range(int((DRAIN_TRUNK - 0.6) / 0.5) + 1)]
 for pair in (TAIL, UPPER):
     if pair["nf"] % 4:
         sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
@@ -481,9 +483,9 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
     column_bottom = bottom - (2.0 if name == "p" else 0.5)
     rect("met3", mim_x - MIM_PLATE, column_bottom, mim_x + max(spec["mim"]) + MIM_PLATE, top_y + 2.0)
     if name == "p":
-        for i in range(8):
+        for x in trunk_vias:
             for j in range(3):
-                square("via3", drain_trunk[0] + 0.5 + i * 0.5, column_bottom + 0.3 + j * 0.45, 0.2)
+                square("via3", x, column_bottom + 0.3 + j * 0.45, 0.2)
 
     # channel
     nets = ["vss"] + [f"x{name}{k}" for k in range(4)] + [f"y{name}{k}" for k in range(4)] \
@@ -540,9 +542,9 @@ y = y - 1.0
 y0 = y - side
 mim(-side / 2, y0, side, side, "da", "db", reach=drain_trunk[1] - side / 2 - MIM_PLATE)
 rect("met4", -drain_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
-for i in range(8):
+for x in trunk_vias:
     for j in range(int(side / 0.5)):
-        square("via3", drain_trunk[0] + 0.5 + i * 0.5, y0 + 0.3 + j * 0.5, 0.2)
+        square("via3", x, y0 + 0.3 + j * 0.5, 0.2)
 y = y0 - 1.8
 
 # PRIMARY BANK
@@ -596,7 +598,7 @@ y = lowest - 2.0
 # MIM columns: shunts stacked on one column, series units under the trunk
 unit = 1.0
 column_x = 3.0
-series_x = mim_primary + 2.0
+series_x = (drain_trunk[0] + drain_trunk[1] - unit) / 2
 for sign in (-1, 1):
     def place(x):
         return x if sign > 0 else -x - unit
