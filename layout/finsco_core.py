@@ -372,6 +372,33 @@ def rows_of(groups, lead):
     return regions, gates
 
 
+# DRIVER ROWS
+# every pull-up and pull-down of the code drivers and the data-step inverters
+pmos, nmos = [], []
+for k in range(4):
+    pmos.append((f"code{k}", f"bias{k}", BIAS_P[k]))
+    nmos.append((f"code{k}", f"bias{k}", BIAS_N[k]))
+for k in range(4):
+    pmos.append((f"bias{k}", f"gate{k}", GATE_P[k]))
+    nmos.append((f"bias{k}", f"gate{k}", GATE_N[k]))
+for name, source, drain, (wp, wn) in MOD_INVERTERS:
+    pmos.append((source, drain, (wp, 1)))
+    nmos.append((source, drain, (wn, 1)))
+
+
+def row_width(devices, longest):
+    total = 0.0
+    for _, _, (w, nf) in devices:
+        nf = max(nf, math.ceil(w / longest - 1e-9))
+        total += fet_width(nf) + 0.4
+    return total
+
+
+p_longest = 5.0  # taller fingers are folded
+n_longest = 3.4
+driver_half = max(row_width(pmos, p_longest), row_width(nmos, n_longest)) / 2 + 0.9
+
+
 # FLOORPLAN
 # x = 0 is the differential axis: da, ga and every x node sit left,
 # db, gb and every y node right. y falls from the transformer edge at 0.
@@ -392,9 +419,11 @@ for pair in (TAIL, UPPER):
     if pair["nf"] % 4:
         sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
 upper_half = fet_width(2 * UPPER["nf"] + 2, UPPER["l"]) / 2
-side_tracks = [upper_half + 1.2 + i * TRACK_PITCH for i in range(6)]
+side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(6)]
 outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(8)]
 OUTER_NETS = ["gate0", "gate1", "gate2", "gate3", "bias0", "bias1", "bias2", "bias3"]
+INPUT_NETS = ["code0", "code1", "code2", "code3", "data"]  # left side tracks, pins at the bottom
+STEP_NETS = ["datab", "code2b", "code3b", "datahigh", "code2high", "code3high"]  # right side tracks
 vss_trunk = outer[-1] + 1.5
 vdd_trunk = vss_trunk + 2.0
 TRUNK = 1.2
@@ -638,12 +667,12 @@ for net, yb in mod_y.items():
     points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
     if net == "vss":
         points += [-vss_trunk, vss_trunk]
-    if net in ("datahigh", "code2high", "code3high"):
-        points.append(side_tracks[3 + ["datahigh", "code2high", "code3high"].index(net)])
+    if net in STEP_NETS:
+        points.append(side_tracks[STEP_NETS.index(net)])
     bar(net, yb, min(points), max(points))
 for net, yb in mod_gate_y.items():
     points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
-    points.append(side_tracks[mod_gate_nets.index(net)])
+    points.append(side_tracks[STEP_NETS.index(net)])
     bar(net, yb, min(points), max(points))
 y = mod_bottom - 2.0
 
@@ -653,30 +682,9 @@ gate_nets = ["code0", "code1", "code2", "code3", "data", "datab", "code2b", "cod
              "bias0", "bias1", "bias2", "bias3"]
 out_nets = ["bias0", "bias1", "bias2", "bias3", "gate0", "gate1", "gate2", "gate3",
             "datab", "datahigh", "code2b", "code2high", "code3b", "code3high"]
-pmos, nmos = [], []
-for k in range(4):
-    pmos.append((f"code{k}", f"bias{k}", BIAS_P[k]))
-    nmos.append((f"code{k}", f"bias{k}", BIAS_N[k]))
-for k in range(4):
-    pmos.append((f"bias{k}", f"gate{k}", GATE_P[k]))
-    nmos.append((f"bias{k}", f"gate{k}", GATE_N[k]))
-for name, source, drain, (wp, wn) in MOD_INVERTERS:
-    pmos.append((source, drain, (wp, 1 if wp <= 4 else 2)))
-    nmos.append((source, drain, (wn, 1)))
 top_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
 top_channel_top = y
 top_channel_bottom = y - 0.6 - len(gate_nets) * 0.56
-
-
-def row_width(devices, longest):
-    total = 0.0
-    for _, _, (w, nf) in devices:
-        nf = max(nf, math.ceil(w / longest - 1e-9))
-        total += fet_width(nf) + 0.4
-    return total
-
-
-p_longest = max(w / nf for _, _, (w, nf) in pmos)
 p_top = top_channel_bottom - 0.6 - 0.6
 p_y0 = p_top - 1.6 - 0.33 - GATE_GAP - p_longest
 middle_top = p_y0 - 0.6
@@ -684,7 +692,6 @@ upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(["vdd"] + out_
 middle_mid = middle_top - 0.6 - (1 + len(out_nets)) * 0.56
 lower = {net: middle_mid - 0.7 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
 middle_bottom = middle_mid - 1.0 - (1 + len(out_nets)) * 0.56
-n_longest = 3.4
 n_y1 = middle_bottom - 0.6
 n_bottom = n_y1 - n_longest - GATE_GAP - 0.33 - 0.6 - 0.6
 bottom_channel = {net: n_bottom - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
@@ -735,11 +742,10 @@ for channel in (top_channel, upper, lower, bottom_channel):
         points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
         if net in OUTER_NETS:
             points += [-outer[OUTER_NETS.index(net)], outer[OUTER_NETS.index(net)]]
-        elif net in ("code0", "code1", "code2", "code3", "data"):
-            points.append(-side_tracks[["code0", "code1", "code2", "code3", "data"].index(net)])
-        elif net in ("datab", "code2b", "code3b", "datahigh", "code2high", "code3high"):
-            points.append(side_tracks[["datab", "code2b", "code3b", "datahigh", "code2high",
-                                       "code3high"].index(net)])
+        elif net in INPUT_NETS:
+            points.append(-side_tracks[INPUT_NETS.index(net)])
+        elif net in STEP_NETS:
+            points.append(side_tracks[STEP_NETS.index(net)])
         elif net == "vdd":
             points += [-vdd_trunk, vdd_trunk]
         elif net == "vss":
@@ -747,16 +753,15 @@ for channel in (top_channel, upper, lower, bottom_channel):
         bar(net, yb, min(points), max(points))
 
 # TRACKS AND TRUNKS
-bank_top = trunk_ga_bottom
 for sign in (-1, 1):
     for i, net in enumerate(OUTER_NETS):
         vertical(net, "met1", sign * outer[i], (bottom_channel if net in bottom_channel else lower)[net] - 0.3,
                  core_bottom)
     vertical("vss", "met3", sign * vss_trunk, bottom_edge, 0.0, TRUNK)
     vertical("vdd", "met3", sign * vdd_trunk, bottom_edge, 0.0, TRUNK)
-for i, net in enumerate(["code0", "code1", "code2", "code3", "data"]):
+for i, net in enumerate(INPUT_NETS):
     vertical(net, "met1", -side_tracks[i], bottom_edge, top_channel[net] + 0.3)
-for i, net in enumerate(["datab", "code2b", "code3b", "datahigh", "code2high", "code3high"]):
+for i, net in enumerate(STEP_NETS):
     top_y = mod_gate_y[net] if net in mod_gate_y else mod_y[net]
     low_y = bottom_channel[net] if net in bottom_channel else lower[net]
     vertical(net, "met1", side_tracks[i], low_y - 0.3, top_y + 0.3)
@@ -777,19 +782,21 @@ for net, x in (("da", -(drain_trunk[0] + drain_trunk[1]) / 2), ("db", (drain_tru
     label("met4", net, x, -0.3)
 label("met3", "vss", -vss_trunk, bottom_edge + 0.5)
 label("met3", "vdd", -vdd_trunk, bottom_edge + 0.5)
-for i, net in enumerate(["code0", "code1", "code2", "code3", "data"]):
+for i, net in enumerate(INPUT_NETS):
     label("met1", net, -side_tracks[i], bottom_edge + 0.3)
 if "vb" in header:
     # the pin alone: the bank's charge-cancellation devices are not drawn yet
     rect("met4", -0.5, -1.0, 0.5, 0.0)
     label("met4", "vb", 0.0, -0.5)
     print("vb is drawn as a lone pin; lvs will fail until its devices are drawn", file=sys.stderr)
+drawn = [port for port in PORTS if port != "vb" or "vb" in header]
+if sorted(drawn) != sorted(header):
+    print(f"the schematic core's ports {header} differ from the drawn ones {drawn}", file=sys.stderr)
 
 stitch()
 check()
 if os.environ.get("FINSCO_NET_LABELS"):
     # debugging aid: every bar named, so the extracted netlist reads by net
-    top.layout().layer(69, 5)
     for net, yb, x1, x2, height in bars:
         top.shapes(layout.layer(69, 5)).insert(db.Text(net, db.Trans(grid((x1 + x2) / 2), grid(yb))))
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
