@@ -57,6 +57,7 @@ MOD_INVERTERS = [  # name, input, output, (wp, wn)
 SD = 0.33         # source/drain region width
 GATE_GAP = 0.2    # diffusion to gate poly bar
 BAR = 0.4         # met2 bar height
+CORE_BAR = 1.0    # met2 bars that carry the pairs' DC current
 TRACK = 0.26      # met1 track width
 TRACK_PITCH = 0.6
 INNER_PITCH = 0.9 # x and y node tracks, wider to keep the bits apart
@@ -119,20 +120,36 @@ def bar(net, y, x1, x2, height=BAR):
     bars.append((net, y, x1, x2, height))
 
 
+def cuts(lo, hi, size, pitch):
+    """Centres of as many cuts as fit between lo and hi, 0.1 um in."""
+    count = max(1, int((hi - lo - 0.2 - size) / pitch) + 1)
+    middle = (lo + hi) / 2
+    return [middle + (i - (count - 1) / 2) * pitch for i in range(count)]
+
+
 def stitch():
     for net, y, x1, x2, height in bars:
         for vnet, layer, x, y1, y2, width in verticals:
             if vnet != net or not (x1 - 1e-6 <= x <= x2 + 1e-6 and y1 - 1e-6 <= y <= y2 + 1e-6):
                 continue
+            left, right = max(x - width / 2, x1), min(x + width / 2, x2)
             if layer == "met1":
-                square("via1", x, y, 0.15)
-                rect("met1", x - width / 2, y - 0.2, x + width / 2, y + 0.2)
-            elif layer == "met3":
-                square("via2", x, y, 0.2)
-            else:
-                square("via2", x, y, 0.2)
-                square("met3", x, y, 0.5)
-                square("via3", x, y, 0.2)
+                for cy in cuts(y - height / 2, y + height / 2, 0.15, 0.4):
+                    square("via1", x, cy, 0.15)
+                rect("met1", x - width / 2, y - height / 2 - 0.1, x + width / 2, y + height / 2 + 0.1)
+                continue
+            xs = cuts(left, right, 0.2, 0.4)
+            ys = cuts(y - height / 2, y + height / 2, 0.2, 0.4)
+            for cx in xs:
+                for cy in ys:
+                    square("via2", cx, cy, 0.2)
+                    if layer == "met4":
+                        square("via3", cx, cy, 0.2)
+            if layer == "met4":
+                half_x = max(0.25, (xs[-1] - xs[0]) / 2 + 0.2)
+                half_y = max(0.25, (ys[-1] - ys[0]) / 2 + 0.2)
+                mid_x, mid_y = (xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2
+                rect("met3", mid_x - half_x, mid_y - half_y, mid_x + half_x, mid_y + half_y)
 
 
 def check():
@@ -449,10 +466,10 @@ regions, gates = rows_of([(("ga", 1, "da"), quarter), (("gb", -1, "db"), UPPER["
 y0 = y - width
 box, pins = fet(-upper_half, y0, width, regions, gates, body="vss", length=UPPER["l"])
 gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
-bar("vdd", y0 + 0.6, -vdd_trunk, vdd_trunk)
-bar("da", y0 + 1.9, min(-drain_trunk[1], box[0]), box[2])
-bar("db", y0 + 3.2, box[0], max(drain_trunk[1], box[2]))
-bar("vss", y0 + 4.4, -vss_trunk, vss_trunk)
+bar("vdd", y0 + 0.14 * width, -vdd_trunk, vdd_trunk, CORE_BAR)
+bar("da", y0 + 0.4 * width, min(-drain_trunk[1], box[0]), box[2], CORE_BAR)
+bar("db", y0 + 0.66 * width, box[0], max(drain_trunk[1], box[2]), CORE_BAR)
+bar("vss", y0 + 0.9 * width, -vss_trunk, vss_trunk)
 y = y0 - 2.0
 
 # TAIL PAIR
@@ -465,9 +482,9 @@ tail_half = fet_width(len(gates), TAIL["l"]) / 2
 y0 = y - width
 box, pins = fet(-tail_half, y0, width, regions, gates, body="vss", length=TAIL["l"])
 gate_bars(pins, {"gb": (0, gate_trunk[1]), "ga": (-gate_trunk[1], 0)})
-bar("vss", y0 + 0.6, -vss_trunk, vss_trunk)
-bar("da", y0 + 2.0, -drain_trunk[1], box[2])
-bar("db", y0 + 3.4, box[0], drain_trunk[1])
+bar("vss", y0 + 0.14 * width, -vss_trunk, vss_trunk, CORE_BAR)
+bar("da", y0 + 0.45 * width, min(-drain_trunk[1], box[0]), box[2], CORE_BAR)
+bar("db", y0 + 0.75 * width, box[0], max(drain_trunk[1], box[2]), CORE_BAR)
 y = y0 - 1.5
 core_bottom = y
 
