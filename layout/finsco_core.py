@@ -36,6 +36,7 @@ BIAS_N = [(0.84, 1), (1.68, 1), (3.36, 1), (6.72, 1)]
 BIAS_P = [(12, 3), (25, 5), (45, 9), (85, 17)]
 GATE_N = [(0.42, 1), (0.42, 1), (0.84, 1), (0.84, 1)]
 GATE_P = [(2, 1), (6, 3), (15, 5), (27, 9)]
+FOLD_P, FOLD_N = 5.0, 3.4  # fingers longer than this are folded
 
 # DATA STEP
 # MIM counts per side and their bottom plates; 1 x 1 um units
@@ -43,7 +44,9 @@ MOD_SERIES = 3
 MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 5)]  # from the top
 MOD_SWITCH = (2.0, 1)
 MOD_GROUND = (2.0, 1)
+MOD_UNIT = 1.0
 MOD_RES = 20.0
+MOD_LONGEST = 10.0
 MOD_INVERTERS = [  # name, input, output, (wp, wn)
     ("datainv", "data", "datab", (2, 1)),
     ("databuf", "datab", "datahigh", (8, 2)),
@@ -411,8 +414,7 @@ def row_width(devices, longest):
     return total
 
 
-p_longest = 5.0  # taller fingers are folded
-n_longest = 3.4
+p_longest, n_longest = FOLD_P, FOLD_N
 driver_half = max(row_width(pmos, p_longest), row_width(nmos, n_longest)) / 2 + 0.9
 
 
@@ -627,8 +629,9 @@ field_top = channel_bottom - 0.6
 blocked = [x for n, layer, x, y1, y2, w in verticals
            if layer == "met1" and y1 <= channel_top and y2 >= channel_bottom]
 left = slots_between(-1.0, -(side_tracks[0] - 1.5), blocked)
-resistors = [("x", "datahigh", MOD_RES, 2), ("za2", "code2high", MOD_RES, 2),
-             ("za3", "code3high", MOD_RES, 2)]
+count = segments_for(MOD_RES, MOD_LONGEST)
+resistors = [("x", "datahigh", MOD_RES, count), ("za2", "code2high", MOD_RES, count),
+             ("za3", "code3high", MOD_RES, count)]
 lowest = field_top
 for sign in (-1, 1):
     slots = left if sign < 0 else [-x for x in left]
@@ -642,7 +645,7 @@ implant_res(-spread - RES_W / 2, lowest, spread + RES_W / 2, field_top)
 y = lowest - 2.0
 
 # MIM columns: shunts stacked on one column, series units under the trunk
-unit = 1.0
+unit = MOD_UNIT
 column_x = 3.0
 series_x = (drain_trunk[0] + drain_trunk[1] - unit) / 2
 for sign in (-1, 1):
