@@ -448,13 +448,13 @@ vdd_trunk = vss_trunk + 2.0
 TRUNK = 1.2
 
 
-def mirror(x, net):
+def mirror(net):
     swap = {"da": "db", "ga": "gb", "x": "y", "za2": "zb2", "za3": "zb3"}
     swap.update({v: k for k, v in swap.items()})
     for k in range(4):
         swap[f"xp{k}"], swap[f"yp{k}"] = f"yp{k}", f"xp{k}"
         swap[f"xs{k}"], swap[f"ys{k}"] = f"ys{k}", f"xs{k}"
-    return -x, swap.get(net, net)
+    return swap.get(net, net)
 
 
 y = -1.0
@@ -567,7 +567,6 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
             vertical(net, "met1", x, y_stub, channel_top)
         spread = max(spread, max(abs(x) for x in slots[:used]))
     implant_res(-spread - RES_W / 2, lowest, spread + RES_W / 2, field_top)
-    extents = {}
     for net, yb in bar_y.items():
         points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
         if net == "vss":
@@ -619,7 +618,7 @@ ground_x = 3.2
 for sign in (-1, 1):
     for k, (z, offset) in enumerate((("za2", 0.0), ("za3", 3.0))):
         x0 = -(ground_x + offset) - fet_width(1) if sign < 0 else ground_x + offset
-        net = z if sign < 0 else mirror(0, z)[1]
+        net = z if sign < 0 else mirror(z)
         regions = [net, "vss"] if sign < 0 else ["vss", net]
         fet(x0, y0, MOD_GROUND[0], regions, [(f"code{2 + k}b", 1)], body="vss",
             reach=channel_bottom, gate_reach=gate_top)
@@ -635,7 +634,7 @@ resistors = [("x", "datahigh", MOD_RES, count), ("za2", "code2high", MOD_RES, co
 lowest = field_top
 for sign in (-1, 1):
     slots = left if sign < 0 else [-x for x in left]
-    chosen = resistors if sign < 0 else [(mirror(0, a)[1], b, c, d) for a, b, c, d in resistors]
+    chosen = resistors if sign < 0 else [(mirror(a), b, c, d) for a, b, c, d in resistors]
     stubs, used, low = resistor_field(slots, field_top, chosen)
     lowest = min(lowest, low)
     for net, x, y_stub in stubs:
@@ -653,7 +652,7 @@ for sign in (-1, 1):
         return x if sign > 0 else -x - unit
 
     def net_of(net):
-        return net if sign < 0 else mirror(0, net)[1]
+        return net if sign < 0 else mirror(net)
 
     y_cursor = y
     # Magic wants 1.34 um from a capm to any met3 outside its plate
