@@ -1,10 +1,10 @@
 .subckt finsco_bias vdd vss en iref vb
 
 * REPLICA
-* A subcircuit cannot join two ports directly, so iref reaches vb through a short poly link (16 mV at 10 uA).
-xlink iref vb vss sky130_fd_pr__res_high_po w=0.35 l=1
-xreplica vb vb replica_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 is 40 of these
-xreplica_res replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 $ 9.5 kohm, vb 0.80 V at tt
+* A subcircuit cannot join two ports directly, so iref reaches vb through a short poly link (4 mV at 10 uA).
+* No degeneration, so vb and the iref pin stay 0.15 V below vdd at ss_cold for the reference mirror.
+xlink iref vb vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+xreplica vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ M1 is about 60 of these
 xdecap vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, keeps the settling time short
 
 * SLEEP CLAMP
@@ -15,33 +15,25 @@ xclamp vb sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 p
 * FAST PATH
 * Most of the series resistance sits above the switch. The switch drain node then holds little charge
 * when the switch opens, which otherwise lands on vb as 20 to 30 mV of overshoot at ff.
-xfast_res_top vdd fast_top vss sky130_fd_pr__res_high_po w=0.35 l=12 m=4 $ 3 kohm, limits the ff slew
+xfast_res_top vdd fast_top vss sky130_fd_pr__res_high_po w=0.35 l=12 m=8 $ 1.4 kohm, limits the ff slew
 xfast vb_side fast_off fast_top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 $ 240 um for ss_cold
-xfast_res_bottom vb_side vb vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=4 $ 1.2 kohm
+xfast_res_bottom vb_side vb vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=8 $ 0.6 kohm
 xfollower vdd fast_on vb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ first 0.3 V at ss, stalls below final
 xfast_on_p fast_on fast_off vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfast_on_n fast_on fast_off vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIP DETECTOR
 * Eight groups of four replica copies, one mismatch draw per group, so 32 times the replica current.
-xdetect1 detect_drain vb detect_source1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect2 detect_drain vb detect_source2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect3 detect_drain vb detect_source3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect4 detect_drain vb detect_source4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect5 detect_drain vb detect_source5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect6 detect_drain vb detect_source6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect7 detect_drain vb detect_source7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect8 detect_drain vb detect_source8 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdetect_res1 detect_source1 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res2 detect_source2 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res3 detect_source3 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res4 detect_source4 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res5 detect_source5 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res6 detect_source6 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res7 detect_source7 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
-xdetect_res8 detect_source8 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 m=4
+xdetect1 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect2 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect3 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect4 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect5 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect6 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect7 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+xdetect8 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
 xdetect_enable detect detect_enable detect_drain vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ off once latched
-xdetect_load vdd detect vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6.1 kohm, fast phase ends 7 to 50 mV below final
+xdetect_load vdd detect vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6.1 kohm, fast phase ends just below final
 xtrip_p trip detect vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtrip_n trip detect vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, raises the threshold
 
@@ -53,6 +45,9 @@ xlatch_hold latch_down stopped vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 xlatch_trip_p latch_up trip vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlatch_en_p armed en latch_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlatch_hold_p armed stopped latch_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* While en is low armed is pulled up directly, not through the two series pfets, so the fast
+* path is armed again within 2 ns at ss_cold even after a short sleep.
+xlatch_reset_p armed en vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 xstopped_p stopped armed vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xstopped_n stopped armed vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The detector is released from stopped, not from armed, so it stays on until the latch has closed.

@@ -7,18 +7,20 @@
 .subckt finsco_core vdd vss da db ga gb code3 code2 code1 code0 data
 
 * TAIL PAIR
-* 8 x 5 um, 40 times the bias replica: about 1.35 mA at tt in class C
-xm1 da gb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
-xm2 db ga vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
+* 16 x 5 um, about 60 times the bias replica
+xm1 da gb vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
+xm2 db ga vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
 
 * UPPER PAIR
-* 40 x 5 um near weak inversion. The primary DC level vb - Vgs(M3) caps
-* the swing and sets the tail pair's Vds at start-up: at 120 um the tail
-* pair sat in triode at 0.15 V on ss_hot and its gds held the loop gain
-* to 2.2. The gates now exceed 0.25 pF per secondary end, so more of C2
-* moves with process than MIM alone would.
-xm3 vdd ga da vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
-xm4 vdd gb db vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+* 96 x 5 um, each in its own p-well over deep n-well with the body tied to
+* its source. The primary DC level vb - Vgs(M3) caps the swing and sets
+* the tail pair's Vds, and with vb held 0.15 V below vdd at ss_cold a
+* grounded body left too little of either. The deep n-well goes to vdd, and
+* its well capacitance on da and db is not in this schematic. The gates add
+* well over 0.4 pF per secondary end, so more of C2 moves with process
+* than MIM alone would.
+xm3 vdd ga da da sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=27.84 ps=38.42
+xm4 vdd gb db db sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=27.84 ps=38.42
 
 * FIXED CAPACITANCE
 * code 0 at 2.68 GHz and code 15 at 2.21 GHz at tt, with zeta near 1

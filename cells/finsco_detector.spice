@@ -1,33 +1,29 @@
 .subckt finsco_detector vdd vss en ga gb vthr ready
 
 * ENABLE
-xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenbn enb en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the hold within 2 ns at ss_cold
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RECTIFIER
-xfa vdd ga hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 uA per um, as the vb replica
+xfa vdd ga hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xfb vdd gb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xreset hold enb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BLEED
-* The sink copies the vb replica, gate on the ga/gb midpoint, so it draws about 10 uA at
-* every amplitude and the hold node idles near the replica's resistor drop.
-xmida ga mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 200 kohm across the secondary
-xmidb gb mid vss sky130_fd_pr__res_high_po w=0.35 l=100
-xsink hold mid sink vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkr sink vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5 $ 9.5 kohm, as the vb replica
+* A plain resistor, so the hold node decays with a 12 ns time constant whatever vb does.
+xbleed hold vss vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 60 kohm
 
 * DIVIDER
 * The comparator sees half the hold node, so it trips at a hold level of
 * twice vthr while its pfet pair keeps its gates near vss, where it still
 * conducts at ss_cold on 0.9 V.
-xdividertop hold half vss sky130_fd_pr__res_high_po w=0.35 l=200
-xdividerbottom half vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdividertop hold half vss sky130_fd_pr__res_high_po w=0.35 l=180
+xdividerbottom half vss vss sky130_fd_pr__res_high_po w=0.35 l=220
 
 * BIAS
 xbiasd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbiasr pbias biasen vss sky130_fd_pr__res_high_po w=0.35 l=100 $ no loop, so no start-up circuit
+xbiasr pbias biasen vss sky130_fd_pr__res_high_po w=0.35 l=60 $ no loop, so no start-up circuit
 xbiasn biasen en vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbiasoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -75,7 +71,7 @@ xcmpoff cmpout enb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 * GAIN STAGE
 xgainn decide cmpout cmpsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgainp decide pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the tail, trips near balance
-xgainoff decide en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgainoff decide en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT
 xoutp ready decide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
