@@ -15,9 +15,10 @@ xreset hold enb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 xbleed hold vss vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 60 kohm
 
 * DIVIDER
-* The comparator sees half the hold node, so it trips at a hold level of
-* twice vthr while its pfet pair keeps its gates near vss, where it still
-* conducts at ss_cold on 0.9 V.
+* The comparator sees 0.55 of the hold node, so it trips at a hold level of
+* 0.45 V while its pfet pair keeps its gates near vss, where it still
+* conducts at ss_cold on 0.9 V. The ratio follows vb, which now sits 0.15 V
+* lower at ss_cold and takes the hold level down with it.
 xdividertop hold half vss sky130_fd_pr__res_high_po w=0.35 l=180
 xdividerbottom half vss vss sky130_fd_pr__res_high_po w=0.35 l=220
 
