@@ -1,27 +1,44 @@
-.subckt finsco_bank vdd vss da db ga gb code3 code2 code1 code0
+.subckt finsco_bank vdd vss da db ga gb vb code3 code2 code1 code0
 
 * CODE DRIVERS
-* bias is the complement of gate and sets x and y (vss on, vdd off), so an on switch sees the full vdd as Vgs
-* wide pull-ups because the pfet is near threshold at ss_cold, 0.9 V (about 1.3 uA/um)
-xbiasn0 bias0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbiasp0 bias0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xgaten0 gate0 bias0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgatep0 gate0 bias0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias is the complement of gate and sets the switch nodes (vss on, vdd off), so an on switch sees the full vdd as Vgs.
+* Every pull-up is sized for ss_cold on 0.9 V, where pfet_01v8 gives about 1.3 uA/um.
+* gate and cancel hang off codeb, which keeps their load off the code pin.
+xbias0p bias0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xbias0n bias0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpre0p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xpre0n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate0p gate0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xgate0n gate0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcancel0p cancel0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcancel0n cancel0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xbiasn1 bias1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbiasp1 bias1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xgaten1 gate1 bias1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgatep1 gate1 bias1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xbias1p bias1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+xbias1n bias1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre1p codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xpre1n codeb1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate1p gate1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xgate1n gate1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcancel1p cancel1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xcancel1n cancel1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xbiasn2 bias2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xbiasp2 bias2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
-xgaten2 gate2 bias2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgatep2 gate2 bias2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74
+xbias2p bias2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+xbias2n bias2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpre2p codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
+xpre2n codeb2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xgate2p gate2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xgate2n gate2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcancel2p cancel2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcancel2n cancel2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-xbiasn3 bias3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xbiasp3 bias3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
-xgaten3 gate3 bias3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgatep3 gate3 bias3 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=9 ad=4.35 as=4.35 pd=32.9 ps=32.9
+xbias3p bias3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.15 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
+xbias3n bias3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xpre3p codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
+xpre3n codeb3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xgate3p gate3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
+xgate3n gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xcancel3p cancel3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xcancel3n cancel3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * PRIMARY UNITS
 * unit is 5.15 um MIM, switch, 5.15 um MIM, 21.6 fF step
@@ -143,5 +160,67 @@ xcsb3u6 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xcsa3u7 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms3u7 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb3u7 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+
+* CENTRE TAP CANCELLATION
+* A code edge moves every secondary switch node by a full vdd, and the winding carries that charge to vb.
+* Each secondary unit has a twin MIM from vb to a node that cancel moves the opposite way, so the charge
+* cancels during the edge and not only after it. An off dummy switch gives the twin node the same junction,
+* and the twin resistor is 1.2 times longer for the channel and overlap that the real switch node also carries.
+xrcx0 cx0 cancel0 vss sky130_fd_pr__res_high_po w=0.35 l=210.30
+xrcy0 cy0 cancel0 vss sky130_fd_pr__res_high_po w=0.35 l=210.30
+xcca0u0 vb cx0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xmc0u0 cx0 vss cy0 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb0u0 vb cy0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+
+xrcx1 cx1 cancel1 vss sky130_fd_pr__res_high_po w=0.35 l=104.56
+xrcy1 cy1 cancel1 vss sky130_fd_pr__res_high_po w=0.35 l=104.56
+xcca1u0 vb cx1 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc1u0 cx1 vss cy1 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb1u0 vb cy1 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca1u1 vb cx1 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc1u1 cx1 vss cy1 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb1u1 vb cy1 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+
+xrcx2 cx2 cancel2 vss sky130_fd_pr__res_high_po w=0.35 l=51.70
+xrcy2 cy2 cancel2 vss sky130_fd_pr__res_high_po w=0.35 l=51.70
+xcca2u0 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc2u0 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb2u0 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca2u1 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc2u1 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb2u1 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca2u2 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc2u2 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb2u2 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca2u3 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc2u3 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb2u3 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+
+xrcx3 cx3 cancel3 vss sky130_fd_pr__res_high_po w=0.35 l=25.26
+xrcy3 cy3 cancel3 vss sky130_fd_pr__res_high_po w=0.35 l=25.26
+xcca3u0 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u0 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u0 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u1 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u1 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u1 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u2 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u2 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u2 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u3 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u3 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u3 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u4 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u4 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u4 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u5 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u5 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u5 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u6 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u6 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u6 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xcca3u7 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xmc3u7 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
+xccb3u7 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 
 .ends finsco_bank

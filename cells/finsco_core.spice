@@ -4,7 +4,7 @@
 * transformer and the upper pair follows its own side, so each pair's
 * current switches direction every half period.
 
-.subckt finsco_core vdd vss da db ga gb code3 code2 code1 code0 data
+.subckt finsco_core vdd vss da db ga gb vb code3 code2 code1 code0 data
 
 * TAIL PAIR
 * 8 x 5 um, 40 times the bias replica: about 1.35 mA at tt in class C
@@ -32,7 +32,7 @@ cwiredb db vss 15f
 cwirega ga vss 10f
 cwiregb gb vss 10f
 
-xbank vdd vss da db ga gb code3 code2 code1 code0 finsco_bank
+xbank vdd vss da db ga gb vb code3 code2 code1 code0 finsco_bank
 xmod vdd vss da db data code3 code2 finsco_mod
 
 .ends finsco_core
