@@ -15,8 +15,8 @@ PORTS = ["vdd", "vss", "da", "db", "ga", "gb", "vb",
 
 # CORE PAIRS
 # (w, l, nf) as in the schematic; each row is A B B A with a dummy at each end
-TAIL = dict(w=40.0, l=0.15, nf=8)
-UPPER = dict(w=200.0, l=0.15, nf=40)
+TAIL = dict(w=80.0, l=0.15, nf=16)
+UPPER = dict(w=480.0, l=0.15, nf=96)  # each group in its own p-well, body on the source
 
 # FIXED CAPACITANCE (side in um)
 FIXED_PRIMARY = 16.75
@@ -31,29 +31,35 @@ SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
                  res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0)
 BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
-# CODE DRIVERS (w, nf) per bit
-BIAS_N = [(0.84, 1), (1.68, 1), (3.36, 1), (6.72, 1)]
-BIAS_P = [(12, 3), (25, 5), (45, 9), (85, 17)]
-GATE_N = [(0.42, 1), (0.42, 1), (0.84, 1), (0.84, 1)]
-GATE_P = [(2, 1), (6, 3), (15, 5), (27, 9)]
-FOLD_P, FOLD_N = 5.0, 3.4  # fingers longer than this are folded
+# CODE DRIVERS
+# inverter: input, output, pull-up w and pull-down w per bit
+DRIVERS = [
+    ("code", "bias", [48, 96, 192, 384], [2, 4, 8, 16]),
+    ("code", "codeb", [40, 80, 160, 320], [4, 8, 16, 32]),
+    ("codeb", "gate", [32, 64, 128, 256], [4, 8, 16, 32]),
+    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16]),
+]
+DRIVER_BLOCKS = [[3], [2, 1, 0, "step"]]  # stacked driver blocks, by bit
+FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 
 # DATA STEP
 # MIM counts per side and their bottom plates; 1 x 1 um units
 MOD_SERIES = 3
-MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 5)]  # from the top
+MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 7)]  # from the top
 MOD_SWITCH = (2.0, 1)
 MOD_GROUND = (2.0, 1)
+MOD_CLEAR = (1.0, 1)
 MOD_UNIT = 1.0
-MOD_RES = 20.0
+MOD_RES = {"x": 14.0, "za2": 20.0, "za3": 20.0}
 MOD_LONGEST = 10.0
-MOD_INVERTERS = [  # name, input, output, (wp, wn)
-    ("datainv", "data", "datab", (2, 1)),
-    ("databuf", "datab", "datahigh", (8, 2)),
-    ("code2inv", "code2", "code2b", (2, 1)),
-    ("code2buf", "code2b", "code2high", (8, 2)),
-    ("code3inv", "code3", "code3b", (2, 1)),
-    ("code3buf", "code3b", "code3high", (8, 2)),
+MOD_INVERTERS = [  # input, output, pull-up w, pull-down w
+    ("data", "datab", 16, 2),
+    ("data", "datamid", 64, 4),
+    ("datamid", "datahigh", 56, 4),
+    ("code2", "code2b", 8, 2),
+    ("code2b", "code2high", 16, 2),
+    ("code3", "code3b", 8, 2),
+    ("code3b", "code3high", 16, 2),
 ]
 
 # RULES
@@ -69,11 +75,13 @@ RES_PITCH = 0.8
 RES_HEAD = 2.08
 MIM_PLATE = 0.2   # met3 beyond capm
 MIM_GAP = 1.3     # between bottom plates
+WELL_MARGIN = 0.6 # device to the edge of its isolated p-well
+DEEP_INSIDE, DEEP_OUTSIDE = 1.03, 0.4  # nwell ring over the deep n-well edge
 DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
@@ -394,28 +402,26 @@ def rows_of(groups, lead):
 
 # DRIVER ROWS
 # every pull-up and pull-down of the code drivers and the data-step inverters
-pmos, nmos = [], []
-for k in range(4):
-    pmos.append((f"code{k}", f"bias{k}", BIAS_P[k]))
-    nmos.append((f"code{k}", f"bias{k}", BIAS_N[k]))
-for k in range(4):
-    pmos.append((f"bias{k}", f"gate{k}", GATE_P[k]))
-    nmos.append((f"bias{k}", f"gate{k}", GATE_N[k]))
-for name, source, drain, (wp, wn) in MOD_INVERTERS:
-    pmos.append((source, drain, (wp, 1)))
-    nmos.append((source, drain, (wn, 1)))
+def block_devices(bits):
+    pmos, nmos = [], []
+    for bit in bits:
+        if bit == "step":
+            pairs = MOD_INVERTERS
+        else:
+            pairs = [(f"{source}{bit}", f"{drain}{bit}", wp[bit], wn[bit])
+                     for source, drain, wp, wn in DRIVERS]
+        for source, drain, wp, wn in pairs:
+            pmos.append((source, drain, (wp, math.ceil(wp / FOLD_P - 1e-9))))
+            nmos.append((source, drain, (wn, math.ceil(wn / FOLD_N - 1e-9))))
+    return pmos, nmos
 
 
-def row_width(devices, longest):
-    total = 0.0
-    for _, _, (w, nf) in devices:
-        nf = max(nf, math.ceil(w / longest - 1e-9))
-        total += fet_width(nf) + 0.4
-    return total
+def row_width(devices):
+    return sum(fet_width(nf) + 0.4 for _, _, (w, nf) in devices)
 
 
-p_longest, n_longest = FOLD_P, FOLD_N
-driver_half = max(row_width(pmos, p_longest), row_width(nmos, n_longest)) / 2 + 0.9
+blocks = [block_devices(bits) for bits in DRIVER_BLOCKS]
+driver_half = max(max(row_width(p), row_width(n)) for p, n in blocks) / 2 + 0.9
 
 
 # FLOORPLAN
@@ -437,12 +443,14 @@ trunk_vias = [drain_trunk[0] + 0.4 + i * 0.5 for i in range(int((DRAIN_TRUNK - 0
 for pair in (TAIL, UPPER):
     if pair["nf"] % 4:
         sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
-upper_half = fet_width(2 * UPPER["nf"] + 2, UPPER["l"]) / 2
-side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(6)]
-outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(8)]
-OUTER_NETS = ["gate0", "gate1", "gate2", "gate3", "bias0", "bias1", "bias2", "bias3"]
+upper_islands = [UPPER["nf"] // 2 + 2, UPPER["nf"] + 2, UPPER["nf"] // 2 + 2]  # A, B B, A fingers
+upper_hole = [fet_width(n, UPPER["l"]) + 2 * (0.71 + WELL_MARGIN) for n in upper_islands]
+upper_half = (sum(upper_hole) + 2 * 1.0) / 2 + DEEP_INSIDE + DEEP_OUTSIDE
+side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(7)]
+outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(16)]
+OUTER_NETS = [f"{kind}{k}" for kind in ("gate", "bias", "cancel", "codeb") for k in range(4)]
 INPUT_NETS = ["code0", "code1", "code2", "code3", "data"]  # left side tracks, pins at the bottom
-STEP_NETS = ["datab", "code2b", "code3b", "datahigh", "code2high", "code3high"]  # right side tracks
+STEP_NETS = ["datab", "code2b", "code3b", "datahigh", "code2high", "code3high", "datamid"]  # right side tracks
 vss_trunk = outer[-1] + 1.5
 vdd_trunk = vss_trunk + 2.0
 TRUNK = 1.2
@@ -461,18 +469,40 @@ y = -1.0
 
 # UPPER PAIR
 # M3 (gate ga, source da) as A, M4 (gate gb, source db) as B; drains on vdd
+# Each group sits in its own p-well over one deep n-well, with its body tied
+# to its source; a 1 um nwell strip parts the wells.
 quarter = UPPER["nf"] // 2
 width = UPPER["w"] / UPPER["nf"]
-regions, gates = rows_of([(("ga", 1, "da"), quarter), (("gb", -1, "db"), UPPER["nf"]),
-                          (("ga", 1, "da"), quarter)], "vdd")
-y0 = y - width
-box, pins = fet(-upper_half, y0, width, regions, gates, body="vss", length=UPPER["l"])
-gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
+y0 = y - 2.6 - width
+holes = []
+x = -upper_half + DEEP_INSIDE + DEEP_OUTSIDE
+for (gate, side, source), count, hole in zip(
+        [("ga", 1, "da"), ("gb", -1, "db"), ("ga", 1, "da")],
+        [quarter, UPPER["nf"], quarter], upper_hole):
+    regions, gates = rows_of([((gate, side, source), count)], "vdd")
+    box, pins = fet(x + 0.71 + WELL_MARGIN, y0, width, regions, gates, body=source,
+                    length=UPPER["l"])
+    gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
+    holes.append((x, y0 - GATE_GAP - 0.33 - WELL_MARGIN, x + hole, y0 + width + GATE_GAP + 0.33 + WELL_MARGIN))
+    x += hole + 1.0
+deep = (holes[0][0] - DEEP_INSIDE, holes[0][1] - DEEP_INSIDE, holes[-1][2] + DEEP_INSIDE, holes[0][3] + DEEP_INSIDE)
+ring = db.Region(db.Box(grid(deep[0] - DEEP_OUTSIDE), grid(deep[1] - DEEP_OUTSIDE),
+                        grid(deep[2] + DEEP_OUTSIDE), grid(deep[3] + DEEP_OUTSIDE)))
+for hole in holes:
+    ring -= db.Region(db.Box(*(grid(v) for v in hole)))
+top.shapes(index["nwell"]).insert(ring)
+rect("dnwell", *deep)
+for tx in (deep[0] + 0.2, deep[2] - 0.2):
+    rect("tap", tx - 0.205, holes[0][1], tx + 0.205, holes[0][3])
+    rect("nsdm", tx - 0.33, holes[0][1] - 0.125, tx + 0.33, holes[0][3] + 0.125)
+    contacts(tx, holes[0][1] + 0.1, holes[0][3] - 0.1)
+    rect("li", tx - 0.085, holes[0][1], tx + 0.085, holes[0][3])
+    contacts(tx, holes[0][1] + 0.1, holes[0][3] - 0.1, "mcon")
+    vertical("vdd", "met1", tx, holes[0][1], holes[0][3])
 bar("vdd", y0 + 0.14 * width, -vdd_trunk, vdd_trunk, CORE_BAR)
-bar("da", y0 + 0.4 * width, min(-drain_trunk[1], box[0]), box[2], CORE_BAR)
-bar("db", y0 + 0.66 * width, box[0], max(drain_trunk[1], box[2]), CORE_BAR)
-bar("vss", y0 + 0.9 * width, -vss_trunk, vss_trunk)
-y = y0 - 2.0
+bar("da", y0 + 0.45 * width, -upper_half, upper_half, CORE_BAR)
+bar("db", y0 + 0.75 * width, -upper_half, upper_half, CORE_BAR)
+y = holes[0][1] - DEEP_INSIDE - DEEP_OUTSIDE - 1.0
 
 # TAIL PAIR
 # M1 (gate gb, drain da) as A, M2 (gate ga, drain db) as B
@@ -614,8 +644,12 @@ mod_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(mod_nets)}
 channel_bottom = channel_top - 0.6 - len(mod_nets) * 0.56
 fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
     reach=channel_bottom, gate_reach=gate_top)
-ground_x = 3.2
+ground_x = 5.0
 for sign in (-1, 1):
+    x0 = -2.2 - fet_width(1) if sign < 0 else 2.2
+    regions = ["x", "vss"] if sign < 0 else ["vss", "y"]
+    fet(x0, y0 + fw - MOD_CLEAR[0], MOD_CLEAR[0], regions, [("datab", 1)], body="vss",
+        reach=channel_bottom, gate_reach=gate_top)
     for k, (z, offset) in enumerate((("za2", 0.0), ("za3", 3.0))):
         x0 = -(ground_x + offset) - fet_width(1) if sign < 0 else ground_x + offset
         net = z if sign < 0 else mirror(z)
@@ -628,9 +662,8 @@ field_top = channel_bottom - 0.6
 blocked = [x for n, layer, x, y1, y2, w in verticals
            if layer == "met1" and y1 <= channel_top and y2 >= channel_bottom]
 left = slots_between(-1.0, -(side_tracks[0] - 1.5), blocked)
-count = segments_for(MOD_RES, MOD_LONGEST)
-resistors = [("x", "datahigh", MOD_RES, count), ("za2", "code2high", MOD_RES, count),
-             ("za3", "code3high", MOD_RES, count)]
+resistors = [(net, high, MOD_RES[net], segments_for(MOD_RES[net], MOD_LONGEST))
+             for net, high in (("x", "datahigh"), ("za2", "code2high"), ("za3", "code3high"))]
 lowest = field_top
 for sign in (-1, 1):
     slots = left if sign < 0 else [-x for x in left]
@@ -697,93 +730,109 @@ y = mod_bottom - 2.0
 
 # CODE DRIVERS
 # gates from the outer channels, drains into the middle channel
-gate_nets = ["code0", "code1", "code2", "code3", "data", "datab", "code2b", "code3b",
-             "bias0", "bias1", "bias2", "bias3"]
-out_nets = ["bias0", "bias1", "bias2", "bias3", "gate0", "gate1", "gate2", "gate3",
-            "datab", "datahigh", "code2b", "code2high", "code3b", "code3high"]
-top_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
-top_channel_top = y
-top_channel_bottom = y - 0.6 - len(gate_nets) * 0.56
-p_top = top_channel_bottom - 0.6 - 0.6
-p_y0 = p_top - 1.6 - 0.33 - GATE_GAP - p_longest
-middle_top = p_y0 - 0.6
-upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(["vdd"] + out_nets)}
-middle_mid = middle_top - 0.6 - (1 + len(out_nets)) * 0.56
-lower = {net: middle_mid - 0.7 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
-middle_bottom = middle_mid - 1.0 - (1 + len(out_nets)) * 0.56
-n_y1 = middle_bottom - 0.6
-n_bottom = n_y1 - n_longest - GATE_GAP - 0.33 - 0.6 - 0.6
-bottom_channel = {net: n_bottom - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
-bottom_channel_bottom = n_bottom - 0.6 - len(gate_nets) * 0.56
-bottom_edge = bottom_channel_bottom - 1.0
 
-for kind, devices, longest in (("p", pmos, p_longest), ("n", nmos, n_longest)):
-    x = -row_width(devices, longest) / 2
-    start = x
-    for i, (gate, drain, (w, nf)) in enumerate(devices):
-        nf = max(nf, math.ceil(w / longest - 1e-9))
-        fw = round(w / nf, 3)
-        lead = "vdd" if kind == "p" else "vss"
-        regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
-        taps = (i == 0, i == len(devices) - 1)
+
+def driver_block(y, pmos, nmos):
+    gate_nets = sorted({gate for gate, _, _ in pmos})
+    out_nets = sorted({drain for _, drain, _ in pmos})
+    top_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
+    top_channel_top = y
+    top_channel_bottom = y - 0.6 - len(gate_nets) * 0.56
+    p_top = top_channel_bottom - 1.2
+    p_y0 = p_top - 1.6 - 0.33 - GATE_GAP - FOLD_P
+    middle_top = p_y0 - 0.6
+    upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(["vdd"] + out_nets)}
+    middle_mid = middle_top - 0.6 - (1 + len(out_nets)) * 0.56
+    lower = {net: middle_mid - 0.7 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
+    middle_bottom = middle_mid - 1.0 - (1 + len(out_nets)) * 0.56
+    n_y1 = middle_bottom - 0.6
+    n_bottom = n_y1 - FOLD_N - GATE_GAP - 0.33 - 1.2
+    bottom_channel = {net: n_bottom - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
+    bottom_channel_bottom = n_bottom - 0.6 - len(gate_nets) * 0.56
+
+    for kind, devices, longest in (("p", pmos, FOLD_P), ("n", nmos, FOLD_N)):
+        x = -row_width(devices) / 2
+        start = x
+        for i, (gate, drain, (w, nf)) in enumerate(devices):
+            fw = round(w / nf, 3)
+            lead = "vdd" if kind == "p" else "vss"
+            regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
+            taps = (i == 0, i == len(devices) - 1)
+            if kind == "p":
+                fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body="vdd",
+                    reach=middle_mid + 0.05, gate_reach=top_channel_top, well=False, implants=False)
+            else:
+                fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body="vss",
+                    reach=middle_mid - 0.35, gate_reach=bottom_channel_bottom, implants=False)
+            if i == 0:
+                first_top = p_y0 + fw if kind == "p" else n_y1 - fw
+            x += fet_width(nf) + 0.4
+        end = x - 0.4
+        last_top = p_y0 + fw if kind == "p" else n_y1 - fw
         if kind == "p":
-            fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body="vdd",
-                reach=middle_mid + 0.05, gate_reach=top_channel_top, well=False, implants=False)
+            rect("psdm", start - 0.125, p_y0 - 0.125, end + 0.125, p_y0 + longest + 0.125)
+
+            # n-tap strip above the gate bars keeps every p-diffusion near a tap
+            strip = p_y0 + longest + GATE_GAP + 0.33 + 0.4
+            left_tap, right_tap = start - 0.505, end + 0.505
+            rect("tap", left_tap - 0.205, strip, right_tap + 0.205, strip + 0.41)
+            rect("nsdm", left_tap - 0.33, strip - 0.125, right_tap + 0.33, strip + 0.535)
+            count = int((right_tap - left_tap) / 0.6)
+            for i in range(count + 1):
+                square("licon", left_tap + i * (right_tap - left_tap) / count, strip + 0.205, 0.17)
+            rect("li", left_tap - 0.165, strip + 0.04, right_tap + 0.165, strip + 0.37)
+            rect("li", left_tap - 0.085, first_top, left_tap + 0.085, strip + 0.2)
+            rect("li", right_tap - 0.085, last_top, right_tap + 0.085, strip + 0.2)
+            rect("nwell", start - 1.3, p_y0 - 0.6, end + 1.3, strip + 0.7)
         else:
-            fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body="vss",
-                reach=middle_mid - 0.35, gate_reach=bottom_channel_bottom, implants=False)
-        if i == 0:
-            first_top = p_y0 + fw if kind == "p" else n_y1 - fw
-        x += fet_width(nf) + 0.4
-    end = x - 0.4
-    last_top = p_y0 + fw if kind == "p" else n_y1 - fw
-    if kind == "p":
-        rect("psdm", start - 0.125, p_y0 - 0.125, end + 0.125, p_y0 + longest + 0.125)
+            rect("nsdm", start - 0.125, n_y1 - longest - 0.125, end + 0.125, n_y1 + 0.125)
+            rect("lvtn", start - 0.18, n_y1 - longest - 0.18, end + 0.18, n_y1 + 0.18)
 
-        # n-tap strip above the gate bars keeps every p-diffusion near a tap
-        strip = p_y0 + longest + GATE_GAP + 0.33 + 0.4
-        left_tap, right_tap = start - 0.505, end + 0.505
-        rect("tap", left_tap - 0.205, strip, right_tap + 0.205, strip + 0.41)
-        rect("nsdm", left_tap - 0.33, strip - 0.125, right_tap + 0.33, strip + 0.535)
-        count = int((right_tap - left_tap) / 0.6)
-        for i in range(count + 1):
-            square("licon", left_tap + i * (right_tap - left_tap) / count, strip + 0.205, 0.17)
-        rect("li", left_tap - 0.165, strip + 0.04, right_tap + 0.165, strip + 0.37)
-        rect("li", left_tap - 0.085, first_top, left_tap + 0.085, strip + 0.2)
-        rect("li", right_tap - 0.085, last_top, right_tap + 0.085, strip + 0.2)
-        rect("nwell", start - 1.3, p_y0 - 0.6, end + 1.3, strip + 0.7)
-    else:
-        rect("nsdm", start - 0.125, n_y1 - longest - 0.125, end + 0.125, n_y1 + 0.125)
-        rect("lvtn", start - 0.18, n_y1 - longest - 0.18, end + 0.18, n_y1 + 0.18)
+    for channel in (top_channel, upper, lower, bottom_channel):
+        for net, yb in channel.items():
+            points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
+            if net in OUTER_NETS:
+                points += [-outer[OUTER_NETS.index(net)], outer[OUTER_NETS.index(net)]]
+            elif net in INPUT_NETS:
+                points.append(-side_tracks[INPUT_NETS.index(net)])
+            elif net in STEP_NETS:
+                points.append(side_tracks[STEP_NETS.index(net)])
+            elif net == "vdd":
+                points += [-vdd_trunk, vdd_trunk]
+            elif net == "vss":
+                points += [-vss_trunk, vss_trunk]
+            bar(net, yb, min(points), max(points))
+    return bottom_channel_bottom - 2.0, top_channel, upper, lower, bottom_channel
 
-for channel in (top_channel, upper, lower, bottom_channel):
-    for net, yb in channel.items():
-        points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
-        if net in OUTER_NETS:
-            points += [-outer[OUTER_NETS.index(net)], outer[OUTER_NETS.index(net)]]
-        elif net in INPUT_NETS:
-            points.append(-side_tracks[INPUT_NETS.index(net)])
-        elif net in STEP_NETS:
-            points.append(side_tracks[STEP_NETS.index(net)])
-        elif net == "vdd":
-            points += [-vdd_trunk, vdd_trunk]
-        elif net == "vss":
-            points += [-vss_trunk, vss_trunk]
-        bar(net, yb, min(points), max(points))
+
+channels = []
+driver_top = y
+for pmos, nmos in blocks:
+    y, *block_channels = driver_block(y, pmos, nmos)
+    channels.append(block_channels)
+bottom_edge = y + 1.0
+
+
+def lowest_bar(net):
+    return min(channel[net] for block in channels for channel in block if net in channel)
+
+
+def highest_bar(net):
+    return max(channel[net] for block in channels for channel in block if net in channel)
+
 
 # TRACKS AND TRUNKS
 for sign in (-1, 1):
     for i, net in enumerate(OUTER_NETS):
-        vertical(net, "met1", sign * outer[i], (bottom_channel if net in bottom_channel else lower)[net] - 0.3,
-                 core_bottom)
+        vertical(net, "met1", sign * outer[i], lowest_bar(net) - 0.3,
+                 core_bottom if not net.startswith("codeb") else driver_top)
     vertical("vss", "met3", sign * vss_trunk, bottom_edge, 0.0, TRUNK)
     vertical("vdd", "met3", sign * vdd_trunk, bottom_edge, 0.0, TRUNK)
 for i, net in enumerate(INPUT_NETS):
-    vertical(net, "met1", -side_tracks[i], bottom_edge, top_channel[net] + 0.3)
+    vertical(net, "met1", -side_tracks[i], bottom_edge, highest_bar(net) + 0.3)
 for i, net in enumerate(STEP_NETS):
-    top_y = mod_gate_y[net] if net in mod_gate_y else mod_y[net]
-    low_y = bottom_channel[net] if net in bottom_channel else lower[net]
-    vertical(net, "met1", side_tracks[i], low_y - 0.3, top_y + 0.3)
+    top_y = mod_gate_y.get(net, mod_y.get(net, highest_bar(net)))
+    vertical(net, "met1", side_tracks[i], lowest_bar(net) - 0.3, top_y + 0.3)
 gate_width = gate_trunk[1] - gate_trunk[0]
 drain_width = drain_trunk[1] - drain_trunk[0]
 vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
