@@ -299,6 +299,20 @@ def tap_column(x, y1, y2, net="vss"):
     vertical(net, "met1", x, y1, y2)
 
 
+def tap_strip(left, right, y, implant, reach):
+    """A horizontal tap on li from the tap column at left to the one at right;
+    reach is the y (or a y per end) where those columns end."""
+    ends = reach if isinstance(reach, tuple) else (reach, reach)
+    rect("tap", left - 0.205, y, right + 0.205, y + 0.41)
+    rect(implant, left - 0.33, y - 0.125, right + 0.33, y + 0.535)
+    count = int((right - left) / 0.6)
+    for i in range(count + 1):
+        square("licon", left + i * (right - left) / count, y + 0.205, 0.17)
+    rect("li", left - 0.165, y + 0.04, right + 0.165, y + 0.37)
+    for x, end in zip((left, right), ends):
+        rect("li", x - 0.085, min(end, y + 0.2), x + 0.085, max(end, y + 0.2))
+
+
 def mim(x1, y1, side_x, side_y, top_net, bottom_net, reach=0.0, top_strip=True, draw_plate=True):
     """MIM with capm at (x1, y1). The bottom plate reaches sideways by reach
     (negative to the left) as a met3 vertical for vias from bars."""
@@ -389,13 +403,13 @@ def rows_of(groups, lead):
     """Finger gates and region nets for an A B B A row with end dummies.
     groups is [(gate, drain), ...] by group, lead the net shared at group
     ends, and a group of n fingers starts and ends on lead."""
-    gates = [(lead, -1)]
+    gates = [(lead, -groups[0][0][1])]
     regions = [lead, lead]
     for (gate, side, other), count in groups:
         for i in range(count):
             gates.append((gate, side))
             regions.append(other if i % 2 == 0 else lead)
-    gates.append((lead, -1))
+    gates.append((lead, -groups[-1][0][1]))
     regions.append(lead)
     return regions, gates
 
@@ -483,7 +497,11 @@ for (gate, side, source), count, hole in zip(
     box, pins = fet(x + 0.71 + WELL_MARGIN, y0, width, regions, gates, body=source,
                     length=UPPER["l"])
     gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
-    holes.append((x, y0 - GATE_GAP - 0.33 - WELL_MARGIN, x + hole, y0 + width + GATE_GAP + 0.33 + WELL_MARGIN))
+    # p-tap strip on the dummies' side keeps every finger near a body tap
+    strip = y0 - GATE_GAP - 0.33 - 0.4 - 0.41 if side > 0 else y0 + width + GATE_GAP + 0.33 + 0.4
+    tap_strip(box[0] - 0.505, box[2] + 0.505, strip, "psdm", y0 if side > 0 else y0 + width)
+    holes.append((x, y0 - GATE_GAP - 0.33 - 0.81 - WELL_MARGIN, x + hole,
+                  y0 + width + GATE_GAP + 0.33 + 0.81 + WELL_MARGIN))
     x += hole + 1.0
 deep = (holes[0][0] - DEEP_INSIDE, holes[0][1] - DEEP_INSIDE, holes[-1][2] + DEEP_INSIDE, holes[0][3] + DEEP_INSIDE)
 ring = db.Region(db.Box(grid(deep[0] - DEEP_OUTSIDE), grid(deep[1] - DEEP_OUTSIDE),
@@ -644,9 +662,9 @@ mod_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(mod_nets)}
 channel_bottom = channel_top - 0.6 - len(mod_nets) * 0.56
 fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
     reach=channel_bottom, gate_reach=gate_top)
-ground_x = 5.0
+ground_x = 5.6
 for sign in (-1, 1):
-    x0 = -2.2 - fet_width(1) if sign < 0 else 2.2
+    x0 = -2.6 - fet_width(1) if sign < 0 else 2.6
     regions = ["x", "vss"] if sign < 0 else ["vss", "y"]
     fet(x0, y0 + fw - MOD_CLEAR[0], MOD_CLEAR[0], regions, [("datab", 1)], body="vss",
         reach=channel_bottom, gate_reach=gate_top)
@@ -774,19 +792,13 @@ def driver_block(y, pmos, nmos):
 
             # n-tap strip above the gate bars keeps every p-diffusion near a tap
             strip = p_y0 + longest + GATE_GAP + 0.33 + 0.4
-            left_tap, right_tap = start - 0.505, end + 0.505
-            rect("tap", left_tap - 0.205, strip, right_tap + 0.205, strip + 0.41)
-            rect("nsdm", left_tap - 0.33, strip - 0.125, right_tap + 0.33, strip + 0.535)
-            count = int((right_tap - left_tap) / 0.6)
-            for i in range(count + 1):
-                square("licon", left_tap + i * (right_tap - left_tap) / count, strip + 0.205, 0.17)
-            rect("li", left_tap - 0.165, strip + 0.04, right_tap + 0.165, strip + 0.37)
-            rect("li", left_tap - 0.085, first_top, left_tap + 0.085, strip + 0.2)
-            rect("li", right_tap - 0.085, last_top, right_tap + 0.085, strip + 0.2)
+            tap_strip(start - 0.505, end + 0.505, strip, "nsdm", (first_top, last_top))
             rect("nwell", start - 1.3, p_y0 - 0.6, end + 1.3, strip + 0.7)
         else:
             rect("nsdm", start - 0.125, n_y1 - longest - 0.125, end + 0.125, n_y1 + 0.125)
             rect("lvtn", start - 0.18, n_y1 - longest - 0.18, end + 0.18, n_y1 + 0.18)
+            strip = n_y1 - longest - GATE_GAP - 0.33 - 0.4 - 0.41
+            tap_strip(start - 0.505, end + 0.505, strip, "psdm", (first_top, last_top))
 
     for channel in (top_channel, upper, lower, bottom_channel):
         for net, yb in channel.items():
