@@ -9,7 +9,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "finsco_core.gds")
 
 # PORTS
-# The core's port order; vb is drawn once the schematic core has it.
 PORTS = ["vdd", "vss", "da", "db", "ga", "gb", "vb",
          "code3", "code2", "code1", "code0", "data"]
 
@@ -29,6 +28,8 @@ PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7),
                res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0)
 SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
                  res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0)
+CANCEL = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
+              res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0)  # twins of the secondary units
 BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
 # CODE DRIVERS
@@ -550,7 +551,11 @@ y = y0 - 1.8
 
 
 def bank(y, spec, half, tap_x, inner, mim_x, name):
-    """One bank: rows of MIM, switch, MIM, then its bias resistors."""
+    """One bank: rows of MIM, switch, MIM, then its bias resistors. The
+    cancellation twins (name "c") have both top plates on vb and an off
+    switch."""
+    twin = name == "c"
+    drive = "cancel" if twin else "bias"
     top_y = y
     w_switch, nf = spec["switch"]
     fw = w_switch / nf
@@ -559,25 +564,33 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
     for r, bit in enumerate(order):
         y0 = y - (r + 1) * pitch + (pitch - fw) / 2
         regions = [f"x{name}{bit}" if i % 2 == 0 else f"y{name}{bit}" for i in range(nf + 1)]
-        fet(-half, y0, fw, regions, [(f"gate{bit}", 1)] * nf, taps=(False, False), body="vss")
+        gate = "vss" if twin else f"gate{bit}"
+        fet(-half, y0, fw, regions, [(gate, 1)] * nf, taps=(False, False), body="vss")
         gate_y = y0 + fw + GATE_GAP + 0.165
-        bar(f"gate{bit}", gate_y, -outer[3], outer[3], 0.33)
+        reach = tap_x if twin else outer[3]
+        bar(gate, gate_y, -reach, reach, 0.33)
         side = spec["mim"][bit]
         cy = y0 + fw / 2
-        mim(-mim_x - side, cy - side / 2, side, side, "da" if name == "p" else "ga",
+        top = {"p": "da", "s": "ga", "c": "vb"}[name]
+        mim(-mim_x - side, cy - side / 2, side, side, top,
             f"x{name}{bit}", reach=mim_x - (inner[-1] + 0.6) - MIM_PLATE)
-        # the schematic puts the y side's top plate on the switch, so the
-        # bottom plates share one met3 column on db or gb
-        mim(mim_x, cy - side / 2, side, side, f"y{name}{bit}", "db" if name == "p" else "gb",
-            draw_plate=False)
-        ext = inner[-1] + 1.0
-        rect("met4", ext - 0.3, cy - side / 2 + 0.1, mim_x + 0.1, cy + side / 2 - 0.1)
-        verticals.append((f"y{name}{bit}", "met4", ext, cy - side / 2 + 0.1, cy + side / 2 - 0.1, 0.6))
+        if twin:
+            mim(mim_x, cy - side / 2, side, side, "vb", f"y{name}{bit}",
+                reach=-(mim_x - (inner[-1] + 0.6) - MIM_PLATE))
+        else:
+            # the schematic puts the y side's top plate on the switch, so the
+            # bottom plates share one met3 column on db or gb
+            mim(mim_x, cy - side / 2, side, side, f"y{name}{bit}", "db" if name == "p" else "gb",
+                draw_plate=False)
+            ext = inner[-1] + 1.0
+            rect("met4", ext - 0.3, cy - side / 2 + 0.1, mim_x + 0.1, cy + side / 2 - 0.1)
+            verticals.append((f"y{name}{bit}", "met4", ext, cy - side / 2 + 0.1, cy + side / 2 - 0.1, 0.6))
         bar(f"x{name}{bit}", y0 + 0.25 * fw, -(inner[-1] + 1.0), half)
         bar(f"y{name}{bit}", y0 + 0.75 * fw, -half, inner[-1] + 1.0)
     bottom = y - len(order) * pitch
     column_bottom = bottom - (2.0 if name == "p" else 0.5)
-    rect("met3", mim_x - MIM_PLATE, column_bottom, mim_x + max(spec["mim"]) + MIM_PLATE, top_y + 2.0)
+    if not twin:
+        rect("met3", mim_x - MIM_PLATE, column_bottom, mim_x + max(spec["mim"]) + MIM_PLATE, top_y + 2.0)
     if name == "p":
         for x in trunk_vias:
             for j in range(3):
@@ -585,7 +598,7 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
 
     # channel
     nets = ["vss"] + [f"x{name}{k}" for k in range(4)] + [f"y{name}{k}" for k in range(4)] \
-        + [f"bias{k}" for k in range(4)]
+        + [f"{drive}{k}" for k in range(4)]
     channel_top = bottom - 0.6
     bar_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(nets)}
     channel_bottom = channel_top - 0.6 - len(nets) * 0.56
@@ -604,8 +617,8 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
     resistors_left, resistors_right = [], []
     for k in range(4):
         count = segments_for(spec["res"][k], longest)
-        resistors_left.append((f"x{name}{k}", f"bias{k}", spec["res"][k], count))
-        resistors_right.append((f"y{name}{k}", f"bias{k}", spec["res"][k], count))
+        resistors_left.append((f"x{name}{k}", f"{drive}{k}", spec["res"][k], count))
+        resistors_right.append((f"y{name}{k}", f"{drive}{k}", spec["res"][k], count))
     lowest = field_top
     spread = 0.0
     for slots, resistors in ((left, resistors_left), (right, resistors_right)):
@@ -619,9 +632,8 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
         points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
         if net == "vss":
             points += [-vss_trunk, vss_trunk]
-        if net.startswith("bias"):
-            k = int(net[-1])
-            points += [-outer[4 + k], outer[4 + k]]
+        if net in OUTER_NETS:
+            points += [-outer[OUTER_NETS.index(net)], outer[OUTER_NETS.index(net)]]
         bar(net, yb, min(points), max(points))
     return lowest - 1.0
 
@@ -630,6 +642,15 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
 secondary_top = y
 y = bank(y, SECONDARY, half_secondary, tap_secondary, inner_secondary, mim_secondary, "s")
 trunk_ga_bottom = y
+
+# CANCELLATION TWINS
+# vb reaches both columns' top plates on its own met4 trunks
+cancel_top = y
+mim_cancel = gate_trunk[1] + 0.6
+vb_trunk = (mim_cancel + 0.1, mim_cancel + min(CANCEL["mim"]) - 0.1)
+bar("vb", y - 0.5, -(vb_trunk[0] + vb_trunk[1]) / 2, (vb_trunk[0] + vb_trunk[1]) / 2)
+y = bank(y - 2.5, CANCEL, half_secondary, tap_secondary, inner_secondary, mim_cancel, "c")
+cancel_rows_bottom = cancel_top - 2.5 - len(BANK_ORDER) * CANCEL["pitch"]
 
 # FIXED PRIMARY
 side = FIXED_PRIMARY
@@ -848,6 +869,9 @@ for i, net in enumerate(STEP_NETS):
 gate_width = gate_trunk[1] - gate_trunk[0]
 drain_width = drain_trunk[1] - drain_trunk[0]
 vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
+for sign in (-1, 1):
+    vertical("vb", "met4", sign * (vb_trunk[0] + vb_trunk[1]) / 2, cancel_rows_bottom, 0.0,
+             vb_trunk[1] - vb_trunk[0])
 vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, secondary_top + 1.8, 0.0, gate_width)
 vertical("da", "met4", -(drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
 vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, primary_top + 1.8, 0.0, drain_width)
@@ -864,14 +888,9 @@ label("met3", "vss", -vss_trunk, bottom_edge + 0.5)
 label("met3", "vdd", -vdd_trunk, bottom_edge + 0.5)
 for i, net in enumerate(INPUT_NETS):
     label("met1", net, -side_tracks[i], bottom_edge + 0.3)
-if "vb" in header:
-    # the pin alone: the bank's charge-cancellation devices are not drawn yet
-    rect("met4", -0.5, -1.0, 0.5, 0.0)
-    label("met4", "vb", 0.0, -0.5)
-    print("vb is drawn as a lone pin; lvs will fail until its devices are drawn", file=sys.stderr)
-drawn = [port for port in PORTS if port != "vb" or "vb" in header]
-if sorted(drawn) != sorted(header):
-    print(f"the schematic core's ports {header} differ from the drawn ones {drawn}", file=sys.stderr)
+label("met4", "vb", (vb_trunk[0] + vb_trunk[1]) / 2, -0.3)
+if header != PORTS:
+    print(f"the schematic core's ports {header} differ from the drawn ones {PORTS}", file=sys.stderr)
 
 stitch()
 check()
