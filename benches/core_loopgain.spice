@@ -3,7 +3,7 @@
 .include cells/finsco_core.spice
 .include cells/finsco_xfmr.spice
 
-xcore vdd 0 da db ga gb code3 code2 code1 code0 data finsco_core
+xcore vdd 0 da db ga gb vb code3 code2 code1 code0 data finsco_core
 xxfmr da db ga gb vb finsco_xfmr
 
 * 0.5 A into da and out of db
