@@ -18,8 +18,7 @@ vsupply vdd 0 {vdd}
 * process and temperature, and reaches the tap through its own resistance
 * with the bias block's 0.3 pF of decoupling.
 ireference vdd replica 10u
-xreplica replica replica replica_source 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_res replica_source 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.5
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 rbias replica vb {rbias}
 cbias vb 0 0.3p
 
