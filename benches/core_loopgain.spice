@@ -58,7 +58,7 @@ while code < 16
   let gm1 = @m.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
   let gm3 = @m.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
   set opplot = $curplot
-  ac lin 281 1.8g 3.2g
+  ac lin 341 1.5g 3.2g
   let gm1 = {$opplot}.gm1
   let gm3 = {$opplot}.gm3
   let admittance = 0.5 / (v(da) - v(db))
@@ -77,7 +77,7 @@ while code < 16
     let a0_min = min(a0_min, ratio)
   else
     let misses = misses + 1
-    echo "code $&code: no resonance between 1.8 and 3.2 GHz"
+    echo "code $&code: no resonance between 1.5 and 3.2 GHz"
   end
   let code = code + 1
 end
