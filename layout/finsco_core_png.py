@@ -28,5 +28,7 @@ while not iterator.at_end():
         node.visible = False
     iterator.next()
 view.zoom_fit()
-view.save_image(PNG, 420, 2400)
+box = view.active_cellview().cell.bbox()
+width = 640
+view.save_image(PNG, width, int(width * box.height() / box.width()))
 print(f"{PNG}: {os.path.getsize(PNG) // 1024} kB")
