@@ -23,9 +23,10 @@ xm3 vdd ga da da sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=69.6 as=71.05
 xm4 vdd gb db db sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=27.84 ps=38.42
 
 * FIXED CAPACITANCE
-* code 0 at 2.68 GHz and code 15 at 2.21 GHz at tt, with zeta near 1
-xfixedsecondary ga gb sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xfixedprimary da db sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+* The M3 and M4 gates already hold more than the secondary's share of the
+* tank, so only the primary has a trim MIM, sized for equal margin on
+* coarse_low at ff and coarse_high at ss.
+xfixedprimary da db sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * WIRE LOAD ESTIMATES
 * core routing to the transformer ports and the banks, estimated

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed once before any circuit was drawn, by reviewers who
 had only the specification and the plan. They worked concrete cases by hand
-and reported faults they could show. The table keeps each finding, what we
-changed and what now covers it. Severity is the reviewers' own.
+and reported faults they could show. The first circuit was then reviewed
+by a reviewer who had no part in it, from the specification, the plan, the
+netlists and the logs and raw files of a clean-clone sign-off run (R10 to
+R17). The table keeps each finding, what we changed and what now covers
+it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
