@@ -18,8 +18,8 @@ TAIL = dict(w=80.0, l=0.15, nf=16)
 UPPER = dict(w=480.0, l=0.15, nf=96)  # each group in its own p-well, body on the source
 
 # FIXED CAPACITANCE (side in um)
-FIXED_PRIMARY = 16.75
-FIXED_SECONDARY = 3.9
+FIXED_PRIMARY = 8.5
+FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 
 # BANK
 # Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch and
@@ -540,14 +540,15 @@ y = y0 - 1.5
 core_bottom = y
 
 # FIXED SECONDARY
-side = FIXED_SECONDARY
-y0 = y - side
-mim(-side / 2, y0, side, side, "ga", "gb", reach=(gate_trunk[1] - side / 2) - MIM_PLATE)
-rect("met4", -gate_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
-for i in range(3):
-    for j in range(int(side / 0.5)):
-        square("via3", gate_trunk[0] + 0.4 + i * 0.5, y0 + 0.3 + j * 0.5, 0.2)
-y = y0 - 1.8
+if FIXED_SECONDARY:
+    side = FIXED_SECONDARY
+    y0 = y - side
+    mim(-side / 2, y0, side, side, "ga", "gb", reach=(gate_trunk[1] - side / 2) - MIM_PLATE)
+    rect("met4", -gate_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
+    for i in range(3):
+        for j in range(int(side / 0.5)):
+            square("via3", gate_trunk[0] + 0.4 + i * 0.5, y0 + 0.3 + j * 0.5, 0.2)
+    y = y0 - 1.8
 
 
 def bank(y, spec, half, tap_x, inner, mim_x, name):
@@ -595,6 +596,11 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
         for x in trunk_vias:
             for j in range(3):
                 square("via3", x, column_bottom + 0.3 + j * 0.45, 0.2)
+    if name == "s":
+        # gb lands on the shared bottom plate column above the first row
+        for x in cuts(gate_trunk[0], gate_trunk[1], 0.2, 0.5):
+            for j in range(3):
+                square("via3", x, top_y + 0.5 + j * 0.45, 0.2)
 
     # channel
     nets = ["vss"] + [f"x{name}{k}" for k in range(4)] + [f"y{name}{k}" for k in range(4)] \
@@ -872,7 +878,7 @@ vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.
 for sign in (-1, 1):
     vertical("vb", "met4", sign * (vb_trunk[0] + vb_trunk[1]) / 2, cancel_rows_bottom, 0.0,
              vb_trunk[1] - vb_trunk[0])
-vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, secondary_top + 1.8, 0.0, gate_width)
+vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, secondary_top + 0.2, 0.0, gate_width)
 vertical("da", "met4", -(drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
 vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, primary_top + 1.8, 0.0, drain_width)
 vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, primary_rows_bottom - 0.3,
