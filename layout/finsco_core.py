@@ -76,7 +76,9 @@ RES_PITCH = 0.8
 RES_HEAD = 2.08
 MIM_PLATE = 0.2   # met3 beyond capm
 MIM_GAP = 1.3     # between bottom plates
-WELL_MARGIN = 0.6 # device to the edge of its isolated p-well
+TAP_WELL = 0.13   # p+ tap to the nwell around an isolated p-well
+GATE_WELL = 0.1   # gate bar to that nwell
+STRIP_GAP = 0.25  # dummy gate bar to the p-tap strip
 DEEP_INSIDE, DEEP_OUTSIDE = 1.03, 0.4  # nwell ring over the deep n-well edge
 DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
@@ -459,7 +461,7 @@ for pair in (TAIL, UPPER):
     if pair["nf"] % 4:
         sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
 upper_islands = [UPPER["nf"] // 2 + 2, UPPER["nf"] + 2, UPPER["nf"] // 2 + 2]  # A, B B, A fingers
-upper_hole = [fet_width(n, UPPER["l"]) + 2 * (0.71 + WELL_MARGIN) for n in upper_islands]
+upper_hole = [fet_width(n, UPPER["l"]) + 2 * (0.71 + TAP_WELL) for n in upper_islands]
 upper_half = (sum(upper_hole) + 2 * 1.0) / 2 + DEEP_INSIDE + DEEP_OUTSIDE
 side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(7)]
 outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(16)]
@@ -495,16 +497,21 @@ for (gate, side, source), count, hole in zip(
         [("ga", 1, "da"), ("gb", -1, "db"), ("ga", 1, "da")],
         [quarter, UPPER["nf"], quarter], upper_hole):
     regions, gates = rows_of([((gate, side, source), count)], "vdd")
-    box, pins = fet(x + 0.71 + WELL_MARGIN, y0, width, regions, gates, body=source,
+    box, pins = fet(x + 0.71 + TAP_WELL, y0, width, regions, gates, body=source,
                     length=UPPER["l"])
     gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
     # p-tap strip on the dummies' side keeps every finger near a body tap
-    strip = y0 - GATE_GAP - 0.33 - 0.4 - 0.41 if side > 0 else y0 + width + GATE_GAP + 0.33 + 0.4
+    strip = y0 - GATE_GAP - 0.33 - STRIP_GAP - 0.41 if side > 0 else y0 + width + GATE_GAP + 0.33 + STRIP_GAP
     tap_strip(box[0] - 0.505, box[2] + 0.505, strip, "psdm", y0 if side > 0 else y0 + width)
-    holes.append((x, y0 - GATE_GAP - 0.33 - 0.81 - WELL_MARGIN, x + hole,
-                  y0 + width + GATE_GAP + 0.33 + 0.81 + WELL_MARGIN))
+
+    # each well is cut to the rules, to keep its junction to the deep n-well small
+    tap_edge = GATE_GAP + 0.33 + STRIP_GAP + 0.41 + TAP_WELL
+    gate_edge = GATE_GAP + 0.33 + GATE_WELL
+    below, above = (tap_edge, gate_edge) if side > 0 else (gate_edge, tap_edge)
+    holes.append((x, y0 - below, x + hole, y0 + width + above))
     x += hole + 1.0
-deep = (holes[0][0] - DEEP_INSIDE, holes[0][1] - DEEP_INSIDE, holes[-1][2] + DEEP_INSIDE, holes[0][3] + DEEP_INSIDE)
+hole_bottom, hole_top = min(h[1] for h in holes), max(h[3] for h in holes)
+deep = (holes[0][0] - DEEP_INSIDE, hole_bottom - DEEP_INSIDE, holes[-1][2] + DEEP_INSIDE, hole_top + DEEP_INSIDE)
 ring = db.Region(db.Box(grid(deep[0] - DEEP_OUTSIDE), grid(deep[1] - DEEP_OUTSIDE),
                         grid(deep[2] + DEEP_OUTSIDE), grid(deep[3] + DEEP_OUTSIDE)))
 for hole in holes:
@@ -512,16 +519,16 @@ for hole in holes:
 top.shapes(index["nwell"]).insert(ring)
 rect("dnwell", *deep)
 for tx in (deep[0] + 0.2, deep[2] - 0.2):
-    rect("tap", tx - 0.205, holes[0][1], tx + 0.205, holes[0][3])
-    rect("nsdm", tx - 0.33, holes[0][1] - 0.125, tx + 0.33, holes[0][3] + 0.125)
-    contacts(tx, holes[0][1] + 0.1, holes[0][3] - 0.1)
-    rect("li", tx - 0.085, holes[0][1], tx + 0.085, holes[0][3])
-    contacts(tx, holes[0][1] + 0.1, holes[0][3] - 0.1, "mcon")
-    vertical("vdd", "met1", tx, holes[0][1], holes[0][3])
+    rect("tap", tx - 0.205, hole_bottom, tx + 0.205, hole_top)
+    rect("nsdm", tx - 0.33, hole_bottom - 0.125, tx + 0.33, hole_top + 0.125)
+    contacts(tx, hole_bottom + 0.1, hole_top - 0.1)
+    rect("li", tx - 0.085, hole_bottom, tx + 0.085, hole_top)
+    contacts(tx, hole_bottom + 0.1, hole_top - 0.1, "mcon")
+    vertical("vdd", "met1", tx, hole_bottom, hole_top)
 bar("vdd", y0 + 0.14 * width, -vdd_trunk, vdd_trunk, CORE_BAR)
 bar("da", y0 + 0.45 * width, -upper_half, upper_half, CORE_BAR)
 bar("db", y0 + 0.75 * width, -upper_half, upper_half, CORE_BAR)
-y = holes[0][1] - DEEP_INSIDE - DEEP_OUTSIDE - 1.0
+y = hole_bottom - DEEP_INSIDE - DEEP_OUTSIDE - 1.0
 
 # TAIL PAIR
 # M1 (gate gb, drain da) as A, M2 (gate ga, drain db) as B
