@@ -68,7 +68,8 @@ SD = 0.33         # source/drain region width
 GATE_GAP = 0.2    # diffusion to gate poly bar
 BAR = 0.4         # met2 bar height
 CORE_BAR = 1.0    # met2 bars that carry the pairs' DC current
-TRACK = 0.26      # met1 track width
+TRACK = 0.26      # met1 track width, and the pad under every via1
+FINGER_TRACK = 0.23  # met1 on source and drain regions, as narrow as the mcon allows
 TRACK_PITCH = 0.6
 INNER_PITCH = 0.9 # x and y node tracks, wider to keep the bits apart
 RES_W = 0.35
@@ -81,6 +82,7 @@ GATE_WELL = 0.1   # gate bar to that nwell
 STRIP_GAP = 0.25  # dummy gate bar to the p-tap strip
 DEEP_INSIDE, DEEP_OUTSIDE = 1.03, 0.4  # nwell ring over the deep n-well edge
 DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
+VB_TRUNK = 0.8    # centred on the twins' column, clear of the da, db, ga and gb trunks
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
 
 LAYERS = {
@@ -150,7 +152,8 @@ def stitch():
             if layer == "met1":
                 for cy in cuts(y - height / 2, y + height / 2, 0.15, 0.4):
                     square("via1", x, cy, 0.15)
-                rect("met1", x - width / 2, y - height / 2 - 0.1, x + width / 2, y + height / 2 + 0.1)
+                pad = max(width, TRACK) / 2
+                rect("met1", x - pad, y - height / 2 - 0.1, x + pad, y + height / 2 + 0.1)
                 continue
             xs = cuts(left, right, 0.2, 0.4)
             ys = cuts(y - height / 2, y + height / 2, 0.2, 0.4)
@@ -214,7 +217,7 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
         rect("li", centre - 0.085, y0 + 0.0, centre + 0.085, y1 - 0.0)
         contacts(centre, y0 + 0.1, y1 - 0.1, "mcon")
         vertical(net, "met1", centre, min(y0, reach if reach is not None else y0),
-                 max(y1, reach if reach is not None else y1))
+                 max(y1, reach if reach is not None else y1), FINGER_TRACK)
 
     # gate bars by group of equal net and side
     groups = []
@@ -660,7 +663,8 @@ trunk_ga_bottom = y
 # vb reaches both columns' top plates on its own met4 trunks
 cancel_top = y
 mim_cancel = gate_trunk[1] + 0.6
-vb_trunk = (mim_cancel + 0.1, mim_cancel + min(CANCEL["mim"]) - 0.1)
+vb_middle = mim_cancel + min(CANCEL["mim"]) / 2
+vb_trunk = (vb_middle - VB_TRUNK / 2, vb_middle + VB_TRUNK / 2)
 bar("vb", y - 0.5, -(vb_trunk[0] + vb_trunk[1]) / 2, (vb_trunk[0] + vb_trunk[1]) / 2)
 y = bank(y - 2.5, CANCEL, half_secondary, tap_secondary, inner_secondary, mim_cancel, "c")
 cancel_rows_bottom = cancel_top - 2.5 - len(BANK_ORDER) * CANCEL["pitch"]
