@@ -15,13 +15,14 @@ vcode0 code0drive 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
 
 .save v(xdut.da) v(xdut.db)
 .options klu
-.tran 5p 200n 0 5p
+.tran 5p 230n 0 5p
 
 .control
 run
 let tank = v(xdut.da) - v(xdut.db)
 
-* 30 cycles from 140 ns (code 15) and from 180 ns (code 0)
+* 30 cycles from 140 ns (code 15) and from 195 ns (code 0), each well
+* after vb and the bank have settled
 let first = -1
 let last = -1
 meas tran first when tank=0 rise=1 td=140n
@@ -33,8 +34,8 @@ end
 
 let first = -1
 let last = -1
-meas tran first when tank=0 rise=1 td=180n
-meas tran last when tank=0 rise=31 td=180n
+meas tran first when tank=0 rise=1 td=195n
+meas tran last when tank=0 rise=31 td=195n
 if first > 0 & last > first
   let f_high_ghz = 30 / (last - first) / 1e9
   print f_high_ghz

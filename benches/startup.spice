@@ -69,17 +69,25 @@ end
 * BIAS APPROACH AND HEADROOM
 * overshoot of vb before ready over its settled value at code 15, the
 * headroom of vb and of the iref pin, and the largest move of vb over
-* both code edges
+* both code edges. The move is taken on 1 ns averages, because vb
+* carries ripple at twice the carrier.
 let vbfinal = -1
 let vbpeak = -1
 let irefpin = -1
-let vblow = -1
-let vbhigh = -1
 meas tran vbfinal avg v(xdut.vb) from=185n to=195n
 meas tran irefpin avg v(iref) from=185n to=195n
 meas tran vbpeak max v(xdut.vb) from=$&t_en to=$&t_ready
-meas tran vblow min v(xdut.vb) from=$&t_code0 to=$&t_sleep
-meas tran vbhigh max v(xdut.vb) from=$&t_code0 to=$&t_sleep
+let vblow = 1e3
+let vbhigh = -1e3
+let tfrom = t_code0
+while tfrom < t_sleep - 1n
+  let tto = tfrom + 1n
+  let vbmean = -1
+  meas tran vbmean avg v(xdut.vb) from=$&tfrom to=$&tto
+  let vblow = min(vblow, vbmean)
+  let vbhigh = max(vbhigh, vbmean)
+  let tfrom = tto
+end
 if vbfinal > 0 & t_ready > t_en
   let vb_overshoot_mv = (vbpeak - vbfinal) * 1e3
   let vb_headroom_mv = (supply - vbfinal) * 1e3

@@ -6,8 +6,12 @@
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
 ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
 
-* 100 ps edges; wake at 5 ns, walk from 160 ns, sleep 640 to 660 ns
-.param t_walk=160n t_code=30n t_sleep=640n t_wake2=660n
+* 100 ps edges; wake at 5 ns, walk from 160 ns, sleep 800 to 820 ns.
+* Each code is read over its last 12 ns, 28 ns after its edge, where the
+* bank and vb have settled.
+.param t_walk=160n t_code=40n t_sleep=800n t_wake2=820n t_stop=980n
+.csparam t_walk={t_walk}
+.csparam t_code={t_code}
 venable endrive 0 pwl(0 0 5n 0 5.1n {vdd} {t_sleep} {vdd} {t_sleep+0.1n} 0 {t_wake2} 0 {t_wake2+0.1n} {vdd})
 vdata datadrive 0 0
 * code 8 until the walk, then 0 to 15 and hold 15
@@ -20,7 +24,7 @@ vcode0 code0drive 0 pulse(0 {vdd} {t_walk+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_c
 .save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vdd) i(vsupply)
 .save v(xdut.xcore.xbank.gate3) v(xdut.xcore.xbank.xp3) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xp0)
 .options klu
-.tran 5p 820n 0 5p
+.tran 5p {t_stop} 0 5p
 
 .control
 run
@@ -50,7 +54,7 @@ end
 
 * SWING AND CURRENT AT CODE 8
 let start = t_ready + 10n
-let stop = 155n
+let stop = t_walk - 5n
 let peak = -1
 let current = 0
 meas tran peak max tank from=$&start to=$&stop
@@ -62,18 +66,18 @@ if peak > 0
 end
 
 * CODE WALK
-* frequency over the last 12 ns of each 30 ns code
+* frequency over the last 12 ns of each code
 set suffix = _ghz
 let code = 0
 while code < 16
-  let tfrom = 160n + code * 30n + 17n
+  let tfrom = t_walk + (code + 1) * t_code - 12n
   let tto = tfrom + 12n
   let first = -1
   let last = -1
   meas tran first when tank=0 rise=1 td=$&tfrom
-  meas tran last when tank=0 rise=25 td=$&tfrom
+  meas tran last when tank=0 rise=21 td=$&tfrom
   if first > 0 & last > first & last < tto
-    let f = 24 / (last - first) / 1e9
+    let f = 20 / (last - first) / 1e9
     if code < 10
       echo "f_code0$&code$suffix = $&f"
     else
@@ -86,7 +90,7 @@ while code < 16
 end
 
 * ON-SWITCH GATE DRIVE AT CODE 15
-let tfrom = 160n + 15 * 30n + 17n
+let tfrom = t_walk + 16 * t_code - 12n
 let tto = tfrom + 12n
 let vgs3 = v(xdut.xcore.xbank.gate3) - v(xdut.xcore.xbank.xp3)
 let vgs0 = v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xp0)
