@@ -84,6 +84,8 @@ DEEP_INSIDE, DEEP_OUTSIDE = 1.03, 0.4  # nwell ring over the deep n-well edge
 DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
 VB_TRUNK = 0.8    # centred on the twins' column, clear of the da, db, ga and gb trunks
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
+MOD_DEVICE_GAP = 2.195  # diffusion to diffusion across two p-taps
+MOD_TWIN_GAP = 2.2
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -693,25 +695,43 @@ gate_top = y
 y = y - 0.6 - len(mod_gate_nets) * 0.56 - 0.6
 mod_nets = ["x", "y", "za2", "za3", "zb2", "zb3", "vss", "datahigh", "code2high", "code3high"]
 row_top = y
-fw = MOD_SWITCH[0] / MOD_SWITCH[1]
-y0 = row_top - fw
-channel_top = y0 - 0.6
+tallest = max(w / nf for w, nf in (MOD_SWITCH, MOD_CLEAR, MOD_GROUND))
+channel_top = row_top - tallest - 0.6
 mod_y = {net: channel_top - 0.3 - i * 0.56 for i, net in enumerate(mod_nets)}
 channel_bottom = channel_top - 0.6 - len(mod_nets) * 0.56
-fet(-fet_width(1) / 2, y0, fw, ["x", "y"], [("datab", 1)], body="vss",
-    reach=channel_bottom, gate_reach=gate_top)
-ground_x = 5.6
-for sign in (-1, 1):
-    x0 = -2.6 - fet_width(1) if sign < 0 else 2.6
-    regions = ["x", "vss"] if sign < 0 else ["vss", "y"]
-    fet(x0, y0 + fw - MOD_CLEAR[0], MOD_CLEAR[0], regions, [("datab", 1)], body="vss",
-        reach=channel_bottom, gate_reach=gate_top)
-    for k, (z, offset) in enumerate((("za2", 0.0), ("za3", 3.0))):
-        x0 = -(ground_x + offset) - fet_width(1) if sign < 0 else ground_x + offset
-        net = z if sign < 0 else mirror(z)
-        regions = [net, "vss"] if sign < 0 else ["vss", net]
-        fet(x0, y0, MOD_GROUND[0], regions, [(f"code{2 + k}b", 1)], body="vss",
+
+
+def alternate(first, second, nf):
+    return [first if i % 2 == 0 else second for i in range(nf + 1)]
+
+
+def mod_pair(inner, size, regions, gate):
+    """A device on the x side whose diffusion ends inner from the axis, and
+    its mirror twin; returns where the twins' diffusion ends outside."""
+    w, nf = size
+    fw = w / nf
+    width = fet_width(nf)
+    for sign in (-1, 1):
+        nets = regions if sign < 0 else [mirror(net) for net in reversed(regions)]
+        x0 = -inner - width if sign < 0 else inner
+        fet(x0, row_top - fw, fw, nets, [(gate, 1)] * nf, body="vss",
             reach=channel_bottom, gate_reach=gate_top)
+    return inner + width
+
+
+# An even finger count cannot mirror onto itself, so the switch is then drawn
+# as two twins of half its width.
+w, nf = MOD_SWITCH
+if nf % 2:
+    fw = w / nf
+    fet(-fet_width(nf) / 2, row_top - fw, fw, alternate("x", "y", nf), [("datab", 1)] * nf,
+        body="vss", reach=channel_bottom, gate_reach=gate_top)
+    edge = fet_width(nf) / 2
+else:
+    edge = mod_pair(MOD_TWIN_GAP / 2, (w / 2, nf // 2), alternate("x", "y", nf // 2), "datab")
+edge = mod_pair(edge + MOD_DEVICE_GAP, MOD_CLEAR, alternate("x", "vss", MOD_CLEAR[1]), "datab")
+for k, z in enumerate(("za2", "za3")):
+    edge = mod_pair(edge + MOD_DEVICE_GAP, MOD_GROUND, alternate(z, "vss", MOD_GROUND[1]), f"code{2 + k}b")
 
 # resistors under the channel
 field_top = channel_bottom - 0.6
