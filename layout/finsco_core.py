@@ -24,22 +24,29 @@ FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 # BANK
 # Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch and
 # the longest straight resistor segment. Rows are listed from the top.
-PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7),
+PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7), drive="bias",
                res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0)
-SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
+SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="bias",
                  res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0)
-CANCEL = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3),
+CANCEL = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="cancel",
               res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0)  # twins of the secondary units
 BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
 # CODE DRIVERS
-# inverter: input, output, pull-up w and pull-down w per bit
+# inverter: input, output, pull-up w and pull-down w per bit, pull-up supply
 DRIVERS = [
-    ("code", "bias", [48, 96, 192, 384], [2, 4, 8, 16]),
-    ("code", "codeb", [40, 80, 160, 320], [4, 8, 16, 32]),
-    ("codeb", "gate", [32, 64, 128, 256], [4, 8, 16, 32]),
-    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16]),
+    ("code", "bias", [48, 96, 192, 384], [2, 4, 8, 16], "vdd"),
+    ("code", "codeb", [40, 80, 160, 320], [4, 8, 16, 32], "vdd"),
+    ("codeb", "gate", [32, 64, 128, 256], [4, 8, 16, 32], "vdd"),
+    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16], "vdd"),
 ]
+OUTER_KINDS = ["gate", "bias", "cancel", "codeb"]  # driver outputs on the outer tracks, inside first
+SUPPLIES = ["vdd"]  # pull-up supplies, each in its own nwell
+
+# RAIL
+# A divider (top and bottom resistors, um of res_high_po) with its decoupling
+# MIMs (sides in um) under the drivers; None where the schematic has no rail.
+RAIL = None
 DRIVER_BLOCKS = [[3], [2, 1, 0, "step"]]  # stacked driver blocks, by bit
 FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 
@@ -84,6 +91,7 @@ DEEP_INSIDE, DEEP_OUTSIDE = 1.03, 0.4  # nwell ring over the deep n-well edge
 DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
 VB_TRUNK = 0.8    # centred on the twins' column, clear of the da, db, ga and gb trunks
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
+WELL_SPLIT = 4.0  # between pull-up nwells on different supplies
 MOD_DEVICE_GAP = 2.195  # diffusion to diffusion across two p-taps
 MOD_TWIN_GAP = 2.2
 
@@ -430,16 +438,27 @@ def block_devices(bits):
         if bit == "step":
             pairs = MOD_INVERTERS
         else:
-            pairs = [(f"{source}{bit}", f"{drain}{bit}", wp[bit], wn[bit])
-                     for source, drain, wp, wn in DRIVERS]
-        for source, drain, wp, wn in pairs:
-            pmos.append((source, drain, (wp, math.ceil(wp / FOLD_P - 1e-9))))
-            nmos.append((source, drain, (wn, math.ceil(wn / FOLD_N - 1e-9))))
+            pairs = [(f"{source}{bit}", f"{drain}{bit}", wp[bit], wn[bit], supply)
+                     for source, drain, wp, wn, supply in DRIVERS]
+        for source, drain, wp, wn, *supply in pairs:
+            pmos.append((source, drain, (wp, math.ceil(wp / FOLD_P - 1e-9)), (supply or ["vdd"])[0]))
+            nmos.append((source, drain, (wn, math.ceil(wn / FOLD_N - 1e-9)), "vss"))
+    pmos.sort(key=lambda device: SUPPLIES.index(device[3]))
     return pmos, nmos
 
 
+def row_groups(devices):
+    """Devices split by supply, in row order."""
+    groups = []
+    for device in devices:
+        if not groups or groups[-1][0][3] != device[3]:
+            groups.append([])
+        groups[-1].append(device)
+    return groups
+
+
 def row_width(devices):
-    return sum(fet_width(nf) + 0.4 for _, _, (w, nf) in devices)
+    return sum(fet_width(nf) + 0.4 for _, _, (w, nf), _ in devices) + WELL_SPLIT * (len(row_groups(devices)) - 1)
 
 
 blocks = [block_devices(bits) for bits in DRIVER_BLOCKS]
@@ -470,7 +489,7 @@ upper_hole = [fet_width(n, UPPER["l"]) + 2 * (0.71 + TAP_WELL) for n in upper_is
 upper_half = (sum(upper_hole) + 2 * 1.0) / 2 + DEEP_INSIDE + DEEP_OUTSIDE
 side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(7)]
 outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(16)]
-OUTER_NETS = [f"{kind}{k}" for kind in ("gate", "bias", "cancel", "codeb") for k in range(4)]
+OUTER_NETS = [f"{kind}{k}" for kind in OUTER_KINDS for k in range(4)]
 INPUT_NETS = ["code0", "code1", "code2", "code3", "data"]  # left side tracks, pins at the bottom
 STEP_NETS = ["datab", "code2b", "code3b", "datahigh", "code2high", "code3high", "datamid"]  # right side tracks
 vss_trunk = outer[-1] + 1.5
@@ -568,7 +587,7 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
     cancellation twins (name "c") have both top plates on vb and an off
     switch."""
     twin = name == "c"
-    drive = "cancel" if twin else "bias"
+    drive = spec["drive"]
     top_y = y
     w_switch, nf = spec["switch"]
     fw = w_switch / nf
@@ -809,16 +828,17 @@ y = mod_bottom - 2.0
 
 
 def driver_block(y, pmos, nmos):
-    gate_nets = sorted({gate for gate, _, _ in pmos})
-    out_nets = sorted({drain for _, drain, _ in pmos})
+    gate_nets = sorted({gate for gate, _, _, _ in pmos})
+    out_nets = sorted({drain for _, drain, _, _ in pmos})
     top_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
     top_channel_top = y
     top_channel_bottom = y - 0.6 - len(gate_nets) * 0.56
     p_top = top_channel_bottom - 1.2
     p_y0 = p_top - 1.6 - 0.33 - GATE_GAP - FOLD_P
     middle_top = p_y0 - 0.6
-    upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(["vdd"] + out_nets)}
-    middle_mid = middle_top - 0.6 - (1 + len(out_nets)) * 0.56
+    supplies = [net for net in SUPPLIES if any(device[3] == net for device in pmos)]
+    upper = {net: middle_top - 0.3 - i * 0.56 for i, net in enumerate(supplies + out_nets)}
+    middle_mid = middle_top - 0.6 - (len(supplies) + len(out_nets)) * 0.56
     lower = {net: middle_mid - 0.7 - i * 0.56 for i, net in enumerate(["vss"] + out_nets)}
     middle_bottom = middle_mid - 1.0 - (1 + len(out_nets)) * 0.56
     n_y1 = middle_bottom - 0.6
@@ -828,35 +848,36 @@ def driver_block(y, pmos, nmos):
 
     for kind, devices, longest in (("p", pmos, FOLD_P), ("n", nmos, FOLD_N)):
         x = -row_width(devices) / 2
-        start = x
-        for i, (gate, drain, (w, nf)) in enumerate(devices):
-            fw = round(w / nf, 3)
-            lead = "vdd" if kind == "p" else "vss"
-            regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
-            taps = (i == 0, i == len(devices) - 1)
+        for group in row_groups(devices):
+            start = x
+            for i, (gate, drain, (w, nf), lead) in enumerate(group):
+                fw = round(w / nf, 3)
+                regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
+                taps = (i == 0, i == len(group) - 1)
+                if kind == "p":
+                    fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body=lead,
+                        reach=middle_mid + 0.05, gate_reach=top_channel_top, well=False, implants=False)
+                else:
+                    fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body=lead,
+                        reach=middle_mid - 0.35, gate_reach=bottom_channel_bottom, implants=False)
+                if i == 0:
+                    first_top = p_y0 + fw if kind == "p" else n_y1 - fw
+                x += fet_width(nf) + 0.4
+            end = x - 0.4
+            x += WELL_SPLIT
+            last_top = p_y0 + fw if kind == "p" else n_y1 - fw
             if kind == "p":
-                fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body="vdd",
-                    reach=middle_mid + 0.05, gate_reach=top_channel_top, well=False, implants=False)
-            else:
-                fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body="vss",
-                    reach=middle_mid - 0.35, gate_reach=bottom_channel_bottom, implants=False)
-            if i == 0:
-                first_top = p_y0 + fw if kind == "p" else n_y1 - fw
-            x += fet_width(nf) + 0.4
-        end = x - 0.4
-        last_top = p_y0 + fw if kind == "p" else n_y1 - fw
-        if kind == "p":
-            rect("psdm", start - 0.125, p_y0 - 0.125, end + 0.125, p_y0 + longest + 0.125)
+                rect("psdm", start - 0.125, p_y0 - 0.125, end + 0.125, p_y0 + longest + 0.125)
 
-            # n-tap strip above the gate bars keeps every p-diffusion near a tap
-            strip = p_y0 + longest + GATE_GAP + 0.33 + 0.4
-            tap_strip(start - 0.505, end + 0.505, strip, "nsdm", (first_top, last_top))
-            rect("nwell", start - 1.3, p_y0 - 0.6, end + 1.3, strip + 0.7)
-        else:
-            rect("nsdm", start - 0.125, n_y1 - longest - 0.125, end + 0.125, n_y1 + 0.125)
-            rect("lvtn", start - 0.18, n_y1 - longest - 0.18, end + 0.18, n_y1 + 0.18)
-            strip = n_y1 - longest - GATE_GAP - 0.33 - 0.4 - 0.41
-            tap_strip(start - 0.505, end + 0.505, strip, "psdm", (first_top, last_top))
+                # n-tap strip above the gate bars keeps every p-diffusion near a tap
+                strip = p_y0 + longest + GATE_GAP + 0.33 + 0.4
+                tap_strip(start - 0.505, end + 0.505, strip, "nsdm", (first_top, last_top))
+                rect("nwell", start - 1.3, p_y0 - 0.6, end + 1.3, strip + 0.7)
+            else:
+                rect("nsdm", start - 0.125, n_y1 - longest - 0.125, end + 0.125, n_y1 + 0.125)
+                rect("lvtn", start - 0.18, n_y1 - longest - 0.18, end + 0.18, n_y1 + 0.18)
+                strip = n_y1 - longest - GATE_GAP - 0.33 - 0.4 - 0.41
+                tap_strip(start - 0.505, end + 0.505, strip, "psdm", (first_top, last_top))
 
     for channel in (top_channel, upper, lower, bottom_channel):
         for net, yb in channel.items():
@@ -869,6 +890,8 @@ def driver_block(y, pmos, nmos):
                 points.append(side_tracks[STEP_NETS.index(net)])
             elif net == "vdd":
                 points += [-vdd_trunk, vdd_trunk]
+            elif RAIL and net == RAIL["net"]:
+                points.append(-side_tracks[len(INPUT_NETS)])
             elif net == "vss":
                 points += [-vss_trunk, vss_trunk]
             bar(net, yb, min(points), max(points))
