@@ -92,6 +92,7 @@ DRAIN_TRUNK = 2.0 # da and db met4 width, narrow to keep the tank load low
 VB_TRUNK = 0.8    # centred on the twins' column, clear of the da, db, ga and gb trunks
 MOD_SPACING = 1.5 # capm to capm on one plate, for Magic's capm.11
 WELL_SPLIT = 4.0  # between pull-up nwells on different supplies
+RAIL_GAP = 2.0    # between the rail's decoupling MIMs
 MOD_DEVICE_GAP = 2.195  # diffusion to diffusion across two p-taps
 MOD_TWIN_GAP = 2.2
 
@@ -488,7 +489,7 @@ upper_islands = [UPPER["nf"] // 2 + 2, UPPER["nf"] + 2, UPPER["nf"] // 2 + 2]  #
 upper_hole = [fet_width(n, UPPER["l"]) + 2 * (0.71 + TAP_WELL) for n in upper_islands]
 upper_half = (sum(upper_hole) + 2 * 1.0) / 2 + DEEP_INSIDE + DEEP_OUTSIDE
 side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(7)]
-outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(16)]
+outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(4 * len(OUTER_KINDS))]
 OUTER_NETS = [f"{kind}{k}" for kind in OUTER_KINDS for k in range(4)]
 INPUT_NETS = ["code0", "code1", "code2", "code3", "data"]  # left side tracks, pins at the bottom
 STEP_NETS = ["datab", "code2b", "code3b", "datahigh", "code2high", "code3high", "datamid"]  # right side tracks
@@ -903,6 +904,45 @@ driver_top = y
 for pmos, nmos in blocks:
     y, *block_channels = driver_block(y, pmos, nmos)
     channels.append(block_channels)
+
+# RAIL DIVIDER AND DECOUPLING
+# resistors under their own channel, then the MIMs, whose top plates reach the
+# rail bar through met4 tabs clear of the bottom plates
+if RAIL:
+    rail = RAIL["net"]
+    rail_track = -side_tracks[len(INPUT_NETS)]
+    rail_nets = [rail, "vdd", "vss"]
+    rail_channel = {net: y - 0.3 - i * 0.56 for i, net in enumerate(rail_nets)}
+    channel_top = y
+    field_top = y - 0.6 - len(rail_nets) * 0.56 - 0.6
+    resistors = [("vdd", rail, RAIL["top"], segments_for(RAIL["top"], RAIL["longest"])),
+                 (rail, "vss", RAIL["bottom"], segments_for(RAIL["bottom"], RAIL["longest"]))]
+    count = sum(resistor[3] for resistor in resistors)
+    slots = [(i - (count - 1) / 2) * RES_PITCH for i in range(count)]
+    stubs, used, lowest = resistor_field(slots, field_top, resistors)
+    for net, x, y_stub in stubs:
+        vertical(net, "met1", x, y_stub, channel_top)
+    implant_res(slots[0] - RES_W / 2, lowest, slots[-1] + RES_W / 2, field_top)
+    tab_y = lowest - 2.5
+    mim_top = tab_y - 2.5
+    x = -(sum(RAIL["decap"]) + RAIL_GAP * (len(RAIL["decap"]) - 1)) / 2
+    tabs = []
+    for side in RAIL["decap"]:
+        mim(x, mim_top - side, side, side, rail, "vss")
+        centre = x + side / 2
+        rect("met4", centre - 0.5, mim_top - 0.1 - side / 2, centre + 0.5, tab_y + 0.5)
+        verticals.append((rail, "met4", centre, tab_y - 0.5, tab_y + 0.5, 1.0))
+        tabs.append(centre)
+        x += side + RAIL_GAP
+    plate_bottom = mim_top - max(RAIL["decap"]) - MIM_PLATE
+    rect("met3", -vss_trunk, plate_bottom, vss_trunk, plate_bottom + 2.0)
+    bar(rail, tab_y, rail_track, max(tabs))
+    for net, yb in rail_channel.items():
+        points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
+        points += {"vdd": [-vdd_trunk, vdd_trunk], "vss": [-vss_trunk, vss_trunk]}.get(net, [rail_track])
+        bar(net, yb, min(points), max(points))
+    channels.append([rail_channel, {rail: tab_y}])
+    y = plate_bottom - 2.0
 bottom_edge = y + 1.0
 
 
@@ -923,6 +963,8 @@ for sign in (-1, 1):
     vertical("vdd", "met3", sign * vdd_trunk, bottom_edge, 0.0, TRUNK)
 for i, net in enumerate(INPUT_NETS):
     vertical(net, "met1", -side_tracks[i], bottom_edge, highest_bar(net) + 0.3)
+if RAIL:
+    vertical(rail, "met1", rail_track, lowest_bar(rail) - 0.3, highest_bar(rail) + 0.3)
 for i, net in enumerate(STEP_NETS):
     top_y = mod_gate_y.get(net, mod_y.get(net, highest_bar(net)))
     vertical(net, "met1", side_tracks[i], lowest_bar(net) - 0.3, top_y + 0.3)
