@@ -42,13 +42,13 @@ DRIVERS = [
 ]
 OUTER_KINDS = ["gate", "bias", "cancel", "codeb"]  # driver outputs on the outer tracks, inside first
 SUPPLIES = ["vdd"]  # pull-up supplies, each in its own nwell
+DRIVER_BLOCKS = [[3], [2, 1, 0, "step"]]  # stacked driver blocks, by bit
+FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 
 # RAIL
 # A divider (top and bottom resistors, um of res_high_po) with its decoupling
 # MIMs (sides in um) under the drivers; None where the schematic has no rail.
 RAIL = None
-DRIVER_BLOCKS = [[3], [2, 1, 0, "step"]]  # stacked driver blocks, by bit
-FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 
 # DATA STEP
 # MIM counts per side and their bottom plates; 1 x 1 um units
@@ -442,7 +442,8 @@ def block_devices(bits):
             pairs = [(f"{source}{bit}", f"{drain}{bit}", wp[bit], wn[bit], supply)
                      for source, drain, wp, wn, supply in DRIVERS]
         for source, drain, wp, wn, *supply in pairs:
-            pmos.append((source, drain, (wp, math.ceil(wp / FOLD_P - 1e-9)), (supply or ["vdd"])[0]))
+            supply = supply[0] if supply else "vdd"
+            pmos.append((source, drain, (wp, math.ceil(wp / FOLD_P - 1e-9)), supply))
             nmos.append((source, drain, (wn, math.ceil(wn / FOLD_N - 1e-9)), "vss"))
     pmos.sort(key=lambda device: SUPPLIES.index(device[3]))
     return pmos, nmos
