@@ -51,7 +51,7 @@ FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 RAIL = None
 
 # DATA STEP
-# MIM counts per side and their bottom plates; 1 x 1 um units
+# MIM counts per side and their bottom plates, in square units of MOD_UNIT
 MOD_SERIES = 3
 MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 7)]  # from the top
 MOD_SWITCH = (2.0, 1)
