@@ -1,7 +1,24 @@
 .subckt finsco_bank vdd vss da db ga gb vb code3 code2 code1 code0
 
+* SECONDARY OFF RAIL
+* An off secondary switch node swings about 0.8 of the secondary amplitude around its bias, so at 1.1 V
+* a node biased at vdd reaches 2.2 V. rail holds the secondary nodes and the cancel twins at 7/8 vdd,
+* high enough that an off node's trough stays above vss at 0.9 V. The divider draws 4 uA and stays on
+* in sleep, so no common-mode step reaches vb at wake.
+xrailtop vdd rail vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom1 rail rail1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom2 rail1 rail2 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom3 rail2 rail3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom4 rail3 rail4 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom5 rail4 rail5 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom6 rail5 rail6 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrailbottom7 rail6 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xraildecap1 rail vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xraildecap2 rail vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
 * CODE DRIVERS
-* bias is the complement of gate and sets the switch nodes (vss on, vdd off), so an on switch sees the full vdd as Vgs.
+* bias is the complement of gate and sets the primary switch nodes (vss on, vdd off), so an on switch sees
+* the full vdd as Vgs. biass does the same for the secondary units from rail.
 * Every pull-up is sized for ss_cold on 0.9 V, where pfet_01v8 gives about 1.3 uA/um.
 * gate and cancel hang off codeb, which keeps their load off the code pin.
 xbias0p bias0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
@@ -10,8 +27,10 @@ xpre0p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=
 xpre0n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgate0p gate0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xgate0n gate0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcancel0p cancel0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcancel0p cancel0 codeb0 rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xcancel0n cancel0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond0p biass0 gate0 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=12.87
+xsecond0n biass0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 xbias1p bias1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 xbias1n bias1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,8 +38,10 @@ xpre1p codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as
 xpre1n codeb1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xgate1p gate1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xgate1n gate1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcancel1p cancel1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xcancel1p cancel1 codeb1 rail rail sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xcancel1n cancel1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsecond1p biass1 gate1 rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsecond1n biass1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 xbias2p bias2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
 xbias2n bias2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -28,8 +49,10 @@ xpre2p codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=23.2 a
 xpre2n codeb2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xgate2p gate2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 xgate2n gate2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xcancel2p cancel2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcancel2p cancel2 codeb2 rail rail sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xcancel2n cancel2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsecond2p biass2 gate2 rail rail sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.32 ps=51.49
+xsecond2n biass2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 xbias3p bias3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.15 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
 xbias3n bias3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -37,8 +60,10 @@ xpre3p codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 a
 xpre3n codeb3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xgate3p gate3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
 xgate3n gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xcancel3p cancel3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xcancel3p cancel3 codeb3 rail rail sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 xcancel3n cancel3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsecond3p biass3 gate3 rail rail sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=102.98
+xsecond3n biass3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * PRIMARY UNITS
 * unit is 5.15 um MIM, switch, 5.15 um MIM, 21.6 fF step
@@ -104,14 +129,14 @@ xcpb3u7 yp3 db sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * SECONDARY UNITS
 * a quarter of the primary step (5.4 fF) for L2 = 4 L1, switch scaled to the same Q
 * LSB MIM is 2.7 um, not 2.53 um, to make up for its long bias resistor's parasitic
-xrsx0 xs0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=175.25
-xrsy0 ys0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=175.25
+xrsx0 xs0 biass0 vss sky130_fd_pr__res_high_po w=0.35 l=175.25
+xrsy0 ys0 biass0 vss sky130_fd_pr__res_high_po w=0.35 l=175.25
 xcsa0u0 ga xs0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 xms0u0 xs0 gate0 ys0 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb0u0 ys0 gb sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 
-xrsx1 xs1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
-xrsy1 ys1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
+xrsx1 xs1 biass1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
+xrsy1 ys1 biass1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
 xcsa1u0 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms1u0 xs1 gate1 ys1 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb1u0 ys1 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
@@ -119,8 +144,8 @@ xcsa1u1 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms1u1 xs1 gate1 ys1 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb1u1 ys1 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 
-xrsx2 xs2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
-xrsy2 ys2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
+xrsx2 xs2 biass2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
+xrsy2 ys2 biass2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
 xcsa2u0 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms2u0 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb2u0 ys2 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
@@ -134,8 +159,8 @@ xcsa2u3 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms2u3 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb2u3 ys2 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 
-xrsx3 xs3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
-xrsy3 ys3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
+xrsx3 xs3 biass3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
+xrsy3 ys3 biass3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
 xcsa3u0 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms3u0 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 as=1.682 pd=12.76 ps=12.76
 xcsb3u0 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
@@ -162,7 +187,7 @@ xms3u7 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.15 nf=3 ad=1.682 
 xcsb3u7 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 
 * CENTRE TAP CANCELLATION
-* A code edge moves every secondary switch node by a full vdd, and the winding carries that charge to vb.
+* A code edge moves every secondary switch node between vss and rail, and the winding carries that charge to vb.
 * Each secondary unit has a twin MIM from vb to a node that cancel moves the opposite way, so the charge
 * cancels during the edge and not only after it. An off dummy switch gives the twin node the same junction,
 * and the twin resistor is 1.2 times longer for the channel and overlap that the real switch node also carries.

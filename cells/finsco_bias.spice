@@ -5,7 +5,11 @@
 * No degeneration, so vb and the iref pin stay 0.15 V below vdd at ss_cold for the reference mirror.
 xlink iref vb vss sky130_fd_pr__res_high_po w=1.41 l=0.5
 xreplica vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ M1 is about 60 of these
-xdecap vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, keeps the settling time short
+* vb carries the ripple of the secondary's common mode at twice the carrier and the charge of every
+* code edge, and the replica holds it with only about 13 kohm. 2.9 pF keeps both to a few mV, at the
+* cost of a slower fast phase.
+xdecap vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecap_large vb vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * SLEEP CLAMP
 xsleep_inv_p sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for ss_cold
@@ -33,8 +37,8 @@ xdetect6 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.3
 xdetect7 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
 xdetect8 detect_drain vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
 xdetect_enable detect detect_enable detect_drain vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ off once latched
-xdetect_load vdd detect vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 6.1 kohm, fast phase ends just below final
-xtrip_p trip detect vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdetect_load vdd detect vss sky130_fd_pr__res_high_po w=0.35 l=11.6 $ 12 kohm, fast phase ends below final
+xtrip_p trip detect vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xtrip_n trip detect vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, raises the threshold
 
 * STOP LATCH
@@ -65,4 +69,11 @@ xgate_detect_p fast_off detect vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.
 * nfet followers lift fast_off by vdd minus one threshold, which already opens the switch at ss where pfets are slow.
 xgate_trip_n vdd trip fast_off vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgate_sleep_n vdd sleep fast_off vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* STOP DRIVER
+* The switch gate carries about 0.4 pF, which the 20 um NAND pfet took 15 ns to lift at ss_cold while
+* vb ran on past its final value. trip pulls it up through a 120 um pfet as soon as detect falls.
+xstop_n stopb trip vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstop_p stopb trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop fast_off stopb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=128.7 ps=193.1
 .ends finsco_bias
