@@ -26,7 +26,7 @@ FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 # the longest straight resistor segment. Rows are listed from the top.
 PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7), drive="bias",
                res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0)
-SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="bias",
+SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="biass",
                  res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0)
 CANCEL = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="cancel",
               res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0)  # twins of the secondary units
@@ -38,17 +38,18 @@ DRIVERS = [
     ("code", "bias", [48, 96, 192, 384], [2, 4, 8, 16], "vdd"),
     ("code", "codeb", [40, 80, 160, 320], [4, 8, 16, 32], "vdd"),
     ("codeb", "gate", [32, 64, 128, 256], [4, 8, 16, 32], "vdd"),
-    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16], "vdd"),
+    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16], "rail"),
+    ("gate", "biass", [8, 16, 32, 64], [1, 1, 2, 4], "rail"),
 ]
-OUTER_KINDS = ["gate", "bias", "cancel", "codeb"]  # driver outputs on the outer tracks, inside first
-SUPPLIES = ["vdd"]  # pull-up supplies, each in its own nwell
+OUTER_KINDS = ["gate", "bias", "biass", "cancel", "codeb"]  # driver outputs on the outer tracks, inside first
+SUPPLIES = ["vdd", "rail"]  # pull-up supplies, each in its own nwell
 DRIVER_BLOCKS = [[3], [2, 1, 0, "step"]]  # stacked driver blocks, by bit
 FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 
 # RAIL
 # A divider (top and bottom resistors, um of res_high_po) with its decoupling
 # MIMs (sides in um) under the drivers; None where the schematic has no rail.
-RAIL = None
+RAIL = dict(net="rail", top=40.0, bottom=280.0, longest=20.0, decap=[40.0, 40.0])
 
 # DATA STEP
 # MIM counts per side and their bottom plates, in square units of MOD_UNIT
