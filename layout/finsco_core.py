@@ -22,14 +22,15 @@ FIXED_PRIMARY = 8.5
 FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 
 # BANK
-# Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch and
-# the longest straight resistor segment. Rows are listed from the top.
+# Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch,
+# the longest straight resistor segment and the width of the nfet beside
+# each end of the switch. Rows are listed from the top.
 PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7), drive="bias",
-               res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0)
+               res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0, pull=2.0)
 SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="biass",
-                 res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0)
+                 res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0, pull=0.5)
 CANCEL = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="cancel",
-              res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0)  # twins of the secondary units
+              res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0, pull=0.5)  # twins of the secondary units
 BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
 # CODE DRIVERS
@@ -475,8 +476,9 @@ fingers_primary = PRIMARY["switch"][1]
 fingers_secondary = SECONDARY["switch"][1]
 half_primary = fet_width(fingers_primary) / 2
 half_secondary = fet_width(fingers_secondary) / 2
-tap_primary = half_primary + 0.5
-tap_secondary = half_secondary + 0.5
+PULL_GAP = 0.4  # switch diffusion to the nfet beside it
+tap_primary = half_primary + PULL_GAP + fet_width(1) + 0.5
+tap_secondary = half_secondary + PULL_GAP + fet_width(1) + 0.5
 inner_primary = [tap_primary + 0.7 + i * INNER_PITCH for i in range(4)]
 inner_secondary = [tap_secondary + 0.7 + i * INNER_PITCH for i in range(4)]
 mim_secondary = inner_secondary[-1] + 2.8
@@ -622,6 +624,30 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
             verticals.append((f"y{name}{bit}", "met4", ext, cy - side / 2 + 0.1, cy + side / 2 - 0.1, 0.6))
         bar(f"x{name}{bit}", y0 + 0.25 * fw, -(inner[-1] + 1.0), half)
         bar(f"y{name}{bit}", y0 + 0.75 * fw, -half, inner[-1] + 1.0)
+
+        # pull-downs beside the switch, or followers from vdd on the twins
+        pull = spec["pull"]
+        outside = "vdd" if twin else "vss"
+        for sign, node in ((-1, f"x{name}{bit}"), (1, f"y{name}{bit}")):
+            regions = [outside, node] if sign < 0 else [node, outside]
+            x0 = -half - PULL_GAP - fet_width(1) if sign < 0 else half + PULL_GAP
+            if twin:
+                # the twin's own gate bar is on vss above the row, so the
+                # follower's gate comes out below
+                fet(x0, y0, pull, regions, [(f"gate{bit}", -1)], taps=(False, False), reach=y0 + fw)
+            else:
+                fet(x0, y0 + fw - pull, pull, regions, [(gate, 1)], taps=(False, False), reach=y0)
+            low, high = (y0, y0 + pull) if twin else (y0 + fw - pull, y0 + fw)
+            inner_edge = -half if sign < 0 else half
+            rect("nsdm", inner_edge, low - 0.125, inner_edge + sign * PULL_GAP, high + 0.125)
+            rect("lvtn", inner_edge, low - 0.18, inner_edge + sign * PULL_GAP, high + 0.18)
+            if not twin:
+                outer_centre = sign * (half + PULL_GAP + fet_width(1) - SD / 2)
+                rect("met1", outer_centre, y0, sign * tap_x, y0 + 0.3)
+        if twin:
+            below = y0 - GATE_GAP - 0.165
+            bar(f"gate{bit}", below, -outer[3], outer[3], 0.33)
+            bar("vdd", y0 + 0.5 * fw, -vdd_trunk, vdd_trunk)
     bottom = y - len(order) * pitch
     column_bottom = bottom - (2.0 if name == "p" else 0.5)
     if not twin:
