@@ -1,9 +1,10 @@
-* The step is the difference between three series MIM units on each side
+* The step is the difference between two series MIM units on each side
 * (switch on) and the same units divided by a shunt to vss (switch off).
-* Every capacitor is one 1 x 1 um unit, so the cap corner moves the ratio by
-* the edge term only. With b shunt units the step is 4.5 u / (3 + b), and
-* b = 7 + 3 !code2 + 4 !code3 gives 0.26, 0.32, 0.35 and 0.45 u for
-* code[3:2] = 0 to 3, which offsets the f cubed fall of df toward code 15.
+* Every capacitor is one 2 x 2 um unit. The edge term moves a 1 um unit by
+* +31 and -25 % at the cap corners against +22 and -19 % for 2 um, and the
+* step follows the unit, so the larger unit halves the corner spread of
+* the step. With b shunt units the step is 2 u / (2 + b), and
+* b = 9 + 2 !code2 + 3 !code3 offsets the f cubed fall of df toward code 15.
 
 .subckt finsco_mod vdd vss da db data code3 code2
 
@@ -13,9 +14,9 @@
 * The switch gate datab has its own inverter and drives nothing else but
 * the two clear devices.
 * datahigh comes through a second path, because its pull-up charges both
-* switch nodes through 14 kohm (about 120 uA at the start of the edge).
-xdatainvp datab data vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xdatainvn datab data vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch nodes through 14 kohm.
+xdatainvp datab data vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xdatainvn datab data vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdatamidp datamid data vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=73.28 ps=82.46
 xdatamidn datamid data vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdatabufp datahigh datamid vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=14 ad=8.12 as=9.28 pd=64.96 ps=74.24
@@ -30,63 +31,62 @@ xcode3bufp code3high code3b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=
 xcode3bufn code3high code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SERIES UNITS
-xseriesa1 da x sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xseriesa2 da x sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xseriesa3 da x sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xseriesb1 db y sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xseriesb2 db y sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xseriesb3 db y sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xseriesa1 da x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xseriesa2 da x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xseriesb1 db y sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xseriesb2 db y sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * DATA SWITCH
-* 2 um: about 1 kohm on at ss against 4 fF in series
-xswitch x datab y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 um: about 330 ohm on at ss, well below the 1 kohm of the shunt path
+* between x and y that it has to short at 2.4 GHz
+xswitch x datab y vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * The switch nodes are also pulled straight down when data falls, so the
 * switch conducts as datab rises instead of waiting for datahigh to fall.
-xclearx x datab vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcleary y datab vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclearx x datab vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xcleary y datab vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * 14 kohm bias from the complement of the gate drive
 xbiasx datahigh x vss sky130_fd_pr__res_high_po w=0.35 l=14
 xbiasy datahigh y vss sky130_fd_pr__res_high_po w=0.35 l=14
 
 * FIXED SHUNT
-xshunta1 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta2 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta3 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta4 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta5 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta6 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta7 x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb1 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb2 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb3 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb4 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb5 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb6 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb7 y vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xshunta1 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta2 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta3 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta4 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta5 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta6 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta7 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta8 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta9 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb1 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb2 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb3 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb4 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb5 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb6 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb7 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb8 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb9 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * SWITCHED SHUNT
-* three units while code2 is low, four while code3 is low
-xshunta8 x za2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta9 x za2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta10 x za2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xgrounda2 za2 code2b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two units while code2 is low, three while code3 is low
+xshunta10 x za2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta11 x za2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xgrounda2 za2 code2b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xbiasa2 code2high za2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xshunta11 x za3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta12 x za3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta13 x za3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshunta14 x za3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xgrounda3 za3 code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshunta12 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta13 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta14 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xgrounda3 za3 code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xbiasa3 code3high za3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xshuntb8 y zb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb9 y zb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb10 y zb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xgroundb2 zb2 code2b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshuntb10 y zb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb11 y zb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xgroundb2 zb2 code2b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xbiasb2 code2high zb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xshuntb11 y zb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb12 y zb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb13 y zb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xshuntb14 y zb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xgroundb3 zb3 code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshuntb12 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb13 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb14 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xgroundb3 zb3 code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xbiasb3 code3high zb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 .ends finsco_mod
