@@ -1,10 +1,12 @@
 * The step is the difference between two series MIM units on each side
 * (switch on) and the same units divided by a shunt to vss (switch off).
-* Every capacitor is one 2 x 2 um unit. The edge term moves a 1 um unit by
-* +31 and -25 % at the cap corners against +22 and -19 % for 2 um, and the
-* step follows the unit, so the larger unit halves the corner spread of
-* the step. With b shunt units the step is 2 u / (2 + b), and
-* b = 9 + 2 !code2 + 3 !code3 offsets the f cubed fall of df toward code 15.
+* Every capacitor is one identical unit, so the cap corner leaves the ratio
+* alone, but the step still follows the unit itself. Units are 2 x 2 um
+* because the edge term moves a 1 um unit by +31 and -25 % at the cap
+* corners and a 2 um unit by +22 and -19 %. With b shunt units the step is
+* 2 u / (2 + b), and b = 9 + 2 !code2 + 3 !code3 gives 0.125, 0.143, 0.154
+* and 0.182 u for code[3:2] = 0 to 3, which offsets the f cubed fall of df
+* toward code 15.
 
 .subckt finsco_mod vdd vss da db data code3 code2
 
