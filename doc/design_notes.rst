@@ -163,3 +163,58 @@ Benches
   50 ps steps with 0.37 uA, the same density of 1.4e-23 A2/Hz.
 - **Trailing comments broke a cell.** ngspice does not read a `*` comment
   after a device card. The cells use `$` for those.
+
+Corners and the review of the first circuit
+-------------------------------------------
+
+Failures met while repairing R10 to R17 and closing the corners. Figures
+are from the schematic.
+
+- **Ready took 226 ns once iref came from a real mirror.** With the
+  first-cut bias and the pfet_01v8 reference mirror, vb settled at
+  0.834 V at ss_cold and the mirror ran out of compliance (startup bench,
+  ss_cold). Fix: the bias replica lost its degeneration, which holds vb
+  and the iref pin at least 0.15 V below vdd there.
+- **A lower vb cost the swing and the loop gain.** With vb 0.15 V below
+  vdd and the bodies of M3 and M4 on vss, the primary DC level
+  vb - Vgs(M3) left too little swing for the PA driver and too little
+  loop gain at ss_hot. Fix: M3 and M4 sit in their own p-wells over deep
+  n-well with their bodies on their sources, at 480 um, and M1 and M2
+  grew to 80 um. The loop gain is then 3.67 at ss_cold and 3.14 at ss_hot
+  (loopgain bench).
+- **The larger core pulled the whole range down.** Code 0 came out at
+  2.228 GHz at ss_cold (range bench). Cause: the M3 and M4 gates add
+  far more than the planned 0.25 pF on each secondary end. Fix: the
+  secondary fixed MIM went and the primary one shrank from 16.75 to
+  8.5 um.
+- **Ready never rose at ss_cold after vb moved down.** The detector's
+  hold level follows vb. Fix: the comparator sees 0.55 of the hold node,
+  and a plain resistor bleed replaces the sink that hung from the ga/gb
+  midpoint, which also makes the bleed independent of vb.
+- **A short sleep left the hold node and the stop latch set (R13).**
+  Fix: a 4 um enable inverter clears the hold node within 2 ns, and a
+  24 um pfet re-arms the stop latch directly while en is low. After
+  sleeps of 3 to 20 ns the wake bench finds no early ready at ss_cold
+  (t_ready2_ns 63.8 ns, early_ready 0).
+- **Code edges collapsed vb and stopped the tank (R11).** The secondary
+  switch nodes swing by a full rail on a code edge, and the winding
+  carries that charge to vb. Fix: a twin MIM from vb for every secondary
+  unit, driven the other way through a resistor. With equal resistors
+  the correction overshot, because the real switch node also carries
+  junction, channel and overlap capacitance; the twin node has an
+  always-off dummy switch and a resistor 1.2 times longer. A dummy gated
+  from the bias driver switched one stage early, so its gate is on vss.
+- **The data step collapsed once the data drive was split.** The 8 um
+  pull-up of datamid could not turn off the 60 um datahigh pfet, so the
+  switch never turned on (datastep bench, ss_cold). Fix: 64 um on
+  datamid. The switch nodes then fell too slowly through datahigh and
+  the 20 kohm resistors; clear nfets now pull them down as datab rises.
+- **The repaired data path overshot the step.** Full drive at ss showed
+  the true static step, 661 kHz against 625 (datastep bench, ss_cold).
+  Fix: two more fixed shunt units.
+- **Terminal stress moved to the bank.** After the core grew, the
+  secondary bank's off switch nodes, biased at vdd, swung 0.89 V about
+  it at 1.1 V and reached 2.102 V drain to bulk (stress bench, ss_cold).
+- **The typ bench ran out of time.** The larger core and the longer walk
+  take about 20 minutes on a loaded machine (typ bench, tt). Fix: typ and
+  wake may run for 30 minutes.

@@ -96,18 +96,109 @@ it. Severity is the reviewers' own.
        is the same in every window and cancels in the step to under
        1 kHz.
      - The CI log's time for the sign-off run.
+   * - R10
+     - No rail-bounded buffer can swing the PA-driver inverter at
+       ss_cold. Its pfet_01v8 carries 1.3 uA/um there, and an ideal
+       0.9 V peak-to-peak square at 2.68 GHz swings it 26 % at best,
+       while a sine of 0.95 V peak about 0.25 V swings it fully
+       (padriver bench, ss_cold).
+     - Serious
+     - The buffer stays a MIM coupling from each secondary end, which
+       swings beyond both rails. The specification names a
+       common-source buffer, and this is a departure from it. The
+       coupling removes reverse isolation, so the carrier shift against
+       the driver's load and supply is measured.
+     - padriver bench (rail_square_pct, square_best_pct, sine_090_pct,
+       sine_095_pct); startup bench, row function; pulling bench
+       (pulling_load_khz, pulling_supply_khz) at tt, ss_cold and
+       ff_hot, figures in the README.
+   * - R11
+     - A code change from 0 to 15 moved about 0.43 pC of bank charge
+       into the centre tap. vb fell by about 0.25 V and the tank
+       stopped for about 22 ns with ready high; the opposite edge
+       raised the M2 gate-source pair past 1.95 V at 1.1 V.
+     - Serious
+     - vb is a port of the core and the bank. Each secondary unit has a
+       twin MIM from vb to a node driven the other way through a
+       matched resistor, so its common-mode charge cancels during the
+       edge. The detector's bleed no longer hangs from vb, so ready
+       falls when the tank stops.
+     - startup bench: both code edges while ready is high
+       (driver_swing_pct over every window, vb_code_step_mv on 1 ns
+       averages); stress bench: both code edges at 1.1 V.
+   * - R12
+     - vb sat at the rail at ss_cold (0.896 V on 0.9 V), so only an
+       ideal current source could feed iref.
+     - Serious
+     - The bias replica has no degeneration and a wider core keeps the
+       loop gain, with M3 and M4 in their own p-wells so that their
+       bodies follow their sources. Every bench feeds iref from a
+       pfet_01v8 mirror on vdd (benches/lib/finsco_reference.spice).
+     - startup bench: vb_headroom_mv and iref_headroom_mv at ss_cold;
+       loopgain bench at ss_cold and ss_hot.
+   * - R13
+     - After 3 ns of sleep at ss_cold, ready rose 1.2 ns after the
+       second enable with the tank at 30 % of its amplitude, because
+       the detector hold and the bias stop latch reset slowly.
+     - Serious
+     - A strong enable inverter clears the hold node and a direct pfet
+       re-arms the stop latch while en is low.
+     - startup bench: a 5 ns sleep and a second wake, t_ready_ns the
+       worse wake; wake bench (t_ready2_ns, early_ready) after 3, 5,
+       8, 12 and 20 ns of sleep at every corner, by make corners.
+   * - R14
+     - At ss_cold, code 0, the data step read 293 kHz with 8 ns data
+       slots and 559 kHz with 40 ns slots, because datab and the
+       switch-node bias were pulled up too slowly.
+     - Serious
+     - Every pull-up in the data and code drivers is sized for
+       ss_cold. datab drives only the data switch, the switch-node bias
+       has its own path, and clear nfets pull the switch nodes down as
+       datab rises.
+     - datastep bench: switch_gate_pct (gate level where each data-low
+       window opens) and rows data_step_min and data_step_max.
+   * - R15
+     - stress, range and typ read while vb or the bank still settled.
+     - Minor
+     - stress toggles data and both code edges after vb has settled,
+       range reads code 0 35 ns after its edge, and typ holds each code
+       40 ns and reads its last 12 ns.
+     - stress, range and typ benches.
+   * - R16
+     - The README gave vthr as 0.50 V, the review table missed a change,
+       and design-note figures came from block decks that were not
+       committed.
+     - Minor
+     - The port table gives vthr as 0.25 V, the changes below are
+       complete, and the design notes quote only committed benches.
+     - README; doc/design_notes.rst.
+   * - R17
+     - The PA-driver output read 111 % of vdd at tt, because the
+       beyond-rail input couples through the driver's Cgd.
+     - Minor
+     - The swing is taken between the rails,
+       (min(max, vdd) - max(min, 0)) / vdd, over every 2 ns window while
+       ready and en are high.
+     - finsco/swing.py with its tests; typ and startup benches.
 
 Changes after the review
 ------------------------
 
-Two changes to the plan came out of simulation. Neither has had an
-independent review yet.
+These changes to the plan came out of simulation. The first four were
+read again in the review of the first circuit.
 
 - The buffer couples each secondary end to its PA-driver input through a
   MIM instead of a common-source stage. A rail-to-rail input cannot swing
   the specified driver at 2.68 GHz.
-- The upper pair grew from 80 to 200 um, for the secondary swing the PA
-  driver needs and for the start-up loop gain at ss_hot. Its gates now
-  put more than the planned 0.25 pF on each secondary end.
-- The detector compares half of its hold node against vthr (0.25 V), so
-  its pfet input pair stays in its working range at ss_cold.
+- The upper pair grew, first from 80 to 200 um and then to 480 um with
+  its bodies tied to its sources in p-wells over deep n-well, for the
+  secondary swing the PA driver needs and for the start-up loop gain once
+  vb moved 0.15 V below vdd. Its gates put far more than the planned
+  0.25 pF on each secondary end, so the secondary fixed MIM is gone.
+- The detector compares a fraction of its hold node against vthr
+  (0.25 V), so its pfet input pair stays in its working range at
+  ss_cold.
+- The bias has a fast path with a stop latch, which charges vb at
+  enable and stops short of its final value.
+- The bank cancels its secondary common-mode charge at the centre tap,
+  which gives the core and the bank a vb port.
