@@ -54,16 +54,16 @@ RAIL = dict(net="rail", top=40.0, bottom=280.0, longest=20.0, decap=[40.0, 40.0]
 
 # DATA STEP
 # MIM counts per side and their bottom plates, in square units of MOD_UNIT
-MOD_SERIES = 3
-MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 7)]  # from the top
-MOD_SWITCH = (2.0, 1)
-MOD_GROUND = (2.0, 1)
-MOD_CLEAR = (1.0, 1)
-MOD_UNIT = 1.0
+MOD_SERIES = 2
+MOD_SHUNTS = [("za3", 3), ("za2", 2), ("vss", 9)]  # from the top
+MOD_SWITCH = (6.0, 2)
+MOD_GROUND = (6.0, 2)
+MOD_CLEAR = (4.0, 2)
+MOD_UNIT = 2.0
 MOD_RES = {"x": 14.0, "za2": 20.0, "za3": 20.0}
 MOD_LONGEST = 10.0
 MOD_INVERTERS = [  # input, output, pull-up w, pull-down w
-    ("data", "datab", 16, 2),
+    ("data", "datab", 32, 4),
     ("data", "datamid", 64, 4),
     ("datamid", "datahigh", 56, 4),
     ("code2", "code2b", 8, 2),
