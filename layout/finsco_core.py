@@ -638,6 +638,7 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
             else:
                 fet(x0, y0 + fw - pull, pull, regions, [(gate, 1)], taps=(False, False), reach=y0)
             low, high = (y0, y0 + pull) if twin else (y0 + fw - pull, y0 + fw)
+            # the gap is narrower than the nsdm and lvtn spacing, so both are bridged
             inner_edge = -half if sign < 0 else half
             rect("nsdm", inner_edge, low - 0.125, inner_edge + sign * PULL_GAP, high + 0.125)
             rect("lvtn", inner_edge, low - 0.18, inner_edge + sign * PULL_GAP, high + 0.18)
@@ -647,7 +648,7 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
         if twin:
             below = y0 - GATE_GAP - 0.165
             bar(f"gate{bit}", below, -outer[3], outer[3], 0.33)
-            bar("vdd", y0 + 0.5 * fw, -vdd_trunk, vdd_trunk)
+            bar("vdd", y0 + 0.5 * fw, -vdd_trunk, vdd_trunk)  # follower drains
     bottom = y - len(order) * pitch
     column_bottom = bottom - (2.0 if name == "p" else 0.5)
     if not twin:
