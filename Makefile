@@ -1,10 +1,11 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/finsco.toml
 CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 ALL_CORNERS := tt,$(CORNERS)
 JOBS ?= 4
 
-.PHONY: deps tools typ corners table crossed pytest test
+.PHONY: deps tools typ corners table crossed layout pex picture pytest test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,10 +44,24 @@ table:
 	@grep -hE '^(t_ready_ns|t_ready2_ns|f_code[0-9]+_ghz|swing_mv|idd_ma|driver_swing_pct) = ' \
 	  $(RUN)/run.log $(RUN)/post.log | sed 's/^/  /'
 
+# the drawn core, from its script, into build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/finsco_core.py
+
+# the core's own sign-off (drc, lvs, extraction and its row), then the
+# whole oscillator on the extracted core
+pex: layout tools
+	signoff run signoff/finsco_core.toml
+	signoff run $(CONFIG)
+
+# the committed picture of the drawn core
+picture: layout
+	$(LAYOUT_PYTHON) layout/finsco_core_png.py
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: pytest tools
+test: pytest tools layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

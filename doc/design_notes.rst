@@ -180,8 +180,7 @@ are from the schematic.
   vb - Vgs(M3) left too little swing for the PA driver and too little
   loop gain at ss_hot. Fix: M3 and M4 sit in their own p-wells over deep
   n-well with their bodies on their sources, at 480 um, and M1 and M2
-  grew to 80 um. The loop gain is then 3.67 at ss_cold and 3.14 at ss_hot
-  (loopgain bench).
+  grew to 80 um.
 - **The larger core pulled the whole range down.** Code 0 came out at
   2.228 GHz at ss_cold (range bench). Cause: the M3 and M4 gates add
   far more than the planned 0.25 pF on each secondary end. Fix: the
@@ -212,9 +211,101 @@ are from the schematic.
 - **The repaired data path overshot the step.** Full drive at ss showed
   the true static step, 661 kHz against 625 (datastep bench, ss_cold).
   Fix: two more fixed shunt units.
-- **Terminal stress moved to the bank.** After the core grew, the
-  secondary bank's off switch nodes, biased at vdd, swung 0.89 V about
-  it at 1.1 V and reached 2.102 V drain to bulk (stress bench, ss_cold).
+- **Terminal stress moved to the bank, and stays open.** After the core
+  grew, the secondary bank's off switch nodes, biased at vdd, swung
+  about 0.9 V about it at 1.1 V and reached 2.1 to 2.28 V drain to bulk
+  (stress bench, ss_cold). The secondary off nodes and the twins' drivers
+  now run from a 7/8 vdd rail (a res_high_po divider of about 4 uA with
+  6.4 pF of MIM), which gave 2.173 V. A 0.8 vdd rail let the troughs of
+  the off nodes fall below vss, so the off switches leaked about 10 uA,
+  and a divider gated from vb stayed near vdd in sleep and gave 2.200 V.
+  A 25 % smaller tail current moved the settled ga peak only from 2.08 to
+  2.05 V. Cause: at 1.1 V the primary swings up to vdd, so the secondary
+  amplitude grows with supply to 1.34 V, and M1 and M2 gate to source
+  and the detector followers' gate to bulk also sit above 1.92 V. The
+  row needs amplitude control at high supply, or another split of the
+  transformer ratio and the tank capacitance; it stands in
+  signoff/pending.
+- **The bias fast path stopped about 20 ns late, and vb overshot by
+  83 mV.** The 20 um pfet of the stop gate had to lift about 0.4 pF at
+  ss_cold, and the trip detector fell only as vb reached its final value
+  (startup bench, ss_cold). vb also carried about 47 mV of ripple at
+  twice the carrier on its 0.3 pF decap. Fix: a second decap brings vb
+  to about 2.9 pF, the trip detector's load is 12 kohm so it trips
+  earlier, and a stop driver with a 120 um pfet lifts the switch gate.
+  The overshoot is then 6.5 mV at ss_cold (startup bench).
+- **The tank nearly stopped about 6 ns after the 0 to 15 edge.** Every
+  bank unit crossed its lossy, partly-on state at once while its switch
+  nodes drained through the bias resistors over about 5 ns, and the PA
+  driver swung 1.4 to 1.9 % in that window (startup bench, ss_hot).
+  Fix: an nfet on every switch node, gated by the bit's gate, pulls the
+  node down within a nanosecond, and nfet followers speed up the twin
+  nodes to match. The worst window is then 93.2 % at ss_cold and 96.8 %
+  at ss_hot (startup bench).
+- **vb still moves about 36 to 40 mV on the 0 to 15 edge.** The
+  secondary pull-downs empty the switch nodes faster than the twins fill,
+  and the twins' pull-ups from the rail are weak at ss. The larger vb
+  decap brought the peak move from 117 to 44 mV (startup bench,
+  ss_cold). Matching the twins' edge speed and a stiffer rail are the
+  next steps; the 20 mV design target is not met.
+- **The data step fell after the tank retune.** The larger core adds
+  capacitance on da and db, so each fF of step moves the carrier less.
+  The old cell gave 236.5 to 275.8 kHz at ff_hot and 341.9 to 404.4 kHz
+  at ss_cold (datastep bench), a spread wider than the 375 to 625 kHz
+  window, because the edge term moves a 1 um unit by +31 and -25 %
+  between the cap corners. Fix: identical 2 x 2 um units, which move by
+  +22 and -19 %, two series units, a shunt count of
+  9 + 2 !code2 + 3 !code3, and a 6 um data switch, whose 1 kohm at ss
+  had been close to the shunt path it must short. The step is then
+  420.3 to 591.3 kHz over every code and corner (datastep bench).
+- **Carrier drift with data held is 96 to 121 kHz, against a 20 kHz
+  target.** Its largest term is a dip at code 3 in the first data-low
+  window at every corner, with either data-step cell and with another
+  noise seed, while vb and the bank's bit 0 and bit 1 nodes have
+  settled. The cause has not been found. Codes 4, 8 and 12 still settle
+  with a 15 to 20 ns time constant after their larger edges.
 - **The typ bench ran out of time.** The larger core and the longer walk
   take about 20 minutes on a loaded machine (typ bench, tt). Fix: typ and
   wake may run for 30 minutes.
+
+Drawn core
+----------
+
+Faults met while drawing finsco_core with layout/finsco_core.py and
+checking it with signoff (KLayout's deck and Magic's full rules for DRC,
+Magic and netgen for LVS).
+
+- **Contact pitch.** mcons were placed on the licon pitch of 0.34 um and
+  broke their 0.19 um spacing. Fix: a 0.36 um mcon pitch.
+- **Via enclosure.** met2 bars ended at the centres of their last vias.
+  Fix: bars run 0.25 um past the last via, and met1 is grown around each
+  via.
+- **Implant spacing.** Driver devices 0.4 um apart each carried their own
+  lvtn, nsdm and psdm, which came too close. Fix: one implant per row, and
+  one resistor implant per resistor field.
+- **MIM spacing.** Magic's capm.11 keeps met3 outside a MIM's own plate
+  1.34 um away, where KLayout's deck asks 0.5 um, and MIMs sharing a plate
+  need 1.5 um. Fix: the larger values.
+- **Latch-up.** Magic flagged devices more than 15 um from a tap. Fix:
+  tap strips along the driver rows and inside the deep n-well p-wells.
+- **MIM orientation in LVS.** The b side of each bank unit has its top
+  plate on the switch node, so the b-side bottom plates share one met3
+  column on db and gb instead of mirroring the a side.
+- **Dummies in LVS.** Dummies with their gates on vss were not dropped.
+  Fix: each dummy's gate is tied to its outer diffusion, which makes it a
+  shorted dummy.
+- **The secondary bank floated once the secondary trim MIM was gone.** Its
+  bottom-plate column reached gb only through that MIM's plate. Fix: the
+  gb trunk lands on the column through its own via3 array.
+- **The drawing adds about 300 fF to each of da and db.** After the
+  p-wells over deep n-well were cut to the rules, the extraction holds
+  302 fF on da, 319 fF on db and about 79 fF on ga and gb. The p-well
+  junction gives only about 43 fF a side; most of the rest is the M3 and
+  M4 finger metal. The extracted tank runs about 7 % lower at code 15 and
+  12 % lower at code 0 than the schematic (core_loopgain bench, ss_hot),
+  so code 0 comes out near 2.27 GHz at ss, below coarse_high. The frequency
+  plan needs less capacitance in the core before the chip benches can run
+  on the extraction.
+- **Magic double-counts MIM edges.** It adds about 2.5 fF between the
+  plates of a 5.15 um MIM on top of the device, whose model already holds
+  the perimeter term.
