@@ -240,8 +240,12 @@ are from the schematic.
   driver swung 1.4 to 1.9 % in that window (startup bench, ss_hot).
   Fix: an nfet on every switch node, gated by the bit's gate, pulls the
   node down within a nanosecond, and nfet followers speed up the twin
-  nodes to match. The worst window is then 93.2 % at ss_cold and 96.8 %
-  at ss_hot (startup bench).
+  nodes to match. The worst window was then 93.2 % at ss_cold and
+  96.8 % at ss_hot with the earlier data-step cell, and is 87.0 % at
+  ss_cold and 97.5 % at ss_hot with the retuned one (startup bench), 3.5 ns
+  after the 0 to 15 edge. The function row stays open at ss_cold; the
+  first cut gave 83.0 % there, and the body-tied upper pair alone 98.4 %
+  away from the code edges but 10.65 % through them.
 - **vb still moves about 36 to 40 mV on the 0 to 15 edge.** The
   secondary pull-downs empty the switch nodes faster than the twins fill,
   and the twins' pull-ups from the rail are weak at ss. The larger vb
