@@ -25,13 +25,22 @@ modulated open loop by one small capacitor step.
 
 | Block | Contents |
 |---|---|
-| finsco_core | tail pair M1, M2 (gates cross-coupled through the transformer) and upper pair M3, M4 (gates on their own side), fixed MIM, bank and data step |
-| finsco_bank | 4-bit binary MOS-switched MIM bank, each bit split between primary and secondary |
-| finsco_mod | data step of 0.6 to 0.9 fF by capacitive division, its ratio set by code[3:2] |
-| finsco_bias | vb from iref through a res_high_po replica of M1, with a fast start that stops below the final value |
-| finsco_xfmr | lumped transformer, 3 nH primary of Q 10, n = 2, k = 0.7 |
+| finsco_core | tail pair M1, M2 (gates cross-coupled through the transformer) and upper pair M3, M4 (gates on their own side, bodies tied to their sources in p-wells over deep n-well), a primary trim MIM, the bank and the data step; ports da, db, ga, gb and vb face the transformer |
+| finsco_bank | 4-bit binary MOS-switched MIM bank, each bit split between primary and secondary, with twin MIMs that cancel the secondary units' common-mode charge at vb on a code edge |
+| finsco_mod | data step by capacitive division of identical MIM units, its ratio set by code[3:2] |
+| finsco_bias | vb from iref through a replica of M1, with a fast start that stops below the final value |
+| finsco_xfmr | lumped transformer, 3 nH primary of Q 10, n = 2, k = 0.7 (never drawn) |
 | finsco_buffer | MIM coupling from each secondary end to its PA-driver input, biased at 0.35 vdd |
 | finsco_detector | source-follower peak rectifier, five-transistor comparator against vthr, ready inverter |
+
+The specification names a common-source buffer. finsco couples the
+secondary to the PA drivers through MIM instead, because no rail-bounded
+output can swing the specified driver (pfet_01v8 4/0.15, nfet_01v8_lvt
+2/0.15, 20 fF) at ss_cold: a 0.9 V peak-to-peak square at 2.68 GHz swings
+it 26 % of vdd at best, while the secondary, which swings beyond both
+rails, can drive it fully (padriver bench, ss_cold, schematic). The cost is
+reverse isolation, so the carrier moves with the driver's load and supply
+(pulling, below).
 
 ## Ports
 
@@ -39,57 +48,101 @@ modulated open loop by one small capacitor step.
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.1 V rail and ground |
 | en | in | enable; low is sleep, with vb and the detector's hold node at vss |
-| code3 to code0 | in | coarse code; 0 is the highest frequency |
+| code3 to code0 | in | coarse code, static during a packet; 0 is the highest frequency |
 | data | in | data bit; high raises the frequency by the step |
-| iref | in | 10 uA into the pin |
-| vthr | in | ready threshold, 0.50 V at every corner |
+| iref | in | 10 uA into the pin from a pfet_01v8 mirror on vdd; the pin sits at least 0.15 V below vdd at ss_cold |
+| vthr | in | ready threshold, 0.25 V at every corner |
 | ready | out | logic level, loaded by one logic input |
 | lo_p, lo_n | out | PA-driver inputs |
 
 ## Results
 
-All figures are from schematic simulation; nothing is drawn or extracted
-yet, and the model does not exist yet. They come from `make test` (that is,
-`signoff run signoff/finsco.toml`) on a clean clone of this revision,
-2026-12-19, except the tank floor at tt, which comes from
-`signoff sim signoff/finsco.toml loopgain --corner tt`.
+Figures are from schematic simulation of the chip benches, which still
+simulate the core's schematic with wire-load estimates (see Drawn core
+below). The start-up rows come from the sign-off run of `make test` on a
+clean clone of revision 9f39373, whose circuit equals this one; the run was
+still going when these lines were written, so its mismatch rows list the
+samples that had finished. Other figures name their bench, corner and
+revision; benches are run with
+`signoff sim signoff/finsco.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
-| enable to ready | 150 ns max | 25.7 to 97.8 ns | ss_cold | startup |
-| enable to ready, 20 mismatch samples | 150 ns max | 35.5 to 62.2 ns | tt sample 13 | startup |
-| loop gain at resonance, worst code | 2.5 min | 2.62 (ss_hot), 2.93 (ss_cold) | ss_hot | loopgain |
-| PA-driver swing, code walk at tt | 90 % min | 99.2 % | tt | typ |
-| PA-driver swing after ready | 90 % min | 83.0 to 105.7 %, **unmet** at ss_cold and ss_hot (88.1 %) | ss_cold | startup |
-| PA-driver swing, 20 mismatch samples | 90 % min | 94.8 to 105.0 % | tt sample 15 | startup |
-| frequency at code 15 | 2.40 GHz max | 2.06 to 2.32 GHz | ff_hot | range |
-| frequency at code 0 | 2.48 GHz min | 2.53 to 2.75 GHz | ss_cold | range |
-| smallest data step | 375 kHz min | 172.7 kHz (ss_cold), 324.7 kHz (ss_hot), 440 to 487 kHz elsewhere, **unmet** | ss_cold | datastep |
-| largest data step | 625 kHz max | 579.6 kHz | tt | datastep |
-| MOS terminal pair at 1.1 V | 1.95 V max | 1.88 to 1.94 V | ss_cold | stress |
+| enable to ready | 150 ns max | 24.2 to 93.7 ns | ss_cold | startup |
+| enable to ready, 20 mismatch samples | 150 ns max | 32.9 to 36.0 ns in samples 1 to 3 | tt | startup |
+| loop gain at resonance, worst code | 2.5 min | 3.85 (ss_cold), 3.29 (ss_hot), revision 56eac31 | ss_hot | loopgain |
+| PA-driver swing, code walk at tt | 90 % min | 100 % (revision a363157) | tt | typ |
+| PA-driver swing while ready is high | 90 % min | 87.0 % at ss_cold, **unmet**; 97.5 % at ss_hot, 100 % at tt and ff | ss_cold | startup |
+| PA-driver swing, 20 mismatch samples | 90 % min | 100 % in samples 1 to 3 | tt | startup |
+| frequency at code 15 | 2.40 GHz max | 2.117 (ss_cold), 2.124 (ss_hot), 2.294 (ff_hot), revision 56eac31 | ff_hot | range |
+| frequency at code 0 | 2.48 GHz min | 2.582 (ss_cold), 2.592 (ss_hot), 2.655 (ff_hot), revision 56eac31 | ss_cold | range |
+| smallest data step | 375 kHz min | @@STEPMIN@@ | ff_hot | datastep |
+| largest data step | 625 kHz max | @@STEPMAX@@ | ss_cold | datastep |
+| MOS terminal pair at 1.1 V | 1.95 V max | 2.173 V at ss_cold (revision fd91db2), **unmet** | ss_cold | stress |
 | phase noise at 3 MHz | -115 dBc/Hz max | not built (model) | | noise |
-| total power at tt | 5 mW max | 1.66 mW | tt | startup |
+| total power at tt | 5 mW max | 2.39 mW | tt | startup |
 | model against transistors | 0.5 % max | not built (model) | | model |
-| supply pushing (stretch) | 40 MHz/V max | 20.6 to 33.3 MHz/V | ss_cold | pushing |
+| supply pushing (stretch) | 40 MHz/V max | not rerun on this revision | | pushing |
 
-Other figures of the same run: ready 41 ns after enable and 56 ns after a
-20 ns sleep at tt (typ), code 0 to code 15 walking from 2.64 to 2.19 GHz
-(typ, tt), 0.92 V differential primary swing and 1.55 mA at code 8 (typ,
-tt), smallest on-switch Vgs 0.94 V at 1.0 V (typ, tt), A0 of 1.91 at worst
-on the ss corners (loopgain), a tank floor by .noise of 47 uV rms at
-ss_cold and 51 uV at tt against the 50 uV the transient benches inject
-(loopgain), and 150 to 200 kHz of carrier drift between the two data-low
-windows of a code (datastep, null_khz). The whole sign-off run took 18
-minutes on 8 cores.
+Other figures of the same sign-off run (startup bench): vb sits 160 mV
+and the iref pin 156 mV below vdd at ss_cold; vb overshoots its settled
+value by at most 20.1 mV at wake (ff_cold); the tank is at 0.85 to 1.10 V
+when ready rises; and vb moves by 26 to 42 mV on the code edges, taken on
+1 ns averages, against a design target of 20 mV.
+
+The typ bench at tt (revision a363157) walks code 0 to code 15 from 2.633
+to 2.202 GHz and wakes in 21.2 ns and again in 22.4 ns after a 20 ns
+sleep. The wake bench at ss_cold (revision a363157) found no early ready
+after sleeps of 3, 5, 8, 12 and 20 ns, with the second wake at most
+63.8 ns. The PA-driver bench shows what the driver needs: at ss_cold an
+ideal 0 to vdd square at 2.44 GHz swings it 7.9 % of vdd, a 0.9 V
+peak-to-peak square at 2.68 GHz 26.3 % at best, and a sine of 0.90 V peak
+about 0.3 V 91.7 % (50.7, 62.0 and 100 % at tt).
+
+Pulling was measured on the first cut only (pulling bench, tt, revision
+d0ec199): 331 kHz when each PA-driver load steps from 20 to 40 fF and
+175 kHz when the driver supply moves by 50 mV. The pulling bench and the
+wake bench at every corner are run by `make corners`, which has not been
+run on this revision. `make crossed` has not been run yet either.
+
+### Drawn core
+
+finsco_core is drawn by layout/finsco_core.py: M1 and M2 and M3 and M4
+each interdigitated in common centroid with end dummies, M3 and M4 in
+p-wells over deep n-well, the bank in mirrored unit rows with the LSB in
+the middle, and the transformer ports on the top edge. It measures
+209.22 x 619.70 um (129,650 um2). `signoff run signoff/finsco_core.toml`
+on this revision gives zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match, and a capacitance-only extraction, and
+ends in SIGNOFF PASS. On the extracted core with the transformer alone,
+the loop gain at resonance is 3.59 at ss_cold and 3.07 at ss_hot
+(core_loopgain bench, limit 2.5).
+
+The extraction adds about 300 fF to each of da and db and about 79 fF to
+each of ga and gb. Its tank runs about 12 % lower at code 0 and 7 % lower
+at code 15 than the schematic's (core_loopgain bench, ss_hot), so code 0
+would fall near 2.27 GHz at ss, below coarse_high. The chip benches in
+signoff/finsco.toml therefore still simulate the core's schematic with
+wire-load estimates, and that item stands in signoff/pending.
+
+![finsco_core](doc/finsco_core.png)
 
 ## Set-up
 
 ```
-make typ     # the whole oscillator at tt, 1.0 V, 27 C, enable to ready and the code walk
-make test    # Python tests, then signoff run on every configuration, then signoff/pending
+make typ       # the whole oscillator at tt, 1.0 V, 27 C, enable to ready and the code walk
+make corners   # typ at the four other corners, the mismatch run of start-up and the ready
+               # threshold, repeated wakes at every corner, and pulling
+make crossed   # each block's shortest bench where process, supply, temperature and
+               # passives cross in ways the sign-off corners do not pair
+make layout    # draw the core into build/gds/finsco_core.gds
+make pex       # the core's own sign-off (drc, lvs, extraction), then the whole oscillator
+make picture   # redraw doc/finsco_core.png from the layout
+make test      # Python tests, the layout, then signoff run on every configuration, then signoff/pending
 ```
 
 The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with
-numpy and pytest, and signoff, the project's sign-off command. Only a run
-that ends in SIGNOFF PASS is signed off. Items not yet met stand in
+numpy and pytest, the klayout Python module (in $PYTHON_EXE here), Magic
+and netgen, and signoff, the project's sign-off command. Only a run that
+ends in SIGNOFF PASS is signed off. Items not yet met stand in
 signoff/pending with their reasons, and `make test` prints that list.
