@@ -78,7 +78,7 @@ revision; benches are run with
 | frequency at code 0 | 2.48 GHz min | 2.582 (ss_cold), 2.592 (ss_hot), 2.655 (ff_hot), revision 56eac31 | ss_cold | range |
 | smallest data step | 375 kHz min | 420.3 kHz at ff_hot, 501.7 at tt, 509.0 at ss_hot (data-step cell 73be3bb on the bank of a363157) | ff_hot | datastep |
 | largest data step | 625 kHz max | 591.3 kHz at ss_cold, 578.1 at ss_hot, 567.1 at tt (the same run) | ss_cold | datastep |
-| MOS terminal pair at 1.1 V | 1.95 V max | 2.173 V at ss_cold (revision fd91db2), **unmet** | ss_cold | stress |
+| MOS terminal pair at 1.1 V | 1.95 V max | 2.099 V at ss_cold, 2.039 V at ff_cold (revision 56eac31), **unmet** | ss_cold | stress |
 | phase noise at 3 MHz | -115 dBc/Hz max | not built (model) | | noise |
 | total power at tt | 5 mW max | 2.39 mW | tt | startup |
 | model against transistors | 0.5 % max | not built (model) | | model |
