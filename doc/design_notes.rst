@@ -216,7 +216,9 @@ are from the schematic.
   about 0.9 V about it at 1.1 V and reached 2.1 to 2.28 V drain to bulk
   (stress bench, ss_cold). The secondary off nodes and the twins' drivers
   now run from a 7/8 vdd rail (a res_high_po divider of about 4 uA with
-  6.4 pF of MIM), which gave 2.173 V. A 0.8 vdd rail let the troughs of
+  6.4 pF of MIM), which gave 2.173 V, and 2.099 V at ss_cold and
+  2.039 V at ff_cold once the rest of the second cut was in (stress
+  bench). A 0.8 vdd rail let the troughs of
   the off nodes fall below vss, so the off switches leaked about 10 uA,
   and a divider gated from vb stayed near vdd in sleep and gave 2.200 V.
   A 25 % smaller tail current moved the settled ga peak only from 2.08 to
