@@ -315,3 +315,10 @@ Magic and netgen for LVS).
 - **Magic double-counts MIM edges.** It adds about 2.5 fF between the
   plates of a 5.15 um MIM on top of the device, whose model already holds
   the perimeter term.
+- **The datastep bench ran out of time on the second-cut netlist.** With
+  about 300 MOS devices at a fixed 4 ps step, runs at ss_cold and ss_hot
+  had not finished after signoff's 30 minutes on a machine loaded to
+  about 13 jobs on 8 cores. The sign-off run, which shares the cores only
+  with its own jobs, is expected to finish it; a cheaper bench (fewer
+  codes per run, or the step read from fewer windows) is the fix if it
+  does not.
