@@ -69,11 +69,11 @@ revision; benches are run with
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
 | enable to ready | 150 ns max | 24.2 to 93.7 ns | ss_cold | startup |
-| enable to ready, 20 mismatch samples | 150 ns max | 31.3 to 36.0 ns in samples 1 to 11 | tt | startup |
+| enable to ready, 20 mismatch samples | 150 ns max | 30.9 to 36.9 ns in the 19 samples that had finished | tt | startup |
 | loop gain at resonance, worst code | 2.5 min | 3.85 (ss_cold), 3.29 (ss_hot), revision 56eac31 | ss_hot | loopgain |
 | PA-driver swing, code walk at tt | 90 % min | 100 % (revision a363157) | tt | typ |
 | PA-driver swing while ready is high | 90 % min | 87.0 % at ss_cold, **unmet**; 97.5 % at ss_hot, 100 % at tt and ff | ss_cold | startup |
-| PA-driver swing, 20 mismatch samples | 90 % min | 100 % in samples 1 to 11 | tt | startup |
+| PA-driver swing, 20 mismatch samples | 90 % min | 100 % in the 19 samples that had finished | tt | startup |
 | frequency at code 15 | 2.40 GHz max | 2.117 (ss_cold), 2.124 (ss_hot), 2.294 (ff_hot), revision 56eac31 | ff_hot | range |
 | frequency at code 0 | 2.48 GHz min | 2.582 (ss_cold), 2.592 (ss_hot), 2.655 (ff_hot), revision 56eac31 | ss_cold | range |
 | smallest data step | 375 kHz min | 420.3 kHz at ff_hot, 501.7 at tt, 509.0 at ss_hot (data-step cell 73be3bb on the bank of a363157) | ff_hot | datastep |
@@ -86,10 +86,10 @@ revision; benches are run with
 
 Other figures of the same sign-off run (startup bench): vb sits 160 mV
 and the iref pin 156 mV below vdd at ss_cold; vb overshoots its settled
-value by at most 20.1 mV at wake over the corners (ff_cold) and 25.8 mV
+value by at most 20.1 mV at wake over the corners (ff_cold) and 28.0 mV
 over the finished samples; the tank is at 0.85 to 1.10 V
-when ready rises, and 979.6 to 992.2 mV over mismatch samples 1 to 11
-at tt, which is the spread of the untrimmed ready threshold; and vb moves
+when ready rises, and 975.1 to 992.2 mV over the finished mismatch
+samples at tt, which is the spread of the untrimmed ready threshold; and vb moves
 by 26 to 42 mV on the code edges, taken on 1 ns averages, against a design
 target of 20 mV.
 
