@@ -59,10 +59,10 @@ reverse isolation, so the carrier moves with the driver's load and supply
 
 Figures are from schematic simulation of the chip benches, which still
 simulate the core's schematic with wire-load estimates (see Drawn core
-below). The start-up rows come from the sign-off run of `make test` on a
-clean clone of revision 9f39373, whose circuit equals this one; the run was
-still going when these lines were written, so its mismatch rows list the
-samples that had finished. Other figures name their bench, corner and
+below). The start-up, loop-gain and range rows come from the sign-off run
+of `make test` on a clean clone of revision 9f39373, whose circuit equals
+this one; the run was still going when these lines were written, so its
+mismatch rows list the samples that had finished. Other figures name their bench, corner and
 revision; benches are run with
 `signoff sim signoff/finsco.toml BENCH --corner CORNER`.
 
@@ -70,12 +70,12 @@ revision; benches are run with
 |---|---|---|---|---|
 | enable to ready | 150 ns max | 24.2 to 93.7 ns | ss_cold | startup |
 | enable to ready, 20 mismatch samples | 150 ns max | 30.9 to 36.9 ns in the 19 samples that had finished | tt | startup |
-| loop gain at resonance, worst code | 2.5 min | 3.85 (ss_cold), 3.29 (ss_hot), revision 56eac31 | ss_hot | loopgain |
+| loop gain at resonance, worst code | 2.5 min | 3.85 (ss_cold), 3.29 (ss_hot) | ss_hot | loopgain |
 | PA-driver swing, code walk at tt | 90 % min | 100 % (revision a363157) | tt | typ |
 | PA-driver swing while ready is high | 90 % min | 87.0 % at ss_cold, **unmet**; 97.5 % at ss_hot, 100 % at tt and ff | ss_cold | startup |
 | PA-driver swing, 20 mismatch samples | 90 % min | 100 % in the 19 samples that had finished | tt | startup |
-| frequency at code 15 | 2.40 GHz max | 2.117 (ss_cold), 2.124 (ss_hot), 2.294 (ff_hot), revision 56eac31 | ff_hot | range |
-| frequency at code 0 | 2.48 GHz min | 2.582 (ss_cold), 2.592 (ss_hot), 2.655 (ff_hot), revision 56eac31 | ss_cold | range |
+| frequency at code 15 | 2.40 GHz max | 2.117 to 2.294 GHz | ff_hot | range |
+| frequency at code 0 | 2.48 GHz min | 2.582 to 2.655 GHz | ss_cold | range |
 | smallest data step | 375 kHz min | 420.3 kHz at ff_hot, 501.7 at tt, 509.0 at ss_hot (data-step cell 73be3bb on the bank of a363157) | ff_hot | datastep |
 | largest data step | 625 kHz max | 591.3 kHz at ss_cold, 578.1 at ss_hot, 567.1 at tt (the same run) | ss_cold | datastep |
 | MOS terminal pair at 1.1 V | 1.95 V max | 2.099 V at ss_cold, 2.039 V at ff_cold (revision 56eac31), **unmet** | ss_cold | stress |
