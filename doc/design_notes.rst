@@ -318,7 +318,7 @@ Magic and netgen for LVS).
 - **The datastep bench ran out of time on the second-cut netlist.** With
   about 300 MOS devices at a fixed 4 ps step, runs at ss_cold and ss_hot
   had not finished after signoff's 30 minutes on a machine loaded to
-  about 13 jobs on 8 cores. The sign-off run, which shares the cores only
-  with its own jobs, is expected to finish it; a cheaper bench (fewer
-  codes per run, or the step read from fewer windows) is the fix if it
-  does not.
+  about 13 jobs on 8 cores, and in the sign-off run they were still going
+  after 18 minutes. datastep and typ may now run for 60 minutes; a
+  cheaper datastep bench (fewer codes per run, or the step read from
+  fewer windows) is the lasting fix.
