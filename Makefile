@@ -49,7 +49,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/finsco_core.py
 
 # the core's own sign-off (drc, lvs, extraction and its row), then the
-# whole oscillator on the extracted core
+# whole oscillator, whose chip benches still simulate the core's schematic
 pex: layout tools
 	signoff run signoff/finsco_core.toml
 	signoff run $(CONFIG)
