@@ -15,7 +15,8 @@ vcode0 code0drive 0 0
 
 .save v(xdut.da) v(xdut.db)
 .options klu
-.tran 5p 170n 0 5p
+* 10 ps step: the trapezoidal frequency error is the same in every run
+.tran 10p 170n 0 10p
 
 .control
 * RUNS

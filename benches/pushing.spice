@@ -4,7 +4,11 @@
 .include benches/lib/finsco_fixture.spice
 
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
-ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
+* The tank starts from four 40 aC kicks (about 50 uV each) while the bias
+* comes up, not from the noise floor, whose breakpoints would vary the time
+* step inside the read windows and move the carrier by hundreds of kHz.
+ikick xdut.da xdut.db pwl(0 0 20n 0 20.01n 4u 20.02n 0 40n 0 40.01n 4u 40.02n 0
++ 60n 0 60.01n 4u 60.02n 0 80n 0 80.01n 4u 80.02n 0)
 
 venable endrive 0 pwl(0 0 5n 0 5.1n {vdd+supply_offset})
 vdata datadrive 0 0
@@ -15,7 +19,8 @@ vcode0 code0drive 0 0
 
 .save v(xdut.da) v(xdut.db)
 .options klu
-.tran 5p 160n 0 5p
+* 10 ps step: the trapezoidal frequency error is the same in both runs
+.tran 10p 160n 0 10p
 
 .control
 let low = -1

@@ -1,4 +1,4 @@
-* finsco start-up: wake at code 15, code 0 and back after ready, short sleep, second wake
+* finsco start-up: wake at code 15, short sleep, second wake, code 0 and back after ready
 
 .include cells/finsco.spice
 .include benches/lib/finsco_fixture.spice
@@ -8,11 +8,14 @@ ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
 
 * Code 15 is the slowest start and code 0 gives the PA driver its shortest
 * half period; both code edges move the whole bank while ready is high.
-* The second wake follows 5 ns of sleep, again at code 15.
-.param t_wake=5n t_code0=200n t_code15=240n t_sleep=280n t_wake2=285n t_stop=440n
+* The second wake follows 5 ns of sleep, again at code 15, and the code
+* edges come 95 ns after it, once vb has settled. Each wake has 150 ns
+* before the next event, so a late ready still reads as late.
+.param t_wake=5n t_sleep=160n t_wake2=165n t_code0=260n t_code15=300n t_stop=330n
 .csparam t_code0={t_code0}
 .csparam t_sleep={t_sleep}
 .csparam t_wake2={t_wake2}
+.csparam t_stop={t_stop}
 venable endrive 0 pwl(0 0 {t_wake} 0 {t_wake+0.1n} {vdd} {t_sleep} {vdd} {t_sleep+0.1n} 0 {t_wake2} 0 {t_wake2+0.1n} {vdd})
 vdata datadrive 0 0
 vcode3 code3drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t_code15+0.1n} {vdd})
@@ -25,7 +28,8 @@ vcode0 code0drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t
 .save v(endrive) i(venable) v(datadrive) i(vdata)
 .save v(code3drive) i(vcode3) v(code2drive) i(vcode2) v(code1drive) i(vcode1) v(code0drive) i(vcode0)
 .options klu
-.tran 5p {t_stop} 0 5p
+* 10 ps step: against 5 ps, ready, amplitude and power moved by under 0.3 %
+.tran 10p {t_stop} 0 10p
 
 .control
 run
@@ -74,13 +78,14 @@ end
 let vbfinal = -1
 let vbpeak = -1
 let irefpin = -1
-meas tran vbfinal avg v(xdut.vb) from=185n to=195n
-meas tran irefpin avg v(iref) from=185n to=195n
+let tfrom = t_code0 - 10n
+meas tran vbfinal avg v(xdut.vb) from=$&tfrom to=$&t_code0
+meas tran irefpin avg v(iref) from=$&tfrom to=$&t_code0
 meas tran vbpeak max v(xdut.vb) from=$&t_en to=$&t_ready
 let vblow = 1e3
 let vbhigh = -1e3
 let tfrom = t_code0
-while tfrom < t_sleep - 1n
+while tfrom < t_stop - 1n
   let tto = tfrom + 1n
   let vbmean = -1
   meas tran vbmean avg v(xdut.vb) from=$&tfrom to=$&tto
@@ -116,7 +121,7 @@ let supplied = v(vdd) * i(vsupply) + v(thresholddrive) * i(vthreshold) + v(endri
 let driven = v(datadrive) * i(vdata) + v(code3drive) * i(vcode3) + v(code2drive) * i(vcode2)
 let power = -(supplied + driven + v(code1drive) * i(vcode1) + v(code0drive) * i(vcode0))
 let tfrom = t_ready + 5n
-let tto = 195n
+let tto = t_sleep - 5n
 let average = -1
 let current = 0
 let peak = -1

@@ -4,7 +4,11 @@
 .include benches/lib/finsco_fixture.spice
 
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
-ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
+* The tank starts from four 40 aC kicks (about 50 uV each) while the bias
+* comes up, not from the noise floor, whose breakpoints would only slow a
+* bench that reads no start-up.
+ikick xdut.da xdut.db pwl(0 0 20n 0 20.01n 4u 20.02n 0 40n 0 40.01n 4u 40.02n 0
++ 60n 0 60.01n 4u 60.02n 0 80n 0 80.01n 4u 80.02n 0)
 
 * the data toggle and both code edges come after vb has settled
 venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})

@@ -1,4 +1,4 @@
-* finsco typical run: wake at code 8, code walk, short sleep, second wake
+* finsco typical run: wake at code 8, then the code walk
 
 .include cells/finsco.spice
 .include benches/lib/finsco_fixture.spice
@@ -6,13 +6,13 @@
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
 ifloor xdut.da xdut.db trrandom(2 {floor_step} 0 {floor_sigma} 0)
 
-* 100 ps edges; wake at 5 ns, walk from 160 ns, sleep 800 to 820 ns.
-* Each code is read over its last 12 ns, 28 ns after its edge, where the
-* bank and vb have settled.
-.param t_walk=160n t_code=40n t_sleep=800n t_wake2=820n t_stop=980n
+* 100 ps edges; wake at 5 ns, walk from 160 ns. Each code is read over
+* its last 12 ns, 28 ns after its edge, where the bank and vb have settled.
+* Repeated wakes are the startup and wake benches' part.
+.param t_walk=160n t_code=40n t_stop={t_walk+16*t_code}
 .csparam t_walk={t_walk}
 .csparam t_code={t_code}
-venable endrive 0 pwl(0 0 5n 0 5.1n {vdd} {t_sleep} {vdd} {t_sleep+0.1n} 0 {t_wake2} 0 {t_wake2+0.1n} {vdd})
+venable endrive 0 pwl(0 0 5n 0 5.1n {vdd})
 vdata datadrive 0 0
 * code 8 until the walk, then 0 to 15 and hold 15
 vcode3 code3drive 0 pwl(0 {vdd} {t_walk} {vdd} {t_walk+0.1n} 0 {t_walk+8*t_code} 0 {t_walk+8*t_code+0.1n} {vdd})
@@ -24,7 +24,9 @@ vcode0 code0drive 0 pulse(0 {vdd} {t_walk+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_c
 .save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vdd) i(vsupply)
 .save v(xdut.xcore.xbank.gate3) v(xdut.xcore.xbank.xp3) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xp0)
 .options klu
-.tran 5p {t_stop} 0 5p
+* 10 ps step, which reads each code about 0.2 % low (trapezoidal
+* frequency error); the range bench keeps 5 ps for the coarse rows
+.tran 10p {t_stop} 0 10p
 
 .control
 run
@@ -41,15 +43,6 @@ meas tran t_ready when v(ready)=half rise=1
 if t_ready > 0
   let t_ready_ns = (t_ready - t_en) * 1e9
   print t_ready_ns
-end
-
-let t_en2 = -1
-let t_ready2 = -1
-meas tran t_en2 when v(en)=half rise=2
-meas tran t_ready2 when v(ready)=half rise=2
-if t_ready2 > 0
-  let t_ready2_ns = (t_ready2 - t_en2) * 1e9
-  print t_ready2_ns
 end
 
 * SWING AND CURRENT AT CODE 8

@@ -25,7 +25,8 @@ vcode0 code0drive 0 {vdd}
 
 .save v(en) v(ready) v(xdut.da) v(xdut.db) v(vdd)
 .options klu
-.tran 5p {t_stop} 0 5p
+* 10 ps step, as in the startup bench
+.tran 10p {t_stop} 0 10p
 
 .control
 run

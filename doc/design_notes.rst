@@ -163,6 +163,26 @@ Benches
   50 ps steps with 0.37 uA, the same density of 1.4e-23 A2/Hz.
 - **Trailing comments broke a cell.** ngspice does not read a `*` comment
   after a device card. The cells use `$` for those.
+- **The sign-off run took 82 minutes on 8 cores.** The startup bench ran
+  440 ns at a 5 ps step (9.3 minutes at tt), and the datastep bench walked
+  all 16 codes in one 1430 ns run at 4 ps, about 50 CPU-minutes a corner.
+  Fix: startup, typ, pushing, wake and pulling run at 10 ps, which moved
+  ready, tank amplitude and power at tt by under 0.4 % (startup bench, tt).
+  startup takes its second wake before the code edges and stops at 330 ns,
+  typ drops its second wake, which startup and wake cover, and datastep
+  runs the two halves of the code range side by side. The tank floor holds
+  each value for 100 ps at the same density near the carrier, since every
+  step of it is a breakpoint.
+- **At a 10 ps step the data step read hundreds of kHz wrong.** With the
+  noise floor in the deck, the codes read 113 to 572 kHz with drifts of up
+  to 304 kHz (datastep bench, tt). Cause: the floor's breakpoints varied
+  the step pattern, and with it the trapezoidal frequency error of about
+  5 MHz, from window to window. Fix: datastep, range, pushing and stress
+  start the tank from four 40 aC current kicks, which leaves uniform steps
+  inside every read window, and datastep solves each zero crossing on the
+  cubic through four samples, since straight lines moved the step by up
+  to 40 kHz. Codes 8 to 11 at tt now agree within 14 kHz between a 10 ps
+  and a 5 ps run.
 
 Corners and the review of the first circuit
 -------------------------------------------
@@ -319,6 +339,4 @@ Magic and netgen for LVS).
   about 300 MOS devices at a fixed 4 ps step, runs at ss_cold and ss_hot
   had not finished after signoff's 30 minutes on a machine loaded to
   about 13 jobs on 8 cores, and in the sign-off run they were still going
-  after 18 minutes. datastep and typ may now run for 60 minutes; a
-  cheaper datastep bench (fewer codes per run, or the step read from
-  fewer windows) is the lasting fix.
+  after 18 minutes. The benches were made cheaper (see Benches).

@@ -92,9 +92,11 @@ it. Severity is the reviewers' own.
    * - R9
      - The data-step run was budgeted too short for a 500 kHz step.
      - Minor
-     - datastep runs at a fixed 4 ps step, where the trapezoidal error
-       is the same in every window and cancels in the step to under
-       1 kHz.
+     - datastep runs at a fixed 10 ps step with no breakpoint inside a
+       read window, so the trapezoidal error depends only on the carrier
+       and shrinks the step by about 0.6 %, and each zero crossing is
+       solved on a cubic. The two halves of the code range run side by
+       side.
      - The CI log's time for the sign-off run.
    * - R10
      - No rail-bounded buffer can swing the PA-driver inverter at

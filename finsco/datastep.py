@@ -2,14 +2,17 @@
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from finsco import netlist, raw
+from finsco import probes, raw
 
 CODES = 16
+GROUPS = 2
+GROUP = re.compile(r"^\.param group=0\s*$", re.M | re.I)
 READ_SLOTS = 4
 GAP = 1.5e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -33,11 +36,37 @@ def timing(deck):
     return found["t_first"], found["t_code"], found["t_slot"]
 
 
+def cubic(times, values, at):
+    """Value and slope at `at` of the cubic through four samples (one row per crossing)."""
+    value = np.zeros(len(at))
+    slope = np.zeros(len(at))
+    for j in range(4):
+        others = [m for m in range(4) if m != j]
+        scale = values[:, j] / np.prod([times[:, j] - times[:, m] for m in others], axis=0)
+        value += scale * np.prod([at - times[:, m] for m in others], axis=0)
+        for m in others:
+            rest = [n for n in others if n != m]
+            slope += scale * np.prod([at - times[:, n] for n in rest], axis=0)
+    return value, slope
+
+
 def rising_crossings(time, wave):
-    """Times where wave rises through zero, by linear interpolation."""
+    """Times where wave rises through zero.
+
+    A straight line between two samples 10 ps apart misplaces a crossing
+    of the tank by a few fs, which moved the step by up to 40 kHz against
+    a 5 ps run, so each crossing is solved on the cubic through its four
+    nearest samples.
+    """
     index = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
-    fraction = -wave[index] / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    index = index[(index >= 1) & (index + 2 < len(wave))]
+    times = np.stack([time[index + k] for k in (-1, 0, 1, 2)], axis=1)
+    values = np.stack([wave[index + k] for k in (-1, 0, 1, 2)], axis=1)
+    at = times[:, 1] - values[:, 1] * (times[:, 2] - times[:, 1]) / (values[:, 2] - values[:, 1])
+    for _ in range(6):
+        value, slope = cubic(times, values, at)
+        at = at - value / slope
+    return at
 
 
 def frequency(crossings, start, stop):
@@ -47,7 +76,7 @@ def frequency(crossings, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def steps(time, tank, t_first, t_code, t_slot):
+def steps(time, tank, t_first, t_code, t_slot, codes=CODES):
     """(step_hz, drift_hz) for every code.
 
     The last four slots of each code hold data low, high, low, high; the
@@ -55,11 +84,11 @@ def steps(time, tank, t_first, t_code, t_slot):
     Weights -1, 3, -3, 1 cancel a linear drift of the carrier; the drift is
     the difference between the two data-low slots.
     """
-    if time[-1] < t_first + CODES * t_code - GAP:
+    if time[-1] < t_first + codes * t_code - GAP:
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
     crossings = rising_crossings(time, tank)
     results = []
-    for code in range(CODES):
+    for code in range(codes):
         base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
         slots = [frequency(crossings, base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(READ_SLOTS)]
         step = (-slots[0] + 3 * slots[1] - 3 * slots[2] + slots[3]) / 4
@@ -67,30 +96,65 @@ def steps(time, tank, t_first, t_code, t_slot):
     return results
 
 
-def gate_drive(time, gate, supply, t_first, t_code, t_slot):
+def gate_drive(time, gate, supply, t_first, t_code, t_slot, codes=CODES):
     """Lowest switch-gate level, as a share of the supply, where a data-low window opens.
 
     In the data-low slots the switch is on, so its gate must be up by the
     time each read window opens.
     """
-    if time[-1] < t_first + CODES * t_code - GAP:
+    if time[-1] < t_first + codes * t_code - GAP:
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
     opening = []
-    for code in range(CODES):
+    for code in range(codes):
         base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
         opening += [base + k * t_slot + GAP for k in range(0, READ_SLOTS, 2)]
     return float(np.min(np.interp(opening, time, gate))) / supply
 
 
-def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"])
-    deck = netlist.read_deck(folder)
+def group_deck(template, group):
+    """The deck with code[3:2] held at group."""
+    marked, count = GROUP.subn(f".param group={group}", template)
+    if count != 1:
+        raise ValueError("the deck needs exactly one '.param group=0' card")
+    return marked
+
+
+def simulate(template, folder):
+    """Run every group side by side, each in its own folder; the folders in group order."""
+    folders, runs = [], []
+    for group in range(GROUPS):
+        run = folder / f"group{group}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "run.sp").write_text(group_deck(template, group))
+        (run / ".spiceinit").write_text(probes.SPICEINIT)
+        log = open(run / "run.log", "w")
+        runs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT), log))
+        folders.append(run)
+    failed = []
+    for run, (process, log) in zip(folders, runs):
+        process.wait()
+        log.close()
+        text = (run / "run.log").read_text()
+        errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+        if process.returncode != 0 or errors or not (run / "datastep.raw").is_file():
+            failed.append(run)
+    if failed:
+        raise RuntimeError("ngspice failed in " + ", ".join(str(run) for run in failed) + "; see run.log")
+    return folders
+
+
+def measure(folder, deck):
+    """(results, gate share) of one group's run folder."""
     vectors = raw.read(folder / "datastep.raw")
     tank = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
     slots = timing(deck)
-    results = steps(vectors["time"], tank, *slots)
+    results = steps(vectors["time"], tank, *slots, codes=CODES // GROUPS)
     supply = float(vectors["v(vdd)"][0])
-    share = gate_drive(vectors["time"], vectors["v(xdut.xcore.xmod.datab)"], supply, *slots)
+    share = gate_drive(vectors["time"], vectors["v(xdut.xcore.xmod.datab)"], supply, *slots, codes=CODES // GROUPS)
+    return results, share
+
+
+def report(results, share):
     for code, (step, drift) in enumerate(results):
         print(f"code {code}: step {step / 1e3:.1f} kHz, drift {drift / 1e3:.1f} kHz")
     print(f"step_min_khz = {min(step for step, _ in results) / 1e3:.2f}")
@@ -99,5 +163,20 @@ def main(argv):
     print(f"switch_gate_pct = {100 * share:.1f}")
 
 
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m finsco.datastep TEMPLATE")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    template = probes.assemble(Path(argv[1]), Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    try:
+        folders = simulate(template, folder)
+        measured = [measure(run, (run / "run.sp").read_text()) for run in folders]
+    except (RuntimeError, ValueError, raw.RawError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    report([result for results, _ in measured for result in results], min(share for _, share in measured))
+    return 0
+
+
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))

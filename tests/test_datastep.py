@@ -73,18 +73,41 @@ def test_timing_comes_from_the_deck():
         datastep.timing(".param t_first=150n t_code=80n\n")
 
 
-def test_main_prints_figures(tmp_path, capsys):
-    time, tank = carrier([450e3] * 8 + [550e3] * 8)
-    gate = switch_gate(time, 0.2e-9)
-    vectors = {"time": time, "v(xdut.da)": tank / 2, "v(xdut.db)": -tank / 2}
-    vectors.update({"v(xdut.xcore.xmod.datab)": gate, "v(vdd)": np.ones_like(time)})
-    write_raw(tmp_path / "datastep.raw", vectors)
-    (tmp_path / "run.sp").write_text(".param t_first=150n t_code=80n t_slot=8n\n")
-    datastep.main(["datastep", str(tmp_path)])
+def test_group_figures_are_printed(tmp_path, capsys):
+    folders = []
+    for group in range(datastep.GROUPS):
+        time, tank = carrier([450e3 + 150e3 * group] * 16)
+        keep = time < T_FIRST + 8 * T_CODE + 2e-9
+        gate = switch_gate(time, 0.2e-9)
+        vectors = {"time": time[keep], "v(xdut.da)": tank[keep] / 2, "v(xdut.db)": -tank[keep] / 2}
+        vectors.update({"v(xdut.xcore.xmod.datab)": gate[keep], "v(vdd)": np.ones(keep.sum())})
+        folder = tmp_path / f"group{group}"
+        folder.mkdir()
+        write_raw(folder / "datastep.raw", vectors)
+        folders.append(folder)
+    deck = ".param t_first=150n t_code=80n t_slot=8n\n"
+    measured = [datastep.measure(folder, deck) for folder in folders]
+    assert all(len(results) == 8 for results, _ in measured)
+    datastep.report([result for results, _ in measured for result in results], min(share for _, share in measured))
     out = capsys.readouterr().out
+    assert "code 15:" in out
     assert "step_min_khz = 45" in out
-    assert "step_max_khz = 55" in out
+    assert "step_max_khz = 60" in out
     assert "switch_gate_pct = 99.9" in out
+
+
+def test_group_deck_sets_the_high_bits():
+    template = "* title\n.param group=0\nvcode3 code3drive 0 {vdd*group}\n"
+    assert ".param group=1\n" in datastep.group_deck(template, 1)
+    with pytest.raises(ValueError):
+        datastep.group_deck("* title\n.param vthr=1\n", 1)
+
+
+def test_short_group_run_fails():
+    time, tank = carrier([500e3] * 16)
+    keep = time < T_FIRST + 7 * T_CODE
+    with pytest.raises(ValueError):
+        datastep.steps(time[keep], tank[keep], T_FIRST, T_CODE, T_SLOT, codes=8)
 
 
 def switch_gate(time, tau, slow_code=None, slow_tau=None):
@@ -110,3 +133,13 @@ def test_one_slow_code_sets_the_gate_level():
     gate = switch_gate(time, 0.2e-9, slow_code=9, slow_tau=2e-9)
     share = datastep.gate_drive(time, 0.9 * gate, 0.9, T_FIRST, T_CODE, T_SLOT)
     assert share == pytest.approx(0.528, abs=0.005)
+
+
+def test_crossings_of_a_coarsely_sampled_sine():
+    # 2.5 GHz sampled every 10 ps, the bench's step
+    frequency, phase = 2.5e9, 0.3
+    time = np.arange(0, 20e-9, 10e-12)
+    found = datastep.rising_crossings(time, np.sin(2 * np.pi * frequency * time + phase))
+    exact = (np.arange(1, len(found) + 1) - phase / (2 * np.pi)) / frequency
+    assert len(found) > 40
+    assert np.max(np.abs(found - exact)) < 0.5e-15

@@ -1,10 +1,10 @@
 * The deck drives endrive, datadrive and code0drive to code3drive.
 
 .param vthr_level=0.25 supply_offset=0 driver_offset=0 driver_load=20f
-* tank floor: 0.37 uA rms in 50 ps steps is 1.4e-23 A2/Hz, and into
-* Rp / (4 C) of the 600 ohm, 0.83 pF tank that is 50 uV rms differential.
-* Each step is a breakpoint, so a shorter step costs simulation time.
-.param floor_sigma=0.37u floor_step=50p
+* tank floor: 0.28 uA rms held for 100 ps is 1.3e-23 A2/Hz at 2.44 GHz,
+* after the hold's 0.9 dB sinc loss there. Each step is a breakpoint, so
+* the longer hold saves simulation time for the same density.
+.param floor_sigma=0.28u floor_step=100p
 
 * SUPPLY AND REFERENCES
 * iref comes off the bench supply through the chip's reference mirror, so
