@@ -6,23 +6,24 @@
 xlink iref vb vss sky130_fd_pr__res_high_po w=1.41 l=0.5
 xreplica vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ M1 is about 60 of these
 * vb carries the ripple of the secondary's common mode at twice the carrier and the charge of every
-* code edge, and the replica holds it with only about 13 kohm. 2.9 pF keeps both to a few mV, at the
-* cost of a slower fast phase.
+* code edge, and the replica holds it with only about 13 kohm. A code edge can leave about 0.1 pC
+* on vb at ss, which the replica returns only over tens of ns. 10.7 pF keeps that step under 20 mV,
+* and the fast path, clamp and stop driver are scaled with it so that the fast phase keeps its pace.
 xdecap vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xdecap_large vb vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xdecap_large vb vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=4 $ 10.4 pF
 
 * SLEEP CLAMP
 xsleep_inv_p sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for ss_cold
 xsleep_inv_n sleep en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp vb sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp vb sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ scaled with the decap for short sleeps
 
 * FAST PATH
 * Most of the series resistance sits above the switch. The switch drain node then holds little charge
 * when the switch opens, which otherwise lands on vb as 20 to 30 mV of overshoot at ff.
-xfast_res_top vdd fast_top vss sky130_fd_pr__res_high_po w=0.35 l=12 m=8 $ 1.4 kohm, limits the ff slew
-xfast vb_side fast_off fast_top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 $ 240 um for ss_cold
-xfast_res_bottom vb_side vb vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=8 $ 0.6 kohm
-xfollower vdd fast_on vb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ first 0.3 V at ss, stalls below final
+xfast_res_top vdd fast_top vss sky130_fd_pr__res_high_po w=0.35 l=12 m=24 $ 460 ohm, limits the ff slew
+xfast vb_side fast_off fast_top vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=72 $ 720 um for ss_cold
+xfast_res_bottom vb_side vb vss sky130_fd_pr__res_high_po w=0.35 l=4.5 m=24 $ 0.2 kohm
+xfollower vdd fast_on vb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ first 0.3 V at ss, stalls below final
 xfast_on_p fast_on fast_off vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfast_on_n fast_on fast_off vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -71,9 +72,10 @@ xgate_trip_n vdd trip fast_off vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.3
 xgate_sleep_n vdd sleep fast_off vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STOP DRIVER
-* The switch gate carries about 0.4 pF, which the 20 um NAND pfet took 15 ns to lift at ss_cold while
-* vb ran on past its final value. trip pulls it up through a 120 um pfet as soon as detect falls.
-xstop_n stopb trip vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstop_p stopb trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstop fast_off stopb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=128.7 ps=193.1
+* The switch gate carries about 1.2 pF, which the 20 um NAND pfet alone would take tens of ns to lift
+* at ss_cold while vb ran on past its final value. trip pulls it up through a 360 um pfet as soon as
+* detect falls.
+xstop_n stopb trip vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xstop_p stopb trip vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xstop fast_off stopb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=386.1 ps=524.1
 .ends finsco_bias
