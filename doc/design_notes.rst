@@ -274,6 +274,64 @@ are from the schematic.
   take about 20 minutes on a loaded machine (typ bench, tt). Fix: typ and
   wake may run for 30 minutes.
 
+Bias on code edges
+------------------
+
+The rest of R11 had to be closed inside finsco_bias, because the bank and
+the core are drawn. Figures are from the schematic.
+
+- **vb still moved 26 to 42 mV on the code edges.** At tt the 0 to 15
+  edge dipped vb by about 35 mV for about 10 ns (36.1 mV, startup bench,
+  tt). At ss_cold the 15 to 0 edge left vb about 30 mV low for more than
+  20 ns (39.2 mV, startup deck run by hand, ss_cold), so the twins leave
+  a net charge of about 0.1 pC there. The replica returns it with a time constant near 50 ns
+  (13 kohm on about 4 pF), so only more capacitance or a hold far stiffer
+  than the replica shortens the step.
+- **A regulated replica overshot at wake.** iref went into the replica's
+  drain, and an nfet gain stage and a pfet mirror drove vb against a
+  12-unit replica sink, about 1 kohm. On a deck of the bias cell alone
+  with a current step standing in for the edge (not committed), the dip
+  fell from 26.7 to 9.4 mV at tt, but vb overshot by 82 mV at tt and
+  103 mV at ff_cold at wake. Cause: the replica's drain winds up to the
+  rail while vb is low, and nothing brings it back before vb passes its
+  final value. The pfet source also has only 0.16 V across it at ss_cold,
+  and 120 um of it left vb 18 mV low there. Not pursued.
+- **8.1 pF of decap was not enough.** With the fast-path switch and its
+  resistors scaled by 2.5, the step was 17.5 mV at tt and 19.8 mV at
+  ss_cold, and ready came at 31.7 and 94.0 ns (startup deck run by hand
+  with a 0 V probe on the vb port). Too little margin at ss_cold.
+- **Fix: 10.7 pF.** The fast-path switch (720 um), its resistors, the
+  follower, the sleep clamp and the stop driver grow about threefold with
+  the decap, so the fast phase keeps its pace. The cost is about
+  5,300 um2 of MIM and a wake inrush about three times larger, since the
+  fast path is now about 0.63 kohm. A residual step now recovers with a
+  time constant near 160 ns, which may show in the carrier drift after
+  code edges. The datastep and typ benches have not been rerun.
+
+The bias cell of revision 097bb5f gives the following (signoff sim of the
+startup bench at each corner, schematic). A negative overshoot means vb
+was still below its settled value when ready rose.
+
+=======  =========  =======  =========  =======  =========  =======  ======
+Corner   Code step  Ready    Overshoot  vb room  iref room  Power    Swing
+=======  =========  =======  =========  =======  =========  =======  ======
+tt       13.7 mV    31.1 ns  -5.6 mV    330 mV   326 mV     2.38 mW  100 %
+ss_cold  16.5 mV    95.4 ns  0.1 mV     161 mV   157 mV     2.07 mW  97.4 %
+ss_hot   12.8 mV    55.1 ns  -17.9 mV   200 mV   196 mV     2.02 mW  100 %
+ff_cold  11.5 mV    19.3 ns  6.9 mV     478 mV   475 mV     2.82 mW  100 %
+ff_hot   9.9 mV     21.7 ns  -6.7 mV    513 mV   509 mV     2.81 mW  100 %
+=======  =========  =======  =========  =======  =========  =======  ======
+
+The smaller dip also lifts the worst PA-driver window at ss_cold, just
+after the 0 to 15 edge, to 97.4 %. The previous bias gave 92.0 % on the
+same deck run by hand, and the last sign-off run 87.0 %. The wake bench
+finds no early ready at ss_cold or ff_hot. Its slowest second wake, after
+20 ns of sleep, takes 94.9 ns at ss_cold, as long as the first wake, and
+22.4 ns at ff_hot. The loop gain is 3.85 at
+ss_cold and 3.29 at ss_hot (loopgain bench), and the stress bench at
+1.1 V gives 2.098 V at ss_cold and 2.032 V at ff_cold, against 2.099 and
+2.039 V before.
+
 Drawn core
 ----------
 

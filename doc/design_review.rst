@@ -122,7 +122,10 @@ it. Severity is the reviewers' own.
        twin MIM from vb to a node driven the other way through a
        matched resistor, so its common-mode charge cancels during the
        edge. The detector's bleed no longer hangs from vb, so ready
-       falls when the tank stops.
+       falls when the tank stops. The bias decap grew from 2.9 to
+       10.7 pF, with its fast path scaled to keep the wake time, and vb
+       now moves by 9.9 to 16.5 mV on the code edges (startup bench at
+       every corner, schematic, worst at ss_cold).
      - startup bench: both code edges while ready is high
        (driver_swing_pct over every window, vb_code_step_mv on 1 ns
        averages); stress bench: both code edges at 1.1 V.

@@ -89,9 +89,10 @@ and the iref pin 156 mV below vdd at ss_cold; vb overshoots its settled
 value by at most 20.1 mV at wake over the corners (ff_cold) and 28.0 mV
 over the finished samples; the tank is at 0.85 to 1.10 V
 when ready rises, and 975.1 to 992.2 mV over the finished mismatch
-samples at tt, which is the spread of the untrimmed ready threshold; and vb moves
-by 26 to 42 mV on the code edges, taken on 1 ns averages, against a design
-target of 20 mV.
+samples at tt, which is the spread of the untrimmed ready threshold. With the
+10.7 pF vb decap of revision 097bb5f, vb moves by 9.9 to 16.5 mV on the code
+edges, taken on 1 ns averages, against a design target of 20 mV (startup
+bench at every corner, schematic, worst at ss_cold).
 
 The typ bench at tt (revision a363157) walks code 0 to code 15 from 2.633
 to 2.202 GHz and wakes in 21.2 ns and again in 22.4 ns after a 20 ns
