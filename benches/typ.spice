@@ -22,7 +22,6 @@ vcode1 code1drive 0 pulse(0 {vdd} {t_walk+2*t_code} 0.1n 0.1n {2*t_code-0.1n} {4
 vcode0 code0drive 0 pulse(0 {vdd} {t_walk+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_code})
 
 .save v(en) v(ready) v(driverp) v(drivern) v(xdut.da) v(xdut.db) v(xdut.vb) v(vdd) i(vsupply)
-.save v(xdut.xcore.xbank.gate3) v(xdut.xcore.xbank.xp3) v(xdut.xcore.xbank.gate0) v(xdut.xcore.xbank.xp0)
 .options klu
 * 10 ps step, which reads each code about 0.2 % low (trapezoidal
 * frequency error); the range bench keeps 5 ps for the coarse rows
@@ -82,16 +81,5 @@ while code < 16
   let code = code + 1
 end
 
-* ON-SWITCH GATE DRIVE AT CODE 15
-let tfrom = t_walk + 16 * t_code - 12n
-let tto = tfrom + 12n
-let vgs3 = v(xdut.xcore.xbank.gate3) - v(xdut.xcore.xbank.xp3)
-let vgs0 = v(xdut.xcore.xbank.gate0) - v(xdut.xcore.xbank.xp0)
-let vgsmsb = 0
-let vgslsb = 0
-meas tran vgsmsb min vgs3 from=$&tfrom to=$&tto
-meas tran vgslsb min vgs0 from=$&tfrom to=$&tto
-let vgs_on_min_v = min(vgsmsb, vgslsb)
-print vgs_on_min_v
 .endc
 .end

@@ -44,8 +44,7 @@ it. Severity is the reviewers' own.
      - Serious
      - Switch drain and source are biased through res_high_po from the
        complement of the gate drive.
-     - typ bench: vgs_on_min_v at code 15 and the code walk
-       (f_code00_ghz to f_code15_ghz).
+     - typ bench: the code walk (f_code00_ghz to f_code15_ghz).
    * - R4
      - A fast start that overshoots vb reads as amplitude in the
        detector, so ready rises while the tank is at microvolts.

@@ -13,6 +13,9 @@ from finsco import probes, raw
 CODES = 16
 GROUPS = 2
 GROUP = re.compile(r"^\.param group=0\s*$", re.M | re.I)
+# the flat extraction of finsco_core names the mod cell's nets xmod_NET
+SCHEMATIC_GATE = "v(xdut.xcore.xmod.datab)"
+EXTRACTED_GATE = "v(xdut.xcore.xmod_datab)"
 READ_SLOTS = 4
 GAP = 1.5e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -146,11 +149,14 @@ def simulate(template, folder):
 def measure(folder, deck):
     """(results, gate share) of one group's run folder."""
     vectors = raw.read(folder / "datastep.raw")
+    gate = next((vectors[name] for name in (SCHEMATIC_GATE, EXTRACTED_GATE) if name in vectors), None)
+    if gate is None:
+        raise ValueError(f"{folder}: the run saved no data switch gate")
     tank = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
     slots = timing(deck)
     results = steps(vectors["time"], tank, *slots, codes=CODES // GROUPS)
     supply = float(vectors["v(vdd)"][0])
-    share = gate_drive(vectors["time"], vectors["v(xdut.xcore.xmod.datab)"], supply, *slots, codes=CODES // GROUPS)
+    share = gate_drive(vectors["time"], gate, supply, *slots, codes=CODES // GROUPS)
     return results, share
 
 
@@ -168,6 +174,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m finsco.datastep TEMPLATE")
     folder = Path(os.environ["SIGNOFF_DIR"])
     template = probes.assemble(Path(argv[1]), Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    if "finsco_mod" not in probes.provided_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text()):
+        template = template.replace(SCHEMATIC_GATE, EXTRACTED_GATE)
     try:
         folders = simulate(template, folder)
         measured = [measure(run, (run / "run.sp").read_text()) for run in folders]
