@@ -306,7 +306,9 @@ the core are drawn. Figures are from the schematic.
   5,300 um2 of MIM and a wake inrush about three times larger, since the
   fast path is now about 0.63 kohm. A residual step now recovers with a
   time constant near 160 ns, which may show in the carrier drift after
-  code edges. The datastep and typ benches have not been rerun.
+  code edges. The datastep bench has not been rerun. The typ bench at tt
+  walks code 0 to 15 from 2.626 to 2.206 GHz with the PA driver at 100 %,
+  and wakes in 30.1 and 29.7 ns.
 
 The bias cell of revision 097bb5f gives the following (signoff sim of the
 startup bench at each corner, schematic). A negative overshoot means vb
