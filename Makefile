@@ -5,7 +5,7 @@ CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 ALL_CORNERS := tt,$(CORNERS)
 JOBS ?= 4
 
-.PHONY: deps tools typ corners table crossed layout pex picture pytest test
+.PHONY: deps tools typ corners table crossed layout extracted pex picture pytest test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -48,9 +48,15 @@ table:
 layout:
 	$(LAYOUT_PYTHON) layout/finsco_core.py
 
+# Magic's extraction of the drawn core with its parallel fingers merged,
+# which the chip benches simulate
+extracted: layout tools
+	signoff extract signoff/finsco_core.toml
+	$(PYTHON) -m finsco.extraction build/extracted/finsco_core.spice build/extracted/finsco_core_merged.spice
+
 # the core's own sign-off (drc, lvs, extraction and its row), then the
-# whole oscillator, whose chip benches still simulate the core's schematic
-pex: layout tools
+# whole oscillator on the extracted core
+pex: extracted
 	signoff run signoff/finsco_core.toml
 	signoff run $(CONFIG)
 
@@ -61,7 +67,7 @@ picture: layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: pytest tools layout
+test: pytest tools extracted
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
