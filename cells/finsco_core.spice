@@ -23,10 +23,9 @@ xm3 vdd ga da da sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=69.6 as=71.05
 xm4 vdd gb db db sky130_fd_pr__nfet_01v8_lvt w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=27.84 ps=38.42
 
 * FIXED CAPACITANCE
-* The M3 and M4 gates already hold more than the secondary's share of the
-* tank, so only the primary has a trim MIM, sized for equal margin on
-* coarse_low at ff and coarse_high at ss.
-xfixedprimary da db sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* None on either side. The M3 and M4 gates already hold more than the
+* secondary's share of the tank, and the drawn core's wiring and wells
+* put more on da and db than the primary trim MIM once gave.
 
 xbank vdd vss da db ga gb vb code3 code2 code1 code0 finsco_bank
 xmod vdd vss da db data code3 code2 finsco_mod

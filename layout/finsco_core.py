@@ -18,7 +18,7 @@ TAIL = dict(w=80.0, l=0.15, nf=16)
 UPPER = dict(w=480.0, l=0.15, nf=96)  # each group in its own p-well, body on the source
 
 # FIXED CAPACITANCE (side in um)
-FIXED_PRIMARY = 8.5
+FIXED_PRIMARY = None  # the extraction holds more than the trim MIM gave
 FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 
 # BANK
@@ -483,7 +483,7 @@ inner_primary = [tap_primary + 0.7 + i * INNER_PITCH for i in range(4)]
 inner_secondary = [tap_secondary + 0.7 + i * INNER_PITCH for i in range(4)]
 mim_secondary = inner_secondary[-1] + 2.8
 gate_trunk = (mim_secondary + 0.1, mim_secondary + min(SECONDARY["mim"]) - 0.1)
-mim_primary = max(gate_trunk[1] + 0.6, FIXED_PRIMARY / 2 + 0.1 + 0.4 + 0.1)
+mim_primary = max(gate_trunk[1] + 0.6, (FIXED_PRIMARY or 0) / 2 + 0.1 + 0.4 + 0.1)
 drain_trunk = (mim_primary + PRIMARY["mim"][0] - 0.1 - DRAIN_TRUNK, mim_primary + PRIMARY["mim"][0] - 0.1)
 trunk_vias = [drain_trunk[0] + 0.4 + i * 0.5 for i in range(int((DRAIN_TRUNK - 0.6) / 0.5) + 1)]
 for pair in (TAIL, UPPER):
@@ -721,15 +721,22 @@ y = bank(y - 2.5, CANCEL, half_secondary, tap_secondary, inner_secondary, mim_ca
 cancel_rows_bottom = cancel_top - 2.5 - len(BANK_ORDER) * CANCEL["pitch"]
 
 # FIXED PRIMARY
-side = FIXED_PRIMARY
 y = y - 1.0
-y0 = y - side
-mim(-side / 2, y0, side, side, "da", "db", reach=drain_trunk[1] - side / 2 - MIM_PLATE)
-rect("met4", -drain_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
-for x in trunk_vias:
-    for j in range(int(side / 0.5)):
-        square("via3", x, y0 + 0.3 + j * 0.5, 0.2)
-y = y0 - 1.8
+if FIXED_PRIMARY:
+    side = FIXED_PRIMARY
+    y0 = y - side
+    mim(-side / 2, y0, side, side, "da", "db", reach=drain_trunk[1] - side / 2 - MIM_PLATE)
+    rect("met4", -drain_trunk[1], y0 + 0.1, -side / 2 + 0.1, y0 + side - 0.1)
+    for x in trunk_vias:
+        for j in range(int(side / 0.5)):
+            square("via3", x, y0 + 0.3 + j * 0.5, 0.2)
+    y = y0
+y = y - 1.8
+if not FIXED_PRIMARY:
+    # the db trunk lands straight on the bank's bottom plate column
+    for x in trunk_vias:
+        for j in range(3):
+            square("via3", x, y + 0.6 + j * 0.45, 0.2)
 
 # PRIMARY BANK
 primary_top = y
@@ -1005,7 +1012,8 @@ for sign in (-1, 1):
              vb_trunk[1] - vb_trunk[0])
 vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, secondary_top + 0.2, 0.0, gate_width)
 vertical("da", "met4", -(drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
-vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, primary_top + 1.8, 0.0, drain_width)
+vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, primary_top + (1.8 if FIXED_PRIMARY else 0.3),
+         0.0, drain_width)
 vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, primary_rows_bottom - 0.3,
          drain_width)
 
