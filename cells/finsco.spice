@@ -7,14 +7,6 @@ xcore vdd vss da db ga gb vb code3 code2 code1 code0 data finsco_core
 xbuffer vdd vss en ga gb lo_p lo_n finsco_buffer
 xdetector vdd vss en ga gb vthr ready finsco_detector
 
-* WIRE LOAD ESTIMATES
-* The core's schematic carries no wiring, since LVS refuses ideal
-* elements. These estimates stand in for the core's routing while the
-* chip benches simulate its schematic; its extraction holds far more.
-cwireda da vss 15f
-cwiredb db vss 15f
-cwirega ga vss 10f
-cwiregb gb vss 10f
 .ends finsco
 
 .include finsco_bias.spice
