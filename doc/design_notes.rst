@@ -303,15 +303,64 @@ Magic and netgen for LVS).
 - **The secondary bank floated once the secondary trim MIM was gone.** Its
   bottom-plate column reached gb only through that MIM's plate. Fix: the
   gb trunk lands on the column through its own via3 array.
-- **The drawing adds about 300 fF to each of da and db.** After the
-  p-wells over deep n-well were cut to the rules, the extraction holds
-  302 fF on da, 319 fF on db and about 79 fF on ga and gb. The p-well
-  junction gives only about 43 fF a side; most of the rest is the M3 and
-  M4 finger metal. The extracted tank runs about 7 % lower at code 15 and
-  12 % lower at code 0 than the schematic (core_loopgain bench, ss_hot),
-  so code 0 comes out near 2.27 GHz at ss, below coarse_high. The frequency
-  plan needs less capacitance in the core before the chip benches can run
-  on the extraction.
+- **The drawing adds about 300 fF to each of da and db.** The sign-off
+  extraction holds about 304 fF on da, 322 fF on db and 79 fF on each of
+  ga and gb. Of that, 150 fF (da) and 138 fF (db) go to vdd and are not
+  in Magic's own capacitance list; they follow the area and perimeter of
+  each side's p-wells over deep n-well (361.5 um2 and 131.8 um for da,
+  340.9 um2 and 112.0 um for db), as the p-well junction would. Magic on
+  the rows of the two pairs alone finds 54 of ga's 80 fF and 48 of gb's
+  79 fF there. With the tank on the
+  extraction, code 0 came out near 2.26 GHz at ss_hot (core_loopgain
+  bench), below coarse_high.
+- **The primary trim MIM went.** It gave 3 % at code 0 (core_loopgain
+  bench, ss_hot, extracted: 2.259 to 2.328 GHz), and the core now has no
+  fixed MIM on either side.
+- **Magic's netlist was slow to simulate.** Magic writes each finger as
+  a device, 1198 MOS against about 200 in the schematic, and a
+  core_loopgain run at ss_hot took 90 s against 11 s once the fingers
+  were merged. Fix: finsco/extraction.py merges parallel fingers into one
+  device of summed width with nf the finger count, keeping drain and
+  source areas apart and every capacitor, and the chip benches simulate
+  that netlist. m is not used, because copies made with m share one
+  mismatch draw.
+- **Merged fingers see a smaller corner shift than single ones.** The
+  kit scales each device's corner threshold shift by its w, which is the
+  whole width on a merged device, as in the schematic. At ss_hot the
+  merged tail pair shows 2.7 % more gm than Magic's fingers (core_loopgain
+  bench, 8.35 against 8.13 mS), and code 15's loop gain is 3.135 against
+  3.068, while resonance agrees within 0.2 %.
+- **Magic puts the leftover vdd diffusion on one dummy.** An upper-pair
+  end dummy with its bulk on da carries as = 296 um2 and ps = 1750 um in
+  Magic's netlist, which the simulator reads as a junction from vdd to
+  da. Without it code 0 rises by 1.4 % (core_loopgain bench, ss_hot). It
+  is left in, since the netlists must agree with Magic's.
+- **Still open: code 0 sits below coarse_high on the extraction.** With
+  the merged extraction and no trim MIM, code 0 runs at 2.351 GHz at
+  ss_cold, 2.357 at ss_hot, 2.402 at ff_cold and 2.413 at ff_hot, and
+  code 15 at 2.024 to 2.173 GHz (range bench). The span is wide enough,
+  but the whole range is about 6.5 % low. Taking every extracted
+  capacitor off da and db by hand moved code 0 by 3.7 %, off ga and gb by
+  4.5 %, and off the bank's inner nodes by 4.6 % (core_loopgain bench,
+  ss_hot), so a cleaner drawing can win a few percent at most. Both
+  windings at 0.87 of their inductance, at the same Q, give 2.534 and
+  2.184 GHz at ss_hot and 2.593 and 2.335 GHz at ff_hot (range bench on
+  a copy with that transformer, not committed); the transformer belongs
+  to the plan.
+- **The datastep bench lost its gate probe.** It saves
+  v(xdut.xcore.xmod.datab), which the flat extraction names
+  xdut.xcore.xmod_datab, so the run at ss_cold ended in a write error
+  after 29 minutes. The typ bench probes bank nets the same way. The
+  datastep figures on the extraction came from a copy of the bench that
+  probes the flat name; the bench itself is not changed here.
+- **Still open: the data step is small on the extraction.** It is 277.5
+  to 319.9 kHz at ss_cold (datastep bench, extracted), against 375 kHz
+  at least, with up to 2.9 MHz of drift at code 8. Three causes add up.
+  The carrier is about 9 % lower, and df falls as f cubed. The x and y
+  nodes carry about 22 fF each to vss, worth more than two extra shunt
+  units. datab carries 97 fF of wiring, so its 32 um pull-up had lifted
+  the switch gate only to 46 % of vdd where a data-low window opened.
+  The step should be retuned once the transformer has moved the range.
 - **Magic double-counts MIM edges.** It adds about 2.5 fF between the
   plates of a 5.15 um MIM on top of the device, whose model already holds
   the perimeter term.

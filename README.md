@@ -57,12 +57,13 @@ reverse isolation, so the carrier moves with the driver's load and supply
 
 ## Results
 
-Figures are from schematic simulation of the chip benches, which still
-simulate the core's schematic with wire-load estimates (see Drawn core
-below). The start-up, loop-gain and range rows come from the sign-off run
-of `make test` on a clean clone of revision 9f39373, whose circuit equals
-this one; the run was still going when these lines were written, so its
-mismatch rows list the samples that had finished. Other figures name their bench, corner and
+Figures in this table are from schematic simulation. The start-up,
+loop-gain and range rows come from the sign-off run of `make test` on a
+clean clone of revision 9f39373, when the chip benches still simulated the
+core's schematic with wire-load estimates and a primary trim MIM; the run
+was still going when these lines were written, so its mismatch rows list
+the samples that had finished. The chip benches now simulate the extracted
+core, and its figures are under Drawn core below. Other figures name their bench, corner and
 revision; benches are run with
 `signoff sim signoff/finsco.toml BENCH --corner CORNER`.
 
@@ -113,20 +114,35 @@ run on this revision. `make crossed` has not been run yet either.
 finsco_core is drawn by layout/finsco_core.py: M1 and M2 and M3 and M4
 each interdigitated in common centroid with end dummies, M3 and M4 in
 p-wells over deep n-well, the bank in mirrored unit rows with the LSB in
-the middle, and the transformer ports on the top edge. It measures
-209.22 x 619.70 um (129,650 um2). `signoff run signoff/finsco_core.toml`
-on this revision gives zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match, and a capacitance-only extraction, and
-ends in SIGNOFF PASS. On the extracted core with the transformer alone,
-the loop gain at resonance is 3.59 at ss_cold and 3.07 at ss_hot
-(core_loopgain bench, limit 2.5).
+the middle, and the transformer ports on the top edge. It has no fixed
+MIM. It measures 209.22 x 611.20 um (127,874 um2).
+`signoff run signoff/finsco_core.toml` on this revision gives zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match,
+and a capacitance-only extraction, and ends in SIGNOFF PASS. On the
+extracted core with the transformer alone, the loop gain at resonance is
+3.58 at ss_cold and 3.05 at ss_hot (core_loopgain bench, limit 2.5).
+
+The chip benches simulate the core as extracted. Magic writes every finger
+as its own device (1198 MOS), so `make extracted` merges parallel fingers
+into one device each (104 MOS) with finsco/extraction.py, and
+signoff/finsco.toml names that netlist. The top level has no wire-load
+estimates. Figures on the extracted core, one bench and corner at a time
+with `signoff sim`:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| frequency at code 15 | 2.40 GHz max | 2.024 (ss_cold), 2.032 (ss_hot), 2.098 (tt), 2.163 (ff_cold), 2.173 (ff_hot) | range |
+| frequency at code 0 | 2.48 GHz min | 2.351 (ss_cold), 2.357 (ss_hot), 2.381 (tt), 2.402 (ff_cold), 2.413 (ff_hot), **unmet** | range |
+| loop gain at resonance, worst code | 2.5 min | 3.50 (ss_cold), 2.98 (ss_hot) | loopgain |
+| enable to ready | 150 ns max | 97.8 ns (ss_cold) | startup |
+| PA-driver swing while ready is high | 90 % min | 97.9 % (ss_cold) | startup |
 
 The extraction adds about 300 fF to each of da and db and about 79 fF to
-each of ga and gb. Its tank runs about 12 % lower at code 0 and 7 % lower
-at code 15 than the schematic's (core_loopgain bench, ss_hot), so code 0
-would fall near 2.27 GHz at ss, below coarse_high. The chip benches in
-signoff/finsco.toml therefore still simulate the core's schematic with
-wire-load estimates, and that item stands in signoff/pending.
+each of ga and gb, so code 0 runs about 9 % and code 15 about 5 % below
+the schematic figures above, even without the trim MIM. The span still
+fits between the rows, but the whole range is about 6.5 % too low for
+coarse_high, more than a cleaner drawing of the core can recover (design
+notes, Drawn core).
 
 ![finsco_core](doc/finsco_core.png)
 
@@ -139,9 +155,10 @@ make corners   # typ at the four other corners, the mismatch run of start-up and
 make crossed   # each block's shortest bench where process, supply, temperature and
                # passives cross in ways the sign-off corners do not pair
 make layout    # draw the core into build/gds/finsco_core.gds
+make extracted # Magic's extraction of the core with its parallel fingers merged
 make pex       # the core's own sign-off (drc, lvs, extraction), then the whole oscillator
 make picture   # redraw doc/finsco_core.png from the layout
-make test      # Python tests, the layout, then signoff run on every configuration, then signoff/pending
+make test      # Python tests, the layout and its extraction, then signoff run on every configuration, then signoff/pending
 ```
 
 The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with
