@@ -317,9 +317,10 @@ Magic and netgen for LVS).
   bench, ss_hot, extracted: 2.259 to 2.328 GHz), and the core now has no
   fixed MIM on either side.
 - **Magic's netlist was slow to simulate.** Magic writes each finger as
-  a device, 1198 MOS against about 200 in the schematic, and a
-  core_loopgain run at ss_hot took 90 s against 11 s once the fingers
-  were merged. Fix: finsco/extraction.py merges parallel fingers into one
+  a device, 1198 MOS against about 200 in the schematic. At ss_hot a
+  core_loopgain run took 90 s against 11 s once the fingers were merged,
+  a loopgain run 113 s against 27 s, and a range run had not finished
+  after signoff's 30 minutes against 4.8 minutes. Fix: finsco/extraction.py merges parallel fingers into one
   device of summed width with nf the finger count, keeping drain and
   source areas apart and every capacitor, and the chip benches simulate
   that netlist. m is not used, because copies made with m share one
@@ -329,7 +330,9 @@ Magic and netgen for LVS).
   whole width on a merged device, as in the schematic. At ss_hot the
   merged tail pair shows 2.7 % more gm than Magic's fingers (core_loopgain
   bench, 8.35 against 8.13 mS), and code 15's loop gain is 3.135 against
-  3.068, while resonance agrees within 0.2 %.
+  3.068, while resonance agrees within 0.2 %. On the whole oscillator the
+  loopgain bench gives 2.985 against 2.916 and resonance within 0.2 % at
+  every code (ss_hot).
 - **Magic puts the leftover vdd diffusion on one dummy.** An upper-pair
   end dummy with its bulk on da carries as = 296 um2 and ps = 1750 um in
   Magic's netlist, which the simulator reads as a junction from vdd to

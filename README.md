@@ -136,13 +136,17 @@ with `signoff sim`:
 | loop gain at resonance, worst code | 2.5 min | 3.50 (ss_cold), 2.98 (ss_hot) | loopgain |
 | enable to ready | 150 ns max | 97.8 ns (ss_cold) | startup |
 | PA-driver swing while ready is high | 90 % min | 97.9 % (ss_cold) | startup |
+| smallest data step | 375 kHz min | 277.5 kHz (ss_cold), **unmet** | datastep |
+| largest data step | 625 kHz max | 319.9 kHz (ss_cold) | datastep |
 
 The extraction adds about 300 fF to each of da and db and about 79 fF to
 each of ga and gb, so code 0 runs about 9 % and code 15 about 5 % below
 the schematic figures above, even without the trim MIM. The span still
 fits between the rows, but the whole range is about 6.5 % too low for
 coarse_high, more than a cleaner drawing of the core can recover (design
-notes, Drawn core).
+notes, Drawn core). The datastep bench probes the data switch gate by its
+schematic name, which the flat extraction does not have, so its figures
+come from a copy of the bench that probes xdut.xcore.xmod_datab.
 
 ![finsco_core](doc/finsco_core.png)
 
