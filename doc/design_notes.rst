@@ -357,13 +357,15 @@ Magic and netgen for LVS).
   datastep figures on the extraction came from a copy of the bench that
   probes the flat name; the bench itself is not changed here.
 - **Still open: the data step is small on the extraction.** It is 277.5
-  to 319.9 kHz at ss_cold (datastep bench, extracted), against 375 kHz
-  at least, with up to 2.9 MHz of drift at code 8. Three causes add up.
+  to 319.9 kHz at ss_cold and 368.2 to 398.5 kHz at ff_hot (datastep
+  bench, extracted), against 375 kHz at least, with up to 2.9 MHz of
+  drift at code 8 at ss_cold and 431 kHz at ff_hot. Three causes add up.
   The carrier is about 9 % lower, and df falls as f cubed. The x and y
   nodes carry about 22 fF each to vss, worth more than two extra shunt
   units. datab carries 97 fF of wiring, so its 32 um pull-up had lifted
-  the switch gate only to 46 % of vdd where a data-low window opened.
-  The step should be retuned once the transformer has moved the range.
+  the switch gate only to 46 % of vdd where a data-low window opened at
+  ss_cold, against 99.9 % at ff_hot. The step should be retuned once the
+  transformer has moved the range.
 - **Magic double-counts MIM edges.** It adds about 2.5 fF between the
   plates of a 5.15 um MIM on top of the device, whose model already holds
   the perimeter term.

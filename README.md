@@ -136,8 +136,8 @@ with `signoff sim`:
 | loop gain at resonance, worst code | 2.5 min | 3.50 (ss_cold), 2.98 (ss_hot) | loopgain |
 | enable to ready | 150 ns max | 97.8 ns (ss_cold) | startup |
 | PA-driver swing while ready is high | 90 % min | 97.9 % (ss_cold) | startup |
-| smallest data step | 375 kHz min | 277.5 kHz (ss_cold), **unmet** | datastep |
-| largest data step | 625 kHz max | 319.9 kHz (ss_cold) | datastep |
+| smallest data step | 375 kHz min | 277.5 kHz (ss_cold), 368.2 kHz (ff_hot), **unmet** | datastep |
+| largest data step | 625 kHz max | 319.9 kHz (ss_cold), 398.5 kHz (ff_hot) | datastep |
 
 The extraction adds about 300 fF to each of da and db and about 79 fF to
 each of ga and gb, so code 0 runs about 9 % and code 15 about 5 % below
