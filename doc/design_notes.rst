@@ -319,8 +319,9 @@ Magic and netgen for LVS).
 - **Magic's netlist was slow to simulate.** Magic writes each finger as
   a device, 1198 MOS against about 200 in the schematic. At ss_hot a
   core_loopgain run took 90 s against 11 s once the fingers were merged,
-  a loopgain run 113 s against 27 s, and a range run had not finished
-  after signoff's 30 minutes against 4.8 minutes. Fix: finsco/extraction.py merges parallel fingers into one
+  a loopgain run 113 s against 27 s, and a range run 28.7 minutes against
+  4.8 (it ran out of signoff's 30 minutes once and was finished by hand).
+  Fix: finsco/extraction.py merges parallel fingers into one
   device of summed width with nf the finger count, keeping drain and
   source areas apart and every capacitor, and the chip benches simulate
   that netlist. m is not used, because copies made with m share one
@@ -332,7 +333,8 @@ Magic and netgen for LVS).
   bench, 8.35 against 8.13 mS), and code 15's loop gain is 3.135 against
   3.068, while resonance agrees within 0.2 %. On the whole oscillator the
   loopgain bench gives 2.985 against 2.916 and resonance within 0.2 % at
-  every code (ss_hot).
+  every code, and the range bench 2.0315 against 2.0327 GHz at code 15
+  and 2.3567 against 2.3570 GHz at code 0 (ss_hot).
 - **Magic puts the leftover vdd diffusion on one dummy.** An upper-pair
   end dummy with its bulk on da carries as = 296 um2 and ps = 1750 um in
   Magic's netlist, which the simulator reads as a junction from vdd to
