@@ -303,23 +303,21 @@ the core are drawn. Figures are from the schematic.
 - **vb still moved 26 to 42 mV on the code edges.** At tt the 0 to 15
   edge dipped vb by about 35 mV for about 10 ns (36.1 mV, startup bench,
   tt). At ss_cold the 15 to 0 edge left vb about 30 mV low for more than
-  20 ns (39.2 mV, startup deck run by hand, ss_cold), so the twins leave
-  a net charge of about 0.1 pC there. The replica returns it with a time constant near 50 ns
+  20 ns, so the twins leave a net charge of about 0.1 pC there. The replica returns it with a time constant near 50 ns
   (13 kohm on about 4 pF), so only more capacitance or a hold far stiffer
   than the replica shortens the step.
 - **A regulated replica overshot at wake.** iref went into the replica's
   drain, and an nfet gain stage and a pfet mirror drove vb against a
-  12-unit replica sink, about 1 kohm. On a deck of the bias cell alone
-  with a current step standing in for the edge (not committed), the dip
-  fell from 26.7 to 9.4 mV at tt, but vb overshot by 82 mV at tt and
-  103 mV at ff_cold at wake. Cause: the replica's drain winds up to the
+  12-unit replica sink, about 1 kohm. A deck of the bias cell alone with
+  a current step standing in for the edge, which is not committed, showed
+  about a third of the dip but an overshoot of vb at wake many times the
+  target at tt and ff_cold. Its figures are not kept here. Cause: the replica's drain winds up to the
   rail while vb is low, and nothing brings it back before vb passes its
-  final value. The pfet source also has only 0.16 V across it at ss_cold,
-  and 120 um of it left vb 18 mV low there. Not pursued.
+  final value. The pfet source also has only 0.16 V across it at ss_cold.
+  Not pursued.
 - **8.1 pF of decap was not enough.** With the fast-path switch and its
-  resistors scaled by 2.5, the step was 17.5 mV at tt and 19.8 mV at
-  ss_cold, and ready came at 31.7 and 94.0 ns (startup deck run by hand
-  with a 0 V probe on the vb port). Too little margin at ss_cold.
+  resistors scaled by 2.5, a copy of the startup deck with a probe on the
+  vb port put the step just under 20 mV at ss_cold, too little margin.
 - **Fix: 10.7 pF.** The fast-path switch (720 um), its resistors, the
   follower, the sleep clamp and the stop driver grow about threefold with
   the decap, so the fast phase keeps its pace. The cost is about
@@ -345,8 +343,8 @@ ff_hot   9.9 mV     21.7 ns  -6.7 mV    513 mV   509 mV     2.81 mW  100 %
 =======  =========  =======  =========  =======  =========  =======  ======
 
 The smaller dip also lifts the worst PA-driver window at ss_cold, just
-after the 0 to 15 edge, to 97.4 %. The previous bias gave 92.0 % on the
-same deck run by hand, and the last sign-off run 87.0 %. The wake bench
+after the 0 to 15 edge, to 97.4 %, against 87.0 % in the last sign-off
+run. The wake bench
 finds no early ready at ss_cold or ff_hot. Its slowest second wake, after
 20 ns of sleep, takes 94.9 ns at ss_cold, as long as the first wake, and
 22.4 ns at ff_hot. The loop gain is 3.85 at
@@ -427,17 +425,18 @@ Magic and netgen for LVS).
   but the whole range is about 6.5 % low. Taking every extracted
   capacitor off da and db by hand moved code 0 by 3.7 %, off ga and gb by
   4.5 %, and off the bank's inner nodes by 4.6 % (core_loopgain bench,
-  ss_hot), so a cleaner drawing can win a few percent at most. Both
-  windings at 0.87 of their inductance, at the same Q, give 2.534 and
-  2.184 GHz at ss_hot and 2.593 and 2.335 GHz at ff_hot (range bench on
-  a copy with that transformer, not committed); the transformer belongs
-  to the plan.
+  ss_hot), so a cleaner drawing can win a few percent at most. A copy
+  with both windings at 0.87 of their inductance met both range rows, but
+  the specification fixes the primary at 3 nH, so the capacitance has to
+  come out of the core. The largest share left is the gate capacitance of
+  the 480 um upper pair on the secondary.
 - **The datastep bench lost its gate probe.** It saves
   v(xdut.xcore.xmod.datab), which the flat extraction names
   xdut.xcore.xmod_datab, so the run at ss_cold ended in a write error
-  after 29 minutes. The typ bench probes bank nets the same way. The
-  datastep figures on the extraction came from a copy of the bench that
-  probes the flat name; the bench itself is not changed here.
+  after 29 minutes. The typ bench probed bank nets the same way. The
+  datastep figures above came from a copy of the bench that probes the
+  flat name. Fix: the datastep bench probes the flat name when the core
+  is extracted, and typ no longer probes bank nets.
 - **Still open: the data step is small on the extraction.** It is 277.5
   to 319.9 kHz at ss_cold and 368.2 to 398.5 kHz at ff_hot (datastep
   bench, extracted), against 375 kHz at least, with up to 2.9 MHz of
@@ -447,7 +446,7 @@ Magic and netgen for LVS).
   units. datab carries 97 fF of wiring, so its 32 um pull-up had lifted
   the switch gate only to 46 % of vdd where a data-low window opened at
   ss_cold, against 99.9 % at ff_hot. The step should be retuned once the
-  transformer has moved the range.
+  range is back.
 - **Magic double-counts MIM edges.** It adds about 2.5 fF between the
   plates of a 5.15 um MIM on top of the device, whose model already holds
   the perimeter term.
