@@ -17,13 +17,13 @@ tools:
 
 # the whole oscillator at tt, 1.0 V, 27 C, from enable to ready and
 # through the code walk
-typ: deps tools
+typ: deps tools extracted
 	signoff sim $(CONFIG) typ --corner tt --out build/typ
 	@$(MAKE) --no-print-directory table RUN=build/typ/spec/typ/tt
 
 # typ at the other four corners, the fixed-seed mismatch run of start-up
 # and the ready threshold, repeated wakes at every corner, and pulling
-corners: deps tools
+corners: deps tools extracted
 	signoff sim $(CONFIG) typ --corner $(CORNERS) -j $(JOBS) --out build/corners/typ
 	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
 	  $(MAKE) --no-print-directory table RUN=build/corners/typ/spec/typ/$$corner; \
@@ -35,13 +35,13 @@ corners: deps tools
 # each block's shortest bench where process, supply, temperature and
 # passives cross in ways that the sign-off corners do not pair
 CROSSED := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
-crossed: deps tools
+crossed: deps tools extracted
 	signoff sim benches/crossed.toml loopgain range startup stress datastep \
 	  --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 table:
 	@echo "$(notdir $(RUN))"
-	@grep -hE '^(t_ready_ns|t_ready2_ns|f_code[0-9]+_ghz|swing_mv|idd_ma|driver_swing_pct) = ' \
+	@grep -hE '^(t_ready_ns|f_code[0-9]+_ghz|swing_mv|idd_ma|driver_swing_pct) = ' \
 	  $(RUN)/run.log $(RUN)/post.log | sed 's/^/  /'
 
 # the drawn core, from its script, into build/gds
