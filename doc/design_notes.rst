@@ -265,9 +265,16 @@ are from the schematic.
   nodes to match. The worst window was then 93.2 % at ss_cold and
   96.8 % at ss_hot with the earlier data-step cell, and is 87.0 % at
   ss_cold and 97.5 % at ss_hot with the retuned one (startup bench), 3.5 ns
-  after the 0 to 15 edge. The function row stays open at ss_cold; the
-  first cut gave 83.0 % there, and the body-tied upper pair alone 98.4 %
-  away from the code edges but 10.65 % through them.
+  after the 0 to 15 edge. The first cut gave 83.0 % at ss_cold, and the
+  body-tied upper pair alone 98.4 % away from the code edges but 10.65 %
+  through them. The dent follows vb: with the 10.7 pF vb decap (Bias on
+  code edges) the worst window is 98.7 % at ss_cold on the extracted core
+  (sign-off run of revision 22b3741), and the function row is met.
+- **The dent depends on the time since the previous code edge.** On the
+  2.9 pF decap, the startup bench read 91.6 % at ss_cold with the 0 to 15
+  edge 30 ns after the 15 to 0 edge, and 87.3 % with 40 ns, the spacing
+  of the earlier bench (schematic). The bench keeps 40 ns. The cause was
+  not isolated.
 - **vb still moves about 36 to 40 mV on the 0 to 15 edge.** The
   secondary pull-downs empty the switch nodes faster than the twins fill,
   and the twins' pull-ups from the rail are weak at ss. The larger vb
