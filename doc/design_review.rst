@@ -160,7 +160,10 @@ it. Severity is the reviewers' own.
        has its own path, and clear nfets pull the switch nodes down as
        datab rises.
      - datastep bench: switch_gate_pct (gate level where each data-low
-       window opens) and rows data_step_min and data_step_max.
+       window opens) and rows data_step_min and data_step_max. On the
+       schematic the gate reached 97.2 % at ss_cold. On the extracted
+       core it reaches 46 %, because the drawn datab carries 97 fF, and
+       data_step_min is open there.
    * - R15
      - stress, range and typ read while vb or the bank still settled.
      - Minor
@@ -206,3 +209,8 @@ read again in the review of the first circuit.
   enable and stops short of its final value.
 - The bank cancels its secondary common-mode charge at the centre tap,
   which gives the core and the bank a vb port.
+- The primary trim MIM is gone, because the drawn core already holds more
+  capacitance than it gave. Neither side of the core has a fixed MIM.
+- vb holds 10.7 pF, and the bias fast path, clamp and stop driver are
+  about three times larger, so that no code edge moves vb by more than
+  20 mV at any corner.
