@@ -16,7 +16,7 @@ vcode0 code0drive 0 0
 .save v(xdut.da) v(xdut.db)
 .options klu
 * 10 ps step: the trapezoidal frequency error is the same in every run
-.tran 10p 170n 0 10p
+.tran 10p 180n 0 10p
 
 .control
 * RUNS
@@ -45,9 +45,9 @@ while index < 4
   let first = -1
   let last = -1
   meas tran first when tank=0 rise=1 td=130n
-  meas tran last when tank=0 rise=91 td=130n
+  meas tran last when tank=0 rise=81 td=130n
   if first > 0 & last > first
-    let now = 90 / (last - first)
+    let now = 80 / (last - first)
     let frequency[index] = now
     echo "run $&index: $&now Hz"
   else

@@ -183,6 +183,10 @@ Benches
   cubic through four samples, since straight lines moved the step by up
   to 40 kHz. Codes 8 to 11 at tt now agree within 14 kHz between a 10 ps
   and a 5 ps run.
+- **The pulling bench found no frequency on the extracted core.** It read
+  90 cycles between 130 and 170 ns, which needs 2.25 GHz, and code 8 runs
+  at 2.15 to 2.21 GHz on the extraction (pulling bench, tt and ss_cold).
+  Fix: 80 cycles in a run to 180 ns.
 
 Corners and the review of the first circuit
 -------------------------------------------

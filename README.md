@@ -106,7 +106,60 @@ The whole of `.ci/run` took 39 min 47 s on 8 cores (281 CPU-minutes),
 30-minute aim. The data-step runs start last and share the machine with
 the stress and pushing runs.
 
-CORNERS_AND_CROSSED
+### Corners
+
+`make corners` repeats the typ run at the other four corners and runs
+the wake and pulling benches. The figures below are on the extracted
+core with this revision's circuits: typ and wake from revision 370156c,
+pulling after its window fix, and typ at tt from the sign-off run. The
+mismatch run of start-up in `make corners` is the sign-off run's 20
+samples above.
+
+| Corner | Ready | Code 0 | Code 8 | Code 15 | Tank peak | Current | PA-driver swing |
+|---|---|---|---|---|---|---|---|
+| tt | 32.0 ns | 2.379 GHz | 2.210 GHz | 2.095 GHz | 983 mV | 2.67 mA | 100 % |
+| ss_cold | 95.2 ns | 2.349 GHz | 2.153 GHz | 2.021 GHz | 881 mV | 2.56 mA | 100 % |
+| ss_hot | 56.1 ns | 2.358 GHz | 2.158 GHz | 2.028 GHz | 860 mV | 2.49 mA | 100 % |
+| ff_cold | 18.9 ns | 2.400 GHz | 2.259 GHz | 2.161 GHz | 1092 mV | 2.85 mA | 100 % |
+| ff_hot | 22.0 ns | 2.410 GHz | 2.269 GHz | 2.170 GHz | 1078 mV | 2.84 mA | 100 % |
+
+The wake bench finds no early ready at any corner after sleeps of 3, 5,
+8, 12 and 20 ns, and the slowest wake after a sleep takes 33.2 ns at tt,
+97.3 ns at ss_cold, 58.1 ns at ss_hot, 22.0 ns at ff_cold and 24.8 ns at
+ff_hot.
+
+The pulling bench holds code 8 and moves each PA-driver load from 20 to
+40 fF, then the driver supply by 50 mV either way. The carrier moves by
+263.1 kHz with the load and 116.2 kHz with the supply at tt, 191.4 and
+92.8 kHz at ss_cold, and 303.0 and 109.6 kHz at ff_hot. The PA-driver
+bench shows what the driver needs, on its own: at ss_cold an ideal 0 to
+vdd square at 2.44 GHz swings it 7.9 % of vdd, a 0.9 V peak-to-peak
+square at 2.68 GHz 26.3 % at best, and a sine of 0.90 V peak about 0.3 V
+91.7 % (50.7, 62.0 and 100 % at tt; padriver bench, revision a363157).
+
+### Crossed corners
+
+`make crossed` runs the loopgain, range, startup, stress and datastep
+benches where process, supply, temperature and passives cross in ways
+the locked corners do not pair (benches/crossed.toml, extracted core).
+No block stopped working there. What it found beyond the locked corners'
+misses is listed in signoff/pending under crossed.
+
+| Crossing | Ready | Swing | Loop gain | Code 15 / code 0 | Stress | Data step |
+|---|---|---|---|---|---|---|
+| ss, 1.1 V, 0 C, high passives | 35.3 ns | 100 % | 3.90 | 2.026 / 2.354 GHz | 2.065 V | 484.8 to 533.7 kHz |
+| ff, 0.9 V, 70 C, low passives | 42.0 ns | 100 % | 2.24 | 2.180 / 2.419 GHz | 1.682 V | 365.8 to 395.1 kHz |
+| ss, 0.9 V, 0 C, low passives | 76.9 ns | 100 % | 3.82 | 2.153 / 2.387 GHz | 1.858 V | 231.2 to 266.2 kHz |
+| ff, 1.1 V, 70 C, high passives | 65.3 ns | 100 % | 2.25 | 2.046 / 2.380 GHz | 1.992 V | 474.2 to 517.3 kHz |
+
+Code 0 misses coarse_high at every crossing, as at the locked corners,
+and the stress row misses at both 1.1 V crossings. The data step is low
+at ff, 0.9 V, 70 C and at ss with low passives, where the data switch
+gate reaches only 47 % of vdd. The loop gain at the two fast, hot
+crossings is 2.24 and 2.25, below the 2.5 that the specification binds
+at slow process only, while ready still rises in 42 and 65 ns. At ss
+with low passives the iref pin sits 148.6 mV below vdd, just short of the
+0.15 V compliance, and vb moves 20.3 mV on a code edge.
 
 ### Drawn core
 
