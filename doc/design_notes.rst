@@ -137,7 +137,10 @@ Settling after a code edge
   tank's amplitude and common-mode charge change with the code; this was
   not isolated. The datastep bench weights its four windows -1, 3, -3, 1,
   which cancels a linear drift in the step, and it prints the remaining
-  drift as null_khz. A lower-impedance vb is left for the next cut.
+  drift as null_khz. vb now holds 10.7 pF (Bias on code edges), which
+  lengthens rather than shortens its recovery, and on the extracted core
+  null_khz is 273 to 700 kHz over the corners (sign-off run of revision
+  22b3741), so the drift is still open.
 
 Benches
 -------
