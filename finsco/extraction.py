@@ -75,9 +75,9 @@ def merge(text):
         group["nf"] += int(values.get("nf", "1"))
 
         # a finger drawn the other way round adds its drain to the group's source
-        for key in SUMMED:
-            own = key if drain == group["drain"] else OTHER_SIDE[key]
-            group["sums"][own] += value_of(values.get(key, "0"))
+        for size in SUMMED:
+            own = size if drain == group["drain"] else OTHER_SIDE[size]
+            group["sums"][own] += value_of(values.get(size, "0"))
 
     output = []
     for index, line in enumerate(lines):
