@@ -15,7 +15,7 @@ PORTS = ["vdd", "vss", "da", "db", "ga", "gb", "vb",
 # CORE PAIRS
 # (w, l, nf) as in the schematic; each row is A B B A with a dummy at each end
 TAIL = dict(w=80.0, l=0.15, nf=16)
-UPPER = dict(w=480.0, l=0.15, nf=96)  # each group in its own p-well, body on the source
+UPPER = dict(w=320.0, l=0.15, nf=64)  # each group in its own p-well, body on the source
 
 # FIXED CAPACITANCE (side in um)
 FIXED_PRIMARY = None  # the extraction holds more than the trim MIM gave
