@@ -21,11 +21,13 @@ xraildecap2 rail vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * the full vdd as Vgs. biass does the same for the secondary units from rail.
 * Every pull-up is sized for ss_cold on 0.9 V, where pfet_01v8 gives about 1.3 uA/um.
 * gate and cancel hang off codeb, which keeps their load off the code pin.
+* The gate pull-ups are twice the rest. With half of that, gate rose over about 3.5 ns at ss_cold on
+* a 0 to 15 edge, every unit sat partly on meanwhile, and the tank lost a third of its amplitude.
 xbias0p bias0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xbias0n bias0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpre0p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xpre0n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate0p gate0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xgate0p gate0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=11.6 pd=68.64 ps=85.8
 xgate0n gate0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcancel0p cancel0 codeb0 rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xcancel0n cancel0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,7 +38,7 @@ xbias1p bias1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 a
 xbias1n bias1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpre1p codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 xpre1n codeb1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xgate1p gate1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xgate1p gate1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=20.88 pd=137.28 ps=154.44
 xgate1n gate1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcancel1p cancel1 codeb1 rail rail sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xcancel1n cancel1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,7 +49,7 @@ xbias2p bias2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=27.84 
 xbias2n bias2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpre2p codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
 xpre2n codeb2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xgate2p gate2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xgate2p gate2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=39.44 pd=274.6 ps=291.8
 xgate2n gate2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xcancel2p cancel2 codeb2 rail rail sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xcancel2n cancel2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -58,7 +60,7 @@ xbias3p bias3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.15 nf=96 ad=55.68 
 xbias3n bias3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpre3p codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
 xpre3n codeb3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xgate3p gate3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.1
+xgate3p gate3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=128 ad=74.24 as=76.56 pd=549.2 ps=566.2
 xgate3n gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xcancel3p cancel3 codeb3 rail rail sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 xcancel3n cancel3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

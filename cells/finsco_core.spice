@@ -12,16 +12,16 @@ xm1 da gb vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05
 xm2 db ga vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
 
 * UPPER PAIR
-* 64 x 5 um, each in its own p-well over deep n-well with the body tied to
+* 80 x 5 um, each in its own p-well over deep n-well with the body tied to
 * its source. The primary DC level vb - Vgs(M3) caps the swing and sets
 * the tail pair's Vds, and with vb held 0.15 V below vdd at ss_cold a
 * grounded body left too little of either. The deep n-well goes to vdd, and
 * its well capacitance on da and db is not in this schematic. The gates
-* are the largest load on the secondary, so the pair is no wider than the
-* loop gain at ss_hot needs: 480 um left code 0 about 6 % low on the
-* drawn core.
-xm3 vdd ga da da sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=18.56 ps=25.87
-xm4 vdd gb db db sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=18.56 ps=25.87
+* are the largest load on the secondary: 480 um left code 0 about 6 % low
+* on the drawn core, and below 400 um the amplitude after a 0 to 15 code
+* edge no longer swings the PA driver at ss.
+xm3 vdd ga da da sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.81 pd=23.2 ps=32.34
+xm4 vdd gb db db sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.81 pd=23.2 ps=32.34
 
 * FIXED CAPACITANCE
 * None on either side. The M3 and M4 gates already hold more than the

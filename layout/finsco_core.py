@@ -15,7 +15,7 @@ PORTS = ["vdd", "vss", "da", "db", "ga", "gb", "vb",
 # CORE PAIRS
 # (w, l, nf) as in the schematic; each row is A B B A with a dummy at each end
 TAIL = dict(w=80.0, l=0.15, nf=16)
-UPPER = dict(w=320.0, l=0.15, nf=64)  # each group in its own p-well, body on the source
+UPPER = dict(w=400.0, l=0.15, nf=80)  # each group in its own p-well, body on the source
 
 # FIXED CAPACITANCE (side in um)
 FIXED_PRIMARY = None  # the extraction holds more than the trim MIM gave
@@ -38,7 +38,7 @@ BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 DRIVERS = [
     ("code", "bias", [48, 96, 192, 384], [2, 4, 8, 16], "vdd"),
     ("code", "codeb", [40, 80, 160, 320], [4, 8, 16, 32], "vdd"),
-    ("codeb", "gate", [32, 64, 128, 256], [4, 8, 16, 32], "vdd"),
+    ("codeb", "gate", [64, 128, 256, 512], [4, 8, 16, 32], "vdd"),
     ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16], "rail"),
     ("gate", "biass", [8, 16, 32, 64], [1, 1, 2, 4], "rail"),
 ]
