@@ -25,11 +25,11 @@ FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 # Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch,
 # the longest straight resistor segment and the width of the nfet beside
 # each end of the switch. Rows are listed from the top.
-PRIMARY = dict(mim=[5.15, 5.15, 5.15, 5.15], switch=(35.0, 7), drive="bias",
+PRIMARY = dict(mim=[4.5, 4.5, 4.5, 4.5], switch=(26.6, 7), drive="bias",
                res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0, pull=2.0)
-SECONDARY = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="biass",
+SECONDARY = dict(mim=[2.36, 2.21, 2.21, 2.21], switch=(6.6, 3), drive="biass",
                  res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0, pull=0.5)
-CANCEL = dict(mim=[2.7, 2.53, 2.53, 2.53], switch=(8.7, 3), drive="cancel",
+CANCEL = dict(mim=[2.36, 2.21, 2.21, 2.21], switch=(6.6, 3), drive="cancel",
               res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0, pull=0.5)  # twins of the secondary units
 BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
@@ -483,7 +483,10 @@ inner_primary = [tap_primary + 0.7 + i * INNER_PITCH for i in range(4)]
 inner_secondary = [tap_secondary + 0.7 + i * INNER_PITCH for i in range(4)]
 mim_secondary = inner_secondary[-1] + 2.8
 gate_trunk = (mim_secondary + 0.1, mim_secondary + min(SECONDARY["mim"]) - 0.1)
-mim_primary = max(gate_trunk[1] + 0.6, (FIXED_PRIMARY or 0) / 2 + 0.1 + 0.4 + 0.1)
+# the da and db trunks run past the twins' column, so they keep met4 spacing from it
+twin_edge = gate_trunk[1] + 0.6 + max(CANCEL["mim"]) + MIM_PLATE
+mim_primary = max(gate_trunk[1] + 0.6, (FIXED_PRIMARY or 0) / 2 + 0.1 + 0.4 + 0.1,
+                  twin_edge + 0.5 + DRAIN_TRUNK + 0.1 - min(PRIMARY["mim"]))
 drain_trunk = (mim_primary + PRIMARY["mim"][0] - 0.1 - DRAIN_TRUNK, mim_primary + PRIMARY["mim"][0] - 0.1)
 trunk_vias = [drain_trunk[0] + 0.4 + i * 0.5 for i in range(int((DRAIN_TRUNK - 0.6) / 0.5) + 1)]
 for pair in (TAIL, UPPER):
