@@ -432,18 +432,46 @@ Magic and netgen for LVS).
   Magic's netlist, which the simulator reads as a junction from vdd to
   da. Without it code 0 rises by 1.4 % (core_loopgain bench, ss_hot). It
   is left in, since the netlists must agree with Magic's.
-- **Still open: code 0 sits below coarse_high on the extraction.** With
-  the merged extraction and no trim MIM, code 0 runs at 2.351 GHz at
-  ss_cold, 2.357 at ss_hot, 2.402 at ff_cold and 2.413 at ff_hot, and
-  code 15 at 2.024 to 2.173 GHz (range bench). The span is wide enough,
-  but the whole range is about 6.5 % low. Taking every extracted
-  capacitor off da and db by hand moved code 0 by 3.7 %, off ga and gb by
-  4.5 %, and off the bank's inner nodes by 4.6 % (core_loopgain bench,
-  ss_hot), so a cleaner drawing can win a few percent at most. A copy
-  with both windings at 0.87 of their inductance met both range rows, but
-  the specification fixes the primary at 3 nH, so the capacitance has to
-  come out of the core. The largest share left is the gate capacitance of
-  the 480 um upper pair on the secondary.
+- **Code 0 sat below coarse_high on the extraction.** With the merged
+  extraction and no trim MIM, code 0 ran at 2.351 GHz at ss_cold, 2.357
+  at ss_hot, 2.402 at ff_cold and 2.413 at ff_hot, and code 15 at 2.024
+  to 2.173 GHz (range bench). The whole range was about 6.5 % low.
+  Taking every extracted capacitor off da and db by hand moved code 0 by
+  3.7 %, off ga and gb by 4.5 %, and off the bank's inner nodes by 4.6 %
+  (core_loopgain bench, ss_hot), so a cleaner drawing alone could not
+  close it. A copy with both windings at 0.87 of their inductance met
+  both range rows, but the specification fixes the primary at 3 nH, so
+  the capacitance had to come out of the core. These attempts followed,
+  each on the extraction.
+
+  1. The primary trim MIM went (see above), which gave 3 %.
+  2. The upper pair went from 480 to 320 um, because its gates were the
+     largest load on the secondary. Code 0 rose to 2.576 to 2.659 GHz and
+     code 15 to 2.159 to 2.342 GHz (range bench, revision b2e98a4), but
+     the PA driver swung only 68.7 % at ss_cold and 63.6 % at ss_hot
+     (startup bench), in the windows just after the 0 to 15 code edge.
+     Cause: the bank's gates rose over about 3.5 ns at ss_cold, every
+     unit sat partly on meanwhile, and the tank lost about a third of its
+     amplitude. A narrower pair also lowers the primary DC level
+     vb - Vgs(M3), so the amplitude at code 15 recovers more slowly.
+     Doubling the gate pull-ups gave 86.1 and 69.6 %.
+  3. With the gate pull-ups doubled, an upper pair of 360, 380 and
+     400 um gave 92.6, 94.9 and 96.9 % at ss_cold and 85.1, 89.4 and
+     95.1 % at ss_hot (startup bench). At 400 um code 0 reached only
+     2.454 GHz at ss_cold and 2.464 at ss_hot, while code 15 came to at
+     most 2.252 GHz at ff_hot (range bench, revision 8cdf9a3). A
+     secondary of 0.85 times its inductance, tried on the 480 um pair,
+     raised ready only 293 ns after enable (startup bench, ss_cold), and
+     the cause was not traced.
+  4. Fix: code 15 had 6 % to spare at ff, so every bank unit shrank to
+     0.76 of its capacitance and switch width (4.5 um primary and
+     2.21 um secondary MIMs, 26.6 and 6.6 um switches). An off unit
+     presents its switch node's junction and wiring in series with its
+     MIM, so the smaller units lift code 0 more than code 15 falls
+     behind. Code 0 now runs at 2.516 GHz at ss_cold and code 15 at
+     2.357 GHz at ff_hot, and both range rows are met (range bench,
+     revision 357a1cc). The smaller step on a code edge also leaves the
+     PA driver at 100 % at ss_cold and ss_hot (startup bench).
 - **The datastep bench lost its gate probe.** It saves
   v(xdut.xcore.xmod.datab), which the flat extraction names
   xdut.xcore.xmod_datab, so the run at ss_cold ended in a write error
