@@ -201,7 +201,8 @@ read again in the review of the first circuit.
   its bodies tied to its sources in p-wells over deep n-well, for the
   secondary swing the PA driver needs and for the start-up loop gain once
   vb moved 0.15 V below vdd. Its gates put far more than the planned
-  0.25 pF on each secondary end, so the secondary fixed MIM is gone.
+  0.25 pF on each secondary end, so the secondary fixed MIM is gone. On
+  the drawn core it came back to 400 um to lift code 0.
 - The detector compares a fraction of its hold node against vthr
   (0.25 V), so its pfet input pair stays in its working range at
   ss_cold.
@@ -214,3 +215,8 @@ read again in the review of the first circuit.
 - vb holds 10.7 pF, and the bias fast path, clamp and stop driver are
   about three times larger, so that no code edge moves vb by more than
   20 mV at any corner.
+- The bank's units are 0.76 of the planned capacitance, because on the
+  drawn core an off unit's switch-node parasitics held code 0 below
+  2.48 GHz, and code 15 had room to rise. Its gate pull-ups are twice
+  the other drivers' so that a 0 to 15 edge does not leave every unit
+  partly on for several nanoseconds.
