@@ -28,8 +28,9 @@ vcode0 code0drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t
 .save v(endrive) i(venable) v(datadrive) i(vdata)
 .save v(code3drive) i(vcode3) v(code2drive) i(vcode2) v(code1drive) i(vcode1) v(code0drive) i(vcode0)
 .options klu
-* 10 ps step: against 5 ps, ready, amplitude and power moved by under 0.4 % at tt
-.tran 10p {t_stop} 0 10p
+* 20 ps step: against 10 ps, ready moved by 0.6 % at tt and 0.2 % at ss_cold, power by
+* 0.5 %, and the PA-driver swing not at all
+.tran 20p {t_stop} 0 20p
 
 .control
 run

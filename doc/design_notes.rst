@@ -186,6 +186,14 @@ Benches
   cubic through four samples, since straight lines moved the step by up
   to 40 kHz. Codes 8 to 11 at tt now agree within 14 kHz between a 10 ps
   and a 5 ps run.
+- **The sign-off run still took 35 minutes on 8 cores.** The CI run of
+  the last landing took 2127 s, against an aim of 30 minutes. The startup
+  bench runs 25 times (five corners and 20 mismatch samples), more than
+  any other. Fix: startup runs at 20 ps. Against 10 ps, ready moved by
+  0.6 % at tt (33.21 to 33.41 ns) and 0.2 % at ss_cold (94.92 to
+  95.07 ns), power by 0.5 %, and vb's code step and the PA-driver swing
+  by nothing that shows (startup bench, extracted). A run at tt took
+  139 s of CPU against 195 s.
 - **The pulling bench found no frequency on the extracted core.** It read
   90 cycles between 130 and 170 ns, which needs 2.25 GHz, and code 8 runs
   at 2.15 to 2.21 GHz on the extraction (pulling bench, tt and ss_cold).
