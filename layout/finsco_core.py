@@ -55,22 +55,23 @@ RAIL = dict(net="rail", top=40.0, bottom=280.0, longest=20.0, decap=[40.0, 40.0]
 # DATA STEP
 # MIM counts per side and their bottom plates, in square units of MOD_UNIT
 MOD_SERIES = 2
-MOD_SHUNTS = [("za3", 3), ("za2", 2), ("vss", 9)]  # from the top
+MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 10)]  # from the top
 MOD_SWITCH = (6.0, 2)
 MOD_GROUND = (6.0, 2)
-MOD_CLEAR = (4.0, 2)
+MOD_CLEAR = (8.0, 4)
 MOD_UNIT = 2.0
 MOD_RES = {"x": 14.0, "za2": 20.0, "za3": 20.0}
 MOD_LONGEST = 10.0
 MOD_INVERTERS = [  # input, output, pull-up w, pull-down w
-    ("data", "datab", 32, 4),
-    ("data", "datamid", 64, 4),
+    ("data", "datab", 96, 4),
+    ("data", "datamid", 32, 4),
     ("datamid", "datahigh", 56, 4),
     ("code2", "code2b", 8, 2),
     ("code2b", "code2high", 16, 2),
     ("code3", "code3b", 8, 2),
     ("code3b", "code3high", 16, 2),
 ]
+MOD_OUTPUTS = [output for _, output, _, _ in MOD_INVERTERS]
 
 # RULES
 SD = 0.33         # source/drain region width
@@ -212,12 +213,18 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
         reach=None, gate_reach=None, well=True, implants=True, length=0.15):
     """One row of fingers. regions has one net per source/drain region,
     gates one (net, side) per finger, side +1 for a gate bar above and -1
-    below. reach stretches the source/drain met1 to that y, gate_reach
-    runs a met1 stub from each gate bar to that y."""
+    below. reach stretches the source/drain met1 to that y, or to a y per
+    net (None for the rest), gate_reach runs a met1 stub from each gate
+    bar to that y."""
     nf = len(gates)
     pitch = SD + length
     x1 = x0 + nf * pitch + SD
     y1 = y0 + width
+
+    def span(net):
+        end = reach.get(net, reach.get(None)) if isinstance(reach, dict) else reach
+        return (y0, y1) if end is None else (min(y0, end), max(y1, end))
+
     rect("diff", x0, y0, x1, y1)
     implant = "nsdm" if kind == "n" else "psdm"
     if implants:
@@ -229,8 +236,7 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
         contacts(centre, y0 + 0.1, y1 - 0.1)
         rect("li", centre - 0.085, y0 + 0.0, centre + 0.085, y1 - 0.0)
         contacts(centre, y0 + 0.1, y1 - 0.1, "mcon")
-        vertical(net, "met1", centre, min(y0, reach if reach is not None else y0),
-                 max(y1, reach if reach is not None else y1), FINGER_TRACK)
+        vertical(net, "met1", centre, *span(net), FINGER_TRACK)
 
     # gate bars by group of equal net and side
     groups = []
@@ -288,8 +294,7 @@ def fet(x0, y0, width, regions, gates, kind="n", taps=(True, True), body=None,
         contacts(tx + 0.205, y0 + 0.1, y1 - 0.1)
         rect("li", tx + 0.12, y0, tx + 0.29, y1)
         contacts(tx + 0.205, y0 + 0.1, y1 - 0.1, "mcon")
-        vertical(body, "met1", tx + 0.205, min(y0, reach if reach is not None else y0),
-                 max(y1, reach if reach is not None else y1))
+        vertical(body, "met1", tx + 0.205, *span(body))
     if kind == "p" and well:
         rect("nwell", x0 - 1.2, y0 - 0.6, x1 + 1.2, y1 + 0.6)
     return (x0, y0, x1, y1), pins
@@ -496,7 +501,10 @@ side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in ran
 outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(4 * len(OUTER_KINDS))]
 OUTER_NETS = [f"{kind}{k}" for kind in OUTER_KINDS for k in range(4)]
 INPUT_NETS = ["code0", "code1", "code2", "code3", "data"]  # left side tracks, pins at the bottom
-STEP_NETS = ["datab", "code2b", "code3b", "datahigh", "code2high", "code3high", "datamid"]  # right side tracks
+STEP_NETS = ["code2b", "code3b", "datahigh", "code2high", "code3high", "datamid"]  # right side tracks
+# datab rises on met4 along the axis instead, because the side tracks and
+# long channel bars had put about 97 fF on the switch gate
+AXIS_NETS = ["datab"]
 vss_trunk = outer[-1] + 1.5
 vdd_trunk = vss_trunk + 2.0
 TRUNK = 1.2
@@ -856,7 +864,7 @@ for net, yb in mod_y.items():
     bar(net, yb, min(points), max(points))
 for net, yb in mod_gate_y.items():
     points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
-    points.append(side_tracks[STEP_NETS.index(net)])
+    points.append(0.0 if net in AXIS_NETS else side_tracks[STEP_NETS.index(net)])
     bar(net, yb, min(points), max(points))
 y = mod_bottom - 2.0
 
@@ -883,6 +891,12 @@ def driver_block(y, pmos, nmos):
     bottom_channel = {net: n_bottom - 0.3 - i * 0.56 for i, net in enumerate(gate_nets)}
     bottom_channel_bottom = n_bottom - 0.6 - len(gate_nets) * 0.56
 
+    # datab's drains land on bars just outside the rows. Fingers through the
+    # whole channel put about 0.5 fF per um of pull-up on it, toward vdd.
+    for net in AXIS_NETS:
+        if net in out_nets:
+            upper[net], lower[net] = p_y0 - 0.3, n_y1 + 0.3
+
     for kind, devices, longest in (("p", pmos, FOLD_P), ("n", nmos, FOLD_N)):
         x = -row_width(devices) / 2
         for group in row_groups(devices):
@@ -891,12 +905,17 @@ def driver_block(y, pmos, nmos):
                 fw = round(w / nf, 3)
                 regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
                 taps = (i == 0, i == len(group) - 1)
+                # the mod cell's drains stop at their own bars
                 if kind == "p":
+                    end = upper[drain] - 0.2 if drain in MOD_OUTPUTS else middle_mid + 0.05
                     fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body=lead,
-                        reach=middle_mid + 0.05, gate_reach=top_channel_top, well=False, implants=False)
+                        reach={None: middle_mid + 0.05, drain: end}, gate_reach=top_channel_top,
+                        well=False, implants=False)
                 else:
+                    end = lower[drain] + 0.2 if drain in MOD_OUTPUTS else middle_mid - 0.35
                     fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body=lead,
-                        reach=middle_mid - 0.35, gate_reach=bottom_channel_bottom, implants=False)
+                        reach={None: middle_mid - 0.35, drain: end}, gate_reach=bottom_channel_bottom,
+                        implants=False)
                 if i == 0:
                     first_top = p_y0 + fw if kind == "p" else n_y1 - fw
                 x += fet_width(nf) + 0.4
@@ -925,6 +944,8 @@ def driver_block(y, pmos, nmos):
                 points.append(-side_tracks[INPUT_NETS.index(net)])
             elif net in STEP_NETS:
                 points.append(side_tracks[STEP_NETS.index(net)])
+            elif net in AXIS_NETS:
+                points.append(0.0)
             elif net == "vdd":
                 points += [-vdd_trunk, vdd_trunk]
             elif RAIL and net == RAIL["net"]:
@@ -1004,6 +1025,8 @@ if RAIL:
 for i, net in enumerate(STEP_NETS):
     top_y = mod_gate_y.get(net, mod_y.get(net, highest_bar(net)))
     vertical(net, "met1", side_tracks[i], lowest_bar(net) - 0.3, top_y + 0.3)
+for net in AXIS_NETS:
+    vertical(net, "met4", 0.0, lowest_bar(net) - 0.3, mod_gate_y[net] + 0.3, 0.4)
 gate_width = gate_trunk[1] - gate_trunk[0]
 drain_width = drain_trunk[1] - drain_trunk[0]
 vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
