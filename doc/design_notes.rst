@@ -469,3 +469,51 @@ Magic and netgen for LVS).
   had not finished after signoff's 30 minutes on a machine loaded to
   about 13 jobs on 8 cores, and in the sign-off run they were still going
   after 18 minutes. The benches were made cheaper (see Benches).
+
+Data step on the drawn core
+---------------------------
+
+The data switch gate (datab) was slow at ss_cold on the extraction, so
+the step read low there. We moved datab's route, resized its drive and
+then retuned the shunt. Every figure below comes from the datastep bench
+on the merged extraction of finsco_core, with the other blocks as
+schematics.
+
+- **The switch gate was at 46 % of vdd as a read window opened.** On
+  revision b2e98a4 the step was 329.7 to 395.9 kHz at ss_cold, with
+  switch_gate_pct at 46.3. Cause: datab ran from the driver block up a
+  right side track, and along channel bars beside code2b, datahigh and
+  codeb2, which put about 97 fF of wiring on it against a 32 um pull-up.
+  A wider pull-up alone helps little, because each of its drain fingers
+  ran through the whole driver channel and added about 0.5 fF per um of
+  width toward vdd.
+- **Fix: datab climbs the axis on met4.** Its drains land on their own
+  bars just outside the driver rows, and the drain fingers of the other
+  mod drivers stop at their own bars. datab now carries 48.9 fF of
+  wiring with a 96 um pull-up. datamid's pull-up went from 64 to 32 um,
+  since data's own edge through its 1 kohm source decides when the
+  datab pull-up starts at ss_cold.
+- **The switch nodes held the switch off after datab rose.** x and y sit
+  near datahigh until data falls, and the 4 um clear devices emptied
+  them about 1 ns after datab was up at ss_cold (a deck of the core
+  alone, not committed). Fix: 8 um clear devices.
+- **The fast drive overshot the step.** With the old shunt of
+  9 + 2 !code2 + 3 !code3 units the step was 562.5 to 634.6 kHz at
+  ss_cold and 526.9 to 564.4 kHz at ff_hot. With 11 + 3 !code2 + 4 !code3
+  units it was 432.3 to 505.3 kHz at ss_cold and 426.9 to 472.8 kHz at
+  ff_hot, low of the middle of the window. 10 + 3 !code2 + 4 !code3 units
+  give the results below.
+
+=======  ===============  ==================  ========  ===============
+Corner   Step, kHz        Switch gate, % vdd  Null, kHz Layout
+=======  ===============  ==================  ========  ===============
+tt       504.1 to 561.8   99.9                321.5     extracted
+ss_cold  443.0 to 541.7   91.9                627.2     extracted
+ss_hot   476.4 to 546.1   99.8                749.7     extracted
+ff_cold  469.4 to 513.1   99.9                287.6     extracted
+ff_hot   454.7 to 503.6   99.9                285.0     extracted
+=======  ===============  ==================  ========  ===============
+
+The lowest step at ss_cold is code 2, 443.0 kHz, where the drift with
+data held is 492 kHz. The other codes there read 484 to 542 kHz. The
+crossed corners were not run.
