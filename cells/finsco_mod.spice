@@ -4,7 +4,7 @@
 * alone, but the step still follows the unit itself. Units are 2 x 2 um
 * because the edge term moves a 1 um unit by +31 and -25 % at the cap
 * corners and a 2 um unit by +22 and -19 %. With b shunt units the step is
-* 2 u / (2 + b), and b = 10 + 3 !code2 + 4 !code3 gives 0.105, 0.125, 0.133
+* 2 u / (2 + b), and b = 10 + 3 !code2 + 5 !code3 gives 0.100, 0.118, 0.133
 * and 0.167 u for code[3:2] = 0 to 3, which offsets the f cubed fall of df
 * toward code 15.
 
@@ -75,7 +75,7 @@ xshuntb9 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshuntb10 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * SWITCHED SHUNT
-* three units while code2 is low, four while code3 is low
+* three units while code2 is low, five while code3 is low
 xshunta11 x za2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshunta12 x za2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshunta13 x za2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -85,6 +85,7 @@ xshunta14 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshunta15 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshunta16 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshunta17 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshunta18 x za3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xgrounda3 za3 code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xbiasa3 code3high za3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xshuntb11 y zb2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -96,6 +97,7 @@ xshuntb14 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshuntb15 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshuntb16 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xshuntb17 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xshuntb18 y zb3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xgroundb3 zb3 code3b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xbiasb3 code3high zb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 

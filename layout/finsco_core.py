@@ -55,7 +55,7 @@ RAIL = dict(net="rail", top=40.0, bottom=280.0, longest=20.0, decap=[40.0, 40.0]
 # DATA STEP
 # MIM counts per side and their bottom plates, in square units of MOD_UNIT
 MOD_SERIES = 2
-MOD_SHUNTS = [("za3", 4), ("za2", 3), ("vss", 10)]  # from the top
+MOD_SHUNTS = [("za3", 5), ("za2", 3), ("vss", 10)]  # from the top
 MOD_SWITCH = (6.0, 2)
 MOD_GROUND = (6.0, 2)
 MOD_CLEAR = (8.0, 4)
