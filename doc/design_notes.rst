@@ -475,9 +475,9 @@ Data step on the drawn core
 
 The data switch gate (datab) was slow at ss_cold on the extraction, so
 the step read low there. We moved datab's route, resized its drive and
-then retuned the shunt. Every figure below comes from the datastep bench
-on the merged extraction of finsco_core, with the other blocks as
-schematics.
+then retuned the shunt. Steps come from the datastep bench on the
+merged extraction of finsco_core, with the other blocks as schematics,
+and capacitances from that extraction.
 
 - **The switch gate was at 46 % of vdd as a read window opened.** On
   revision b2e98a4 the step was 329.7 to 395.9 kHz at ss_cold, with
@@ -489,31 +489,39 @@ schematics.
   width toward vdd.
 - **Fix: datab climbs the axis on met4.** Its drains land on their own
   bars just outside the driver rows, and the drain fingers of the other
-  mod drivers stop at their own bars. datab now carries 48.9 fF of
+  mod drivers stop at their own bars. datab now carries 49.2 fF of
   wiring with a 96 um pull-up. datamid's pull-up went from 64 to 32 um,
   since data's own edge through its 1 kohm source decides when the
   datab pull-up starts at ss_cold.
 - **The switch nodes held the switch off after datab rose.** x and y sit
-  near datahigh until data falls, and the 4 um clear devices emptied
-  them about 1 ns after datab was up at ss_cold (a deck of the core
-  alone, not committed). Fix: 8 um clear devices.
+  near datahigh until data falls, and the switch conducts only once the
+  clear devices have emptied them. A deck of the core alone, which is
+  not committed, showed the 4 um clear devices doing this too slowly at
+  ss_cold. Fix: 8 um clear devices.
 - **The fast drive overshot the step.** With the old shunt of
   9 + 2 !code2 + 3 !code3 units the step was 562.5 to 634.6 kHz at
   ss_cold and 526.9 to 564.4 kHz at ff_hot. With 11 + 3 !code2 + 4 !code3
   units it was 432.3 to 505.3 kHz at ss_cold and 426.9 to 472.8 kHz at
-  ff_hot, low of the middle of the window. 10 + 3 !code2 + 4 !code3 units
-  give the results below.
+  ff_hot, low in the window.
+- **10 + 3 !code2 + 4 !code3 units overshot at a crossed corner.** The
+  locked corners gave 443.0 to 561.8 kHz, but ff_hot_high_passives gave
+  554.2 to 640.7 kHz, highest at codes 0 and 4, and ss_cold_low_passives
+  415.2 to 502.2 kHz. Fix: a fifth code3 unit, which lowers only codes 0
+  to 7. The crossed corners then read 550.2 to 613.1 kHz
+  (ff_hot_high_passives) and 393.6 to 496.2 kHz (ss_cold_low_passives).
+  ss_cold_high_supply and ff_hot_low_supply were not run.
 
-=======  ===============  ==================  ========  ===============
-Corner   Step, kHz        Switch gate, % vdd  Null, kHz Layout
-=======  ===============  ==================  ========  ===============
-tt       504.1 to 561.8   99.9                321.5     extracted
-ss_cold  443.0 to 541.7   91.9                627.2     extracted
-ss_hot   476.4 to 546.1   99.8                749.7     extracted
-ff_cold  469.4 to 513.1   99.9                287.6     extracted
-ff_hot   454.7 to 503.6   99.9                285.0     extracted
-=======  ===============  ==================  ========  ===============
+The shunt of 10 + 3 !code2 + 5 !code3 units gives the following.
 
-The lowest step at ss_cold is code 2, 443.0 kHz, where the drift with
-data held is 492 kHz. The other codes there read 484 to 542 kHz. The
-crossed corners were not run.
+=======  ===============  ==================  =========
+Corner   Step, kHz        Switch gate, % vdd  Null, kHz
+=======  ===============  ==================  =========
+tt       500.3 to 555.6   99.9                322.0
+ss_cold  432.4 to 535.2   91.8                638.9
+ff_hot   442.1 to 497.1   99.9                285.8
+=======  ===============  ==================  =========
+
+ss_hot and ff_cold were run only with four code3 units, where they read
+476.4 to 546.1 kHz (99.8 % gate) and 469.4 to 513.1 kHz (99.9 %). The
+lowest step at ss_cold is code 2, 432.4 kHz, where the drift with data
+held is 505 kHz. The other codes there read 472 to 535 kHz.
