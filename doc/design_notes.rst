@@ -518,10 +518,11 @@ Corner   Step, kHz        Switch gate, % vdd  Null, kHz
 =======  ===============  ==================  =========
 tt       500.3 to 555.6   99.9                322.0
 ss_cold  432.4 to 535.2   91.8                638.9
+ss_hot   472.2 to 535.1   99.8                748.1
 ff_hot   442.1 to 497.1   99.9                285.8
 =======  ===============  ==================  =========
 
-ss_hot and ff_cold were run only with four code3 units, where they read
-476.4 to 546.1 kHz (99.8 % gate) and 469.4 to 513.1 kHz (99.9 %). The
+ff_cold was run only with four code3 units, where it read 469.4 to
+513.1 kHz with the gate at 99.9 %. The
 lowest step at ss_cold is code 2, 432.4 kHz, where the drift with data
 held is 505 kHz. The other codes there read 472 to 535 kHz.
