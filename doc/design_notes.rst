@@ -58,11 +58,12 @@ Data step
   5 + 3 !code2 + 4 !code3 shunt units, sized from the step per unit of
   capacitance that the first run measured in each segment, and 8 um bias
   pfets. The step is now 487 to 580 kHz at tt and 440 to 538 kHz on ff.
-- **Still open: the step is small on ss.** It is 173 to 272 kHz at ss_cold
+- **The step was small on ss.** It was 173 to 272 kHz at ss_cold
   and 325 to 445 kHz at ss_hot, about 0.4 and 0.65 of tt at every code,
   while capacitance and frequency alone account for about 0.77. The loss
   is static (it holds at code 0, where the carrier has settled), and its
-  cause has not been isolated.
+  cause was not isolated. The data drive sized for ss_cold under R14
+  closed it (Corners and the review of the first circuit).
 
 Bias
 ----
@@ -186,14 +187,20 @@ Benches
   cubic through four samples, since straight lines moved the step by up
   to 40 kHz. Codes 8 to 11 at tt now agree within 14 kHz between a 10 ps
   and a 5 ps run.
-- **The sign-off run still took 35 minutes on 8 cores.** The CI run of
-  the last landing took 2127 s, against an aim of 30 minutes. The startup
-  bench runs 25 times (five corners and 20 mismatch samples), more than
-  any other. Fix: startup runs at 20 ps. Against 10 ps, ready moved by
-  0.6 % at tt (33.21 to 33.41 ns) and 0.2 % at ss_cold (94.92 to
-  95.07 ns), power by 0.5 %, and vb's code step and the PA-driver swing
-  by nothing that shows (startup bench, extracted). A run at tt took
-  139 s of CPU against 195 s.
+- **The sign-off run still takes over 30 minutes on 8 cores.** The CI
+  run of the last landing took 2127 s. The startup bench runs 25 times
+  (five corners and 20 mismatch samples), more than any other, so it now
+  runs at 20 ps. Against 10 ps, ready moved by 0.6 % at tt (33.21 to
+  33.41 ns) and 0.2 % at ss_cold (94.92 to 95.07 ns), power by 0.5 %,
+  and vb's code step and the PA-driver swing by nothing that shows
+  (startup bench, extracted), and a run at tt took 139 s of CPU against
+  195 s. The whole `.ci/run` of revision a7985fe still took 36 min 26 s
+  (253 CPU-minutes). Summed over its run folders, the data-step runs
+  took about 145 process-minutes, startup 84, stress 42, range 27, typ
+  17 and pushing 14, on a machine loaded to eight jobs. The 30-minute
+  aim is not met. Shorter data-step windows would cut the most, but the
+  carrier still drifts by up to 700 kHz with data held, and the step at
+  ff_hot has only 3 % of margin, so the windows were left as they are.
 - **The pulling bench found no frequency on the extracted core.** It read
   90 cycles between 130 and 170 ns, which needs 2.25 GHz, and code 8 runs
   at 2.15 to 2.21 GHz on the extraction (pulling bench, tt and ss_cold).
@@ -487,7 +494,7 @@ Magic and netgen for LVS).
   datastep figures above came from a copy of the bench that probes the
   flat name. Fix: the datastep bench probes the flat name when the core
   is extracted, and typ no longer probes bank nets.
-- **Still open: the data step is small on the extraction.** It is 277.5
+- **The data step was small on the extraction.** It was 277.5
   to 319.9 kHz at ss_cold and 368.2 to 398.5 kHz at ff_hot (datastep
   bench, extracted), against 375 kHz at least, with up to 2.9 MHz of
   drift at code 8 at ss_cold and 431 kHz at ff_hot. Three causes add up.
@@ -495,8 +502,8 @@ Magic and netgen for LVS).
   nodes carry about 22 fF each to vss, worth more than two extra shunt
   units. datab carries 97 fF of wiring, so its 32 um pull-up had lifted
   the switch gate only to 46 % of vdd where a data-low window opened at
-  ss_cold, against 99.9 % at ff_hot. The step should be retuned once the
-  range is back.
+  ss_cold, against 99.9 % at ff_hot. The data-step cell was redrawn and
+  retuned once the range was back (Data step on the drawn core).
 - **Magic double-counts MIM edges.** It adds about 2.5 fF between the
   plates of a 5.15 um MIM on top of the device, whose model already holds
   the perimeter term.
@@ -562,3 +569,11 @@ ff_cold was run only with four code3 units, where it read 469.4 to
 513.1 kHz with the gate at 99.9 %. The
 lowest step at ss_cold is code 2, 432.4 kHz, where the drift with data
 held is 505 kHz. The other codes there read 472 to 535 kHz.
+
+These runs were on the 320 um upper pair with the full-size bank units
+(revision b2e98a4 and the cell above). On the merged core of revision
+a7985fe (400 um upper pair, bank units at 0.76) the sign-off run gives a
+step of 387.5 to 463.1 kHz at ff_hot, 388.8 to 501.4 kHz at ff_cold,
+412.7 to 522.7 kHz at ss_cold, 415.6 to 527.7 kHz at tt and 424.4 to
+512.8 kHz at ss_hot, with the switch gate at 90.0 % at ss_cold (datastep
+bench, extracted). Both data-step rows are met.

@@ -161,9 +161,12 @@ it. Severity is the reviewers' own.
        datab rises.
      - datastep bench: switch_gate_pct (gate level where each data-low
        window opens) and rows data_step_min and data_step_max. On the
-       schematic the gate reached 97.2 % at ss_cold. On the extracted
-       core it reaches 46 %, because the drawn datab carries 97 fF, and
-       data_step_min is open there.
+       schematic the gate reached 97.2 % at ss_cold. On the first
+       extracted core it reached 46 %, because the drawn datab carried
+       97 fF. datab now climbs the differential axis on met4 from a
+       96 um pull-up, and the gate reaches 90.0 % at ss_cold with
+       data_step_min met at every corner (sign-off run of revision
+       a7985fe, extracted).
    * - R15
      - stress, range and typ read while vb or the bank still settled.
      - Minor

@@ -58,80 +58,85 @@ reverse isolation, so the carrier moves with the driver's load and supply
 ## Results
 
 Every figure in this table is from the sign-off run of `make test` on a
-clean clone of revision 22b3741, whose circuits and benches equal this
+clean clone of revision a7985fe, whose circuits and benches equal this
 one's. The chip benches simulate the drawn core as extracted (merged
 extraction, below) with the other blocks as schematics. Benches are run
 alone with `signoff sim signoff/finsco.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result (extracted core) | Worst corner | Bench |
 |---|---|---|---|---|
-| enable to ready | 150 ns max | 20.5 to 98.2 ns | ss_cold | startup |
-| enable to ready, 20 mismatch samples | 150 ns max | 30.7 to 34.3 ns | tt | startup |
-| loop gain at resonance, worst code | 2.5 min | 3.50 (ss_cold), 2.99 (ss_hot) | ss_hot | loopgain |
+| enable to ready | 150 ns max | 17.8 to 95.2 ns | ss_cold | startup |
+| enable to ready, 20 mismatch samples | 150 ns max | 28.5 to 31.8 ns | tt | startup |
+| loop gain at resonance, worst code | 2.5 min | 3.70 (ss_cold), 3.15 (ss_hot) | ss_hot | loopgain |
 | PA-driver swing, code walk at tt | 90 % min | 100 % | tt | typ |
-| PA-driver swing while ready is high | 90 % min | 98.7 % at ss_cold, 100 % at the other corners | ss_cold | startup |
+| PA-driver swing while ready is high | 90 % min | 100 % at every corner | | startup |
 | PA-driver swing, 20 mismatch samples | 90 % min | 100 % in every sample | tt | startup |
-| frequency at code 15 | 2.40 GHz max | 2.026 to 2.174 GHz | ff_hot | range |
-| frequency at code 0 | 2.48 GHz min | 2.352 to 2.413 GHz, **unmet** | ss_cold | range |
-| smallest data step | 375 kHz min | 265.4 kHz at ss_cold, **unmet**; 375.3 at ff_hot, 379.5 at ff_cold, 393.0 at ss_hot, 426.6 at tt | ss_cold | datastep |
-| largest data step | 625 kHz max | 298.8 to 460.5 kHz | tt | datastep |
-| MOS terminal pair at 1.1 V | 1.95 V max | 2.065 V at ss_cold, 1.989 to 2.022 V at the other corners, **unmet** | ss_cold | stress |
+| frequency at code 15 | 2.40 GHz max | 2.203 to 2.357 GHz | ff_hot | range |
+| frequency at code 0 | 2.48 GHz min | 2.515 to 2.581 GHz | ss_cold | range |
+| smallest data step | 375 kHz min | 387.5 kHz at ff_hot, 388.8 at ff_cold, 412.7 at ss_cold, 415.6 at tt, 424.4 at ss_hot | ff_hot | datastep |
+| largest data step | 625 kHz max | 463.1 to 527.7 kHz | tt | datastep |
+| MOS terminal pair at 1.1 V | 1.95 V max | 2.068 V at ss_cold, 1.993 to 2.028 V at the other corners, **unmet** | ss_cold | stress |
 | phase noise at 3 MHz | -115 dBc/Hz max | not built (model) | | noise |
-| total power at tt | 5 mW max | 2.67 mW | tt | startup |
+| total power at tt | 5 mW max | 2.45 mW | tt | startup |
 | model against transistors | 0.5 % max | not built (model) | | model |
-| supply pushing (stretch) | 40 MHz/V max | 0.6 to 47.0 MHz/V, over at ff_cold (40.8) and ff_hot (47.0) | ff_hot | pushing |
+| supply pushing (stretch) | 40 MHz/V max | 2.2 to 54.0 MHz/V, over at ff_cold (49.8) and ff_hot (54.0) | ff_hot | pushing |
 
-The three unmet rows stand in signoff/pending with their reasons. On the
-core's schematic (sign-off run of revision 9f39373, with wire-load
-estimates and a primary trim MIM) code 0 ran at 2.582 to 2.655 GHz and
-code 15 at 2.117 to 2.294 GHz, so the range itself moved down with the
-drawing. At ss_cold the data step is low at every code, and the data
-switch gate reaches only 46 % of vdd as a read window opens, because the
-extraction hangs 97 fF of wiring on it (design notes, Drawn core).
+The unmet rows stand in signoff/pending with their reasons. To bring
+code 0 above 2.48 GHz on the extraction, the upper pair went from 480 to
+400 um, the bank's units shrank to 0.76 of their planned capacitance,
+and the bank's gate pull-ups doubled (design notes, Drawn core). The
+data switch gate now reaches 90.0 % of vdd as a read window opens at
+ss_cold and 99.8 to 99.9 % elsewhere (datastep bench, switch_gate_pct),
+since datab climbs the differential axis from a 96 um pull-up (design
+notes, Data step on the drawn core). With data held, the carrier still
+drifts by 226.0 to 699.3 kHz between read windows (null_khz, worst at
+ss_hot), which no row judges.
 
-Other figures of the same run (startup bench): vb sits 161 mV and the
-iref pin 157 mV below vdd at ss_cold. vb overshoots its settled value by
-at most 7.2 mV at wake over the corners (ff_cold) and 15.3 mV over the
-samples. The tank is at 0.83 to 1.09 V when ready rises over the corners,
-and at 971.7 to 983.9 mV over the samples at tt, which is the spread of
-the untrimmed ready threshold. vb moves by 10.7 to 16.8 mV on the code
-edges over the corners and by 10.3 to 21.0 mV over the samples (two of
-twenty above the 20 mV target), taken on 1 ns averages. The typ bench at
-tt walks code 0 to code 15 from 2.379 to 2.095 GHz, draws 2.67 mA and
-reads ready at 32.0 ns; it runs at a 10 ps step, which reads about 0.2 %
-low against the range bench's 5 ps.
+Other figures of the same run (startup bench): vb sits 161.8 mV and the
+iref pin 157.7 mV below vdd at ss_cold. vb overshoots its settled value
+by at most 7.4 mV at wake over the corners (ff_cold) and 16.0 mV over the
+samples. The tank is at 0.84 to 1.09 V when ready rises over the
+corners, and at 973.9 to 993.2 mV over the samples at tt, which is the
+spread of the untrimmed ready threshold. vb moves by 7.8 to 14.4 mV on
+the code edges over the corners and by 6.3 to 17.2 mV over the samples,
+taken on 1 ns averages. The typ bench at tt walks code 0 to code 15 from
+2.544 to 2.275 GHz, draws 2.45 mA and reads ready at 28.6 ns; it runs at
+a 10 ps step, which reads about 0.2 % low against the range bench's
+5 ps.
 
-The whole of `.ci/run` took 39 min 47 s on 8 cores (281 CPU-minutes),
-37 minutes of it in the spec check of signoff/finsco.toml, against a
-30-minute aim. The data-step runs start last and share the machine with
-the stress and pushing runs.
+The whole of `.ci/run` took 36 min 26 s on 8 cores (253 CPU-minutes of
+user time), 33 minutes of it in the spec check of signoff/finsco.toml,
+against a 30-minute aim. The last runs to finish were stress and
+pushing at three corners each, which started after the 25 startup runs.
 
 ### Corners
 
 `make corners` repeats the typ run at the other four corners and runs
 the wake and pulling benches. The figures below are on the extracted
-core with this revision's circuits: typ and wake from revision 370156c,
-pulling after its window fix, and typ at tt from the sign-off run. The
+core. typ at the other four corners, wake and pulling come from revision
+357a1cc, whose core differs from this one only in the data-step cell
+and the routes beside it (its retune came after), and typ at tt from the
+sign-off run. The
 mismatch run of start-up in `make corners` is the sign-off run's 20
 samples above.
 
 | Corner | Ready | Code 0 | Code 8 | Code 15 | Tank peak | Current | PA-driver swing |
 |---|---|---|---|---|---|---|---|
-| tt | 32.0 ns | 2.379 GHz | 2.210 GHz | 2.095 GHz | 983 mV | 2.67 mA | 100 % |
-| ss_cold | 95.2 ns | 2.349 GHz | 2.153 GHz | 2.021 GHz | 881 mV | 2.56 mA | 100 % |
-| ss_hot | 56.1 ns | 2.358 GHz | 2.158 GHz | 2.028 GHz | 860 mV | 2.49 mA | 100 % |
-| ff_cold | 18.9 ns | 2.400 GHz | 2.259 GHz | 2.161 GHz | 1092 mV | 2.85 mA | 100 % |
-| ff_hot | 22.0 ns | 2.410 GHz | 2.269 GHz | 2.170 GHz | 1078 mV | 2.84 mA | 100 % |
+| tt | 28.6 ns | 2.544 GHz | 2.384 GHz | 2.275 GHz | 982 mV | 2.45 mA | 100 % |
+| ss_cold | 93.2 ns | 2.512 GHz | 2.325 GHz | 2.198 GHz | 879 mV | 2.35 mA | 100 % |
+| ss_hot | 51.5 ns | 2.523 GHz | 2.330 GHz | 2.205 GHz | 859 mV | 2.30 mA | 100 % |
+| ff_cold | 17.2 ns | 2.567 GHz | 2.435 GHz | 2.343 GHz | 1092 mV | 2.59 mA | 100 % |
+| ff_hot | 20.0 ns | 2.577 GHz | 2.445 GHz | 2.353 GHz | 1079 mV | 2.59 mA | 100 % |
 
 The wake bench finds no early ready at any corner after sleeps of 3, 5,
-8, 12 and 20 ns, and the slowest wake after a sleep takes 33.2 ns at tt,
-97.3 ns at ss_cold, 58.1 ns at ss_hot, 22.0 ns at ff_cold and 24.8 ns at
+8, 12 and 20 ns, and the slowest wake after a sleep takes 30.9 ns at tt,
+93.6 ns at ss_cold, 54.8 ns at ss_hot, 18.7 ns at ff_cold and 19.6 ns at
 ff_hot.
 
 The pulling bench holds code 8 and moves each PA-driver load from 20 to
 40 fF, then the driver supply by 50 mV either way. The carrier moves by
-263.1 kHz with the load and 116.2 kHz with the supply at tt, 191.4 and
-92.8 kHz at ss_cold, and 303.0 and 109.6 kHz at ff_hot. The PA-driver
+341.8 kHz with the load and 142.4 kHz with the supply at tt, 202.9 and
+142.0 kHz at ss_cold, and 381.8 and 127.3 kHz at ff_hot. The PA-driver
 bench shows what the driver needs, on its own: at ss_cold an ideal 0 to
 vdd square at 2.44 GHz swings it 7.9 % of vdd, a 0.9 V peak-to-peak
 square at 2.68 GHz 26.3 % at best, and a sine of 0.90 V peak about 0.3 V
@@ -167,22 +172,23 @@ finsco_core is drawn by layout/finsco_core.py: M1 and M2 and M3 and M4
 each interdigitated in common centroid with end dummies, M3 and M4 in
 p-wells over deep n-well, the bank in mirrored unit rows with the LSB in
 the middle, and the transformer ports on the top edge. It has no fixed
-MIM. It measures 209.22 x 611.20 um (127,874 um2).
+MIM. It measures 239.94 x 625.20 um (150,010 um2).
 `signoff run signoff/finsco_core.toml` in the same run gives zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match,
 and a capacitance-only extraction, and ends in SIGNOFF PASS. On the
 extracted core with the transformer alone, the loop gain at resonance is
-3.58 at ss_cold and 3.05 at ss_hot (core_loopgain bench, limit 2.5).
+3.77 at ss_cold and 3.20 at ss_hot (core_loopgain bench, limit 2.5).
 
-Magic writes every finger as its own device (1198 MOS), on which a range
-run took 28.7 minutes against 4.8 once merged (ss_hot). `make extracted`
+Magic writes every finger as its own device (1298 MOS in this drawing).
+On an earlier drawing with 1198, a range run took 28.7 minutes against
+4.8 once merged (ss_hot). `make extracted`
 merges parallel fingers into one device each (104 MOS) with
 finsco/extraction.py, keeping every capacitor, and signoff/finsco.toml
 names that netlist. The top level has no wire-load estimates. The
-extraction adds about 300 fF to each of da and db and about 79 fF to each
-of ga and gb, so the whole range sits about 6.5 % too low for
-coarse_high, more than a cleaner drawing of the core can recover (design
-notes, Drawn core).
+extraction holds 256 fF on da, 269 fF on db and about 70 fF on each of ga
+and gb. With the first drawing the whole range sat about 6.5 % too low
+for coarse_high, which the narrower upper pair and the smaller bank
+units recovered (design notes, Drawn core).
 
 ![finsco_core](doc/finsco_core.png)
 
