@@ -146,25 +146,26 @@ square at 2.68 GHz 26.3 % at best, and a sine of 0.90 V peak about 0.3 V
 
 `make crossed` runs the loopgain, range, startup, stress and datastep
 benches where process, supply, temperature and passives cross in ways
-the locked corners do not pair (benches/crossed.toml, extracted core).
-No block stopped working there. What it found beyond the locked corners'
-misses is listed in signoff/pending under crossed.
+the locked corners do not pair (benches/crossed.toml, extracted core,
+revision a7985fe). No block stopped working there. What it found beyond
+the locked corners' misses is listed in signoff/pending under crossed.
 
 | Crossing | Ready | Swing | Loop gain | Code 15 / code 0 | Stress | Data step |
 |---|---|---|---|---|---|---|
-| ss, 1.1 V, 0 C, high passives | 35.3 ns | 100 % | 3.90 | 2.026 / 2.354 GHz | 2.065 V | 484.8 to 533.7 kHz |
-| ff, 0.9 V, 70 C, low passives | 42.0 ns | 100 % | 2.24 | 2.180 / 2.419 GHz | 1.682 V | 365.8 to 395.1 kHz |
-| ss, 0.9 V, 0 C, low passives | 76.9 ns | 100 % | 3.82 | 2.153 / 2.387 GHz | 1.858 V | 231.2 to 266.2 kHz |
-| ff, 1.1 V, 70 C, high passives | 65.3 ns | 100 % | 2.25 | 2.046 / 2.380 GHz | 1.992 V | 474.2 to 517.3 kHz |
+| ss, 1.1 V, 0 C, high passives | 33.2 ns | 100 % | 4.15 | 2.202 / 2.517 GHz | 2.068 V | 510.1 to 599.0 kHz |
+| ff, 0.9 V, 70 C, low passives | 33.9 ns | 100 % | 2.45 | 2.364 / 2.588 GHz | 1.686 V | 375.6 to 448.9 kHz |
+| ss, 0.9 V, 0 C, low passives | 74.7 ns | 100 % | 4.03 | 2.336 / 2.555 GHz | 1.859 V | 359.4 to 428.1 kHz |
+| ff, 1.1 V, 70 C, high passives | 45.7 ns | 100 % | 2.48 | 2.223 / 2.544 GHz | 1.997 V | 499.4 to 595.1 kHz |
 
-Code 0 misses coarse_high at every crossing, as at the locked corners,
-and the stress row misses at both 1.1 V crossings. The data step is low
-at ff, 0.9 V, 70 C and at ss with low passives, where the data switch
-gate reaches only 47 % of vdd. The loop gain at the two fast, hot
-crossings is 2.24 and 2.25, below the 2.5 that the specification binds
-at slow process only, while ready still rises in 42 and 65 ns. At ss
-with low passives the iref pin sits 148.6 mV below vdd, just short of the
-0.15 V compliance, and vb moves 20.3 mV on a code edge.
+Both range rows hold at every crossing, and the stress row misses at
+both 1.1 V crossings, as at the locked corners. The data step is low at
+ss with low passives (359.4 kHz), where the data switch gate reaches
+89.7 % of vdd as a read window opens, and just holds at ff, 0.9 V, 70 C.
+The loop gain at the two fast, hot crossings is 2.45 and 2.48, below the
+2.5 that the specification binds at slow process only, while ready
+still rises in 34 and 46 ns. At ss with low passives the iref pin sits
+149.3 mV below vdd, just short of the 0.15 V compliance, and vb
+overshoots by 17.6 mV at wake.
 
 ### Drawn core
 
