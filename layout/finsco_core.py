@@ -508,6 +508,11 @@ STEP_NETS = ["code2b", "code3b", "datahigh", "code2high", "code3high", "datamid"
 # datab rises on met4 along the axis instead, because the side tracks and
 # long channel bars had put about 97 fF on the switch gate
 AXIS_NETS = ["datab"]
+
+
+def step_track(net):
+    return 0.0 if net in AXIS_NETS else side_tracks[STEP_NETS.index(net)]
+
 vss_trunk = outer[-1] + 1.5
 vdd_trunk = vss_trunk + 2.0
 TRUNK = 1.2
@@ -863,11 +868,11 @@ for net, yb in mod_y.items():
     if net == "vss":
         points += [-vss_trunk, vss_trunk]
     if net in STEP_NETS:
-        points.append(side_tracks[STEP_NETS.index(net)])
+        points.append(step_track(net))
     bar(net, yb, min(points), max(points))
 for net, yb in mod_gate_y.items():
     points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
-    points.append(0.0 if net in AXIS_NETS else side_tracks[STEP_NETS.index(net)])
+    points.append(step_track(net))
     bar(net, yb, min(points), max(points))
 y = mod_bottom - 2.0
 
@@ -908,17 +913,16 @@ def driver_block(y, pmos, nmos):
                 fw = round(w / nf, 3)
                 regions = [lead if j % 2 == 0 else drain for j in range(nf + 1)]
                 taps = (i == 0, i == len(group) - 1)
-                # the mod cell's drains stop at their own bars
+                reach = {None: middle_mid + 0.05 if kind == "p" else middle_mid - 0.35}
+                if drain in MOD_OUTPUTS:
+                    # the mod cell's drains stop at their own bars
+                    reach[drain] = upper[drain] - 0.2 if kind == "p" else lower[drain] + 0.2
                 if kind == "p":
-                    end = upper[drain] - 0.2 if drain in MOD_OUTPUTS else middle_mid + 0.05
                     fet(x, p_y0, fw, regions, [(gate, 1)] * nf, kind="p", taps=taps, body=lead,
-                        reach={None: middle_mid + 0.05, drain: end}, gate_reach=top_channel_top,
-                        well=False, implants=False)
+                        reach=reach, gate_reach=top_channel_top, well=False, implants=False)
                 else:
-                    end = lower[drain] + 0.2 if drain in MOD_OUTPUTS else middle_mid - 0.35
                     fet(x, n_y1 - fw, fw, regions, [(gate, -1)] * nf, kind="n", taps=taps, body=lead,
-                        reach={None: middle_mid - 0.35, drain: end}, gate_reach=bottom_channel_bottom,
-                        implants=False)
+                        reach=reach, gate_reach=bottom_channel_bottom, implants=False)
                 if i == 0:
                     first_top = p_y0 + fw if kind == "p" else n_y1 - fw
                 x += fet_width(nf) + 0.4
@@ -945,10 +949,8 @@ def driver_block(y, pmos, nmos):
                 points += [-outer[OUTER_NETS.index(net)], outer[OUTER_NETS.index(net)]]
             elif net in INPUT_NETS:
                 points.append(-side_tracks[INPUT_NETS.index(net)])
-            elif net in STEP_NETS:
-                points.append(side_tracks[STEP_NETS.index(net)])
-            elif net in AXIS_NETS:
-                points.append(0.0)
+            elif net in STEP_NETS or net in AXIS_NETS:
+                points.append(step_track(net))
             elif net == "vdd":
                 points += [-vdd_trunk, vdd_trunk]
             elif RAIL and net == RAIL["net"]:
