@@ -469,7 +469,10 @@ Magic and netgen for LVS).
      unit sat partly on meanwhile, and the tank lost about a third of its
      amplitude. A narrower pair also lowers the primary DC level
      vb - Vgs(M3), so the amplitude at code 15 recovers more slowly.
-     Doubling the gate pull-ups gave 86.1 and 69.6 %.
+     Doubling the gate pull-ups gave 86.1 and 69.6 %. Gating the primary
+     switch nodes' pull-downs from the code pin, so that the nodes empty
+     before the switch turns on, gave 61.8 % at ss_cold and 65.2 % at
+     ss_hot, and was dropped.
   3. With the gate pull-ups doubled, an upper pair of 360, 380 and
      400 um gave 92.6, 94.9 and 96.9 % at ss_cold and 85.1, 89.4 and
      95.1 % at ss_hot (startup bench). At 400 um code 0 reached only
@@ -487,6 +490,11 @@ Magic and netgen for LVS).
      2.357 GHz at ff_hot, and both range rows are met (range bench,
      revision 357a1cc). The smaller step on a code edge also leaves the
      PA driver at 100 % at ss_cold and ss_hot (startup bench).
+- **The smaller primary MIMs broke met4 spacing.** The da and db trunks
+  sit at the primary column's outer edge, and with 4.5 um MIMs they came
+  within 0.15 um of the twins' top plates, which run past them (30
+  KLayout and 240 Magic met4.2 errors). Fix: the primary column moves out
+  until its trunks clear the twins' column by 0.5 um.
 - **The datastep bench lost its gate probe.** It saves
   v(xdut.xcore.xmod.datab), which the flat extraction names
   xdut.xcore.xmod_datab, so the run at ss_cold ended in a write error
