@@ -492,8 +492,8 @@ Magic and netgen for LVS).
      PA driver at 100 % at ss_cold and ss_hot (startup bench).
 - **The smaller primary MIMs broke met4 spacing.** The da and db trunks
   sit at the primary column's outer edge, and with 4.5 um MIMs they came
-  within 0.15 um of the twins' top plates, which run past them (30
-  KLayout and 240 Magic met4.2 errors). Fix: the primary column moves out
+  closer than the 0.3 um met4 spacing to the twins' top plates, which run
+  past them (30 KLayout and 240 Magic met4.2 errors). Fix: the primary column moves out
   until its trunks clear the twins' column by 0.5 um.
 - **The datastep bench lost its gate probe.** It saves
   v(xdut.xcore.xmod.datab), which the flat extraction names
