@@ -83,7 +83,7 @@ xcpa0u0 da xp0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp0u0 xp0 gate0 yp0 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx0u0 xp0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy0u0 yp0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb0u0 yp0 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb0u0 db yp0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 xrpx1 xp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=21.41
 xrpy1 yp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=21.41
@@ -91,12 +91,12 @@ xcpa1u0 da xp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp1u0 xp1 gate1 yp1 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx1u0 xp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy1u0 yp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb1u0 yp1 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb1u0 db yp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa1u1 da xp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp1u1 xp1 gate1 yp1 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx1u1 xp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy1u1 yp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb1u1 yp1 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb1u1 db yp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 xrpx2 xp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=10.21
 xrpy2 yp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=10.21
@@ -104,22 +104,22 @@ xcpa2u0 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp2u0 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u0 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u0 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u0 yp2 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u0 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa2u1 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp2u1 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u1 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u1 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u1 yp2 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u1 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa2u2 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp2u2 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u2 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u2 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u2 yp2 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u2 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa2u3 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp2u3 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u3 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u3 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u3 yp2 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u3 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 xrpx3 xp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=4.62
 xrpy3 yp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=4.62
@@ -127,42 +127,42 @@ xcpa3u0 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u0 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u0 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u0 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u0 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u0 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u1 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u1 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u1 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u1 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u1 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u1 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u2 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u2 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u2 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u2 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u2 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u2 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u3 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u3 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u3 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u3 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u3 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u3 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u4 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u4 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u4 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u4 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u4 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u4 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u5 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u5 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u5 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u5 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u5 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u5 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u6 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u6 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u6 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u6 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u6 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u6 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcpa3u7 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xmp3u7 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u7 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u7 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u7 yp3 db sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u7 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECONDARY UNITS
 * a quarter of the primary step (about 4.1 fF) for L2 = 4 L1, switch scaled to the same Q
@@ -174,7 +174,7 @@ xcsa0u0 ga xs0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
 xms0u0 xs0 gate0 ys0 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx0u0 xs0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy0u0 ys0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb0u0 ys0 gb sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xcsb0u0 gb ys0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
 
 xrsx1 xs1 biass1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
 xrsy1 ys1 biass1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
@@ -182,12 +182,12 @@ xcsa1u0 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms1u0 xs1 gate1 ys1 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx1u0 xs1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy1u0 ys1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb1u0 ys1 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb1u0 gb ys1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa1u1 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms1u1 xs1 gate1 ys1 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx1u1 xs1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy1u1 ys1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb1u1 ys1 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb1u1 gb ys1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 
 xrsx2 xs2 biass2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
 xrsy2 ys2 biass2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
@@ -195,22 +195,22 @@ xcsa2u0 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms2u0 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u0 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u0 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u0 ys2 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u0 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa2u1 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms2u1 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u1 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u1 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u1 ys2 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u1 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa2u2 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms2u2 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u2 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u2 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u2 ys2 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u2 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa2u3 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms2u3 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u3 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u3 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u3 ys2 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u3 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 
 xrsx3 xs3 biass3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
 xrsy3 ys3 biass3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
@@ -218,42 +218,42 @@ xcsa3u0 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u0 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u0 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u0 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u0 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u0 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u1 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u1 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u1 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u1 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u1 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u1 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u2 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u2 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u2 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u2 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u2 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u2 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u3 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u3 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u3 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u3 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u3 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u3 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u4 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u4 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u4 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u4 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u4 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u4 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u5 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u5 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u5 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u5 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u5 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u5 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u6 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u6 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u6 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u6 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u6 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u6 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xcsa3u7 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 xms3u7 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u7 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u7 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u7 ys3 gb sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u7 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 
 * CENTRE TAP CANCELLATION
 * A code edge moves every secondary switch node between vss and rail, and the winding carries that charge to vb.

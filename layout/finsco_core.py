@@ -78,6 +78,7 @@ SD = 0.33         # source/drain region width
 GATE_GAP = 0.2    # diffusion to gate poly bar
 BAR = 0.4         # met2 bar height
 CORE_BAR = 1.0    # met2 bars that carry the pairs' DC current
+ROW_BARS = dict(da=0.8, supply=0.5, db=0.2)  # core row bar centres, from the row's bottom edge
 TRACK = 0.26      # met1 track width, and the pad under every via1
 FINGER_TRACK = 0.23  # met1 on source and drain regions, as narrow as the mcon allows
 TRACK_PITCH = 0.6
@@ -305,13 +306,17 @@ def fet_width(nf, length=0.15):
 
 
 def gate_bars(pins, extend=None):
-    """Met2 over each gate bar, stretched to the given x limits by net."""
+    """One met2 bar over the gate bars of each net and height, stretched to
+    the given x limits by net."""
+    limits = {}
     for net, spans in pins.items():
         for left, right, y in spans:
-            lo, hi = left, right
+            lo, hi = limits.get((net, y), (left, right))
             if extend and net in extend:
                 lo, hi = min(lo, extend[net][0]), max(hi, extend[net][1])
-            bar(net, y, lo, hi, 0.33)
+            limits[net, y] = (min(lo, left), max(hi, right))
+    for (net, y), (lo, hi) in limits.items():
+        bar(net, y, lo, hi, 0.33)
 
 
 def tap_column(x, y1, y2, net="vss"):
@@ -494,12 +499,11 @@ mim_primary = max(gate_trunk[1] + 0.6, (FIXED_PRIMARY or 0) / 2 + 0.1 + 0.4 + 0.
                   twin_edge + 0.5 + DRAIN_TRUNK + 0.1 - min(PRIMARY["mim"]))
 drain_trunk = (mim_primary + PRIMARY["mim"][0] - 0.1 - DRAIN_TRUNK, mim_primary + PRIMARY["mim"][0] - 0.1)
 trunk_vias = [drain_trunk[0] + 0.4 + i * 0.5 for i in range(int((DRAIN_TRUNK - 0.6) / 0.5) + 1)]
-for pair in (TAIL, UPPER):
-    if pair["nf"] % 4:
-        sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
-upper_islands = [UPPER["nf"] // 2 + 2, UPPER["nf"] + 2, UPPER["nf"] // 2 + 2]  # A, B B, A fingers
+if TAIL["nf"] % 4 or UPPER["nf"] % 4:
+    sys.exit("an A B B A row needs nf in fours, so every group ends on its shared net")
+upper_islands = [UPPER["nf"] // 2 + 2] * 4  # A, B, B, A fingers with their dummies
 upper_hole = [fet_width(n, UPPER["l"]) + 2 * (0.71 + TAP_WELL) for n in upper_islands]
-upper_half = (sum(upper_hole) + 2 * 1.0) / 2 + DEEP_INSIDE + DEEP_OUTSIDE
+upper_half = (sum(upper_hole) + (len(upper_hole) - 1) * 1.0) / 2 + DEEP_INSIDE + DEEP_OUTSIDE
 side_tracks = [max(upper_half, driver_half) + 1.2 + i * TRACK_PITCH for i in range(7)]
 outer = [side_tracks[-1] + 0.9 + i * TRACK_PITCH for i in range(4 * len(OUTER_KINDS))]
 OUTER_NETS = [f"{kind}{k}" for kind in OUTER_KINDS for k in range(4)]
@@ -531,20 +535,26 @@ y = -1.0
 
 # UPPER PAIR
 # M3 (gate ga, source da) as A, M4 (gate gb, source db) as B; drains on vdd
-# Each group sits in its own p-well over one deep n-well, with its body tied
-# to its source; a 1 um nwell strip parts the wells.
-quarter = UPPER["nf"] // 2
+# Four equal p-wells A B B A over one deep n-well, each with its body tied to
+# its source; a 1 um nwell strip parts the wells.
+# Each group starts and ends on its source, so the end dummies are shorted to
+# it. Magic gives a device whose drain and source are one node a single
+# terminal area, and the other terminal then takes that node's whole
+# diffusion. Dummies with both ends on vdd put all of vdd's diffusion
+# (294.7 um2) on one of them, as a junction on a da well.
+fingers = UPPER["nf"] // 2
 width = UPPER["w"] / UPPER["nf"]
 y0 = y - 2.6 - width
 holes = []
+row_pins = {}
 x = -upper_half + DEEP_INSIDE + DEEP_OUTSIDE
-for (gate, side, source), count, hole in zip(
-        [("ga", 1, "da"), ("gb", -1, "db"), ("ga", 1, "da")],
-        [quarter, UPPER["nf"], quarter], upper_hole):
-    regions, gates = rows_of([((gate, side, source), count)], "vdd")
+for (gate, side, source), hole in zip(
+        [("ga", 1, "da"), ("gb", -1, "db"), ("gb", -1, "db"), ("ga", 1, "da")], upper_hole):
+    regions, gates = rows_of([((gate, side, "vdd"), fingers)], source)
     box, pins = fet(x + 0.71 + TAP_WELL, y0, width, regions, gates, body=source,
                     length=UPPER["l"])
-    gate_bars(pins, {"ga": (-gate_trunk[1], 0), "gb": (0, gate_trunk[1])})
+    for net, spans in pins.items():
+        row_pins.setdefault(net, []).extend(spans)
     # p-tap strip on the dummies' side keeps every finger near a body tap
     strip = y0 - GATE_GAP - 0.33 - STRIP_GAP - 0.41 if side > 0 else y0 + width + GATE_GAP + 0.33 + STRIP_GAP
     tap_strip(box[0] - 0.505, box[2] + 0.505, strip, "psdm", y0 if side > 0 else y0 + width)
@@ -555,6 +565,11 @@ for (gate, side, source), count, hole in zip(
     below, above = (tap_edge, gate_edge) if side > 0 else (gate_edge, tap_edge)
     holes.append((x, y0 - below, x + hole, y0 + width + above))
     x += hole + 1.0
+
+# both gate bars span the whole row, since ga has to reach the outer wells
+# and a shorter gb bar left gb with less wiring than ga
+span = max(right for spans in row_pins.values() for _, right, _ in spans)
+gate_bars(row_pins, {net: (-span, span) for net in row_pins})
 hole_bottom, hole_top = min(h[1] for h in holes), max(h[3] for h in holes)
 deep = (holes[0][0] - DEEP_INSIDE, hole_bottom - DEEP_INSIDE, holes[-1][2] + DEEP_INSIDE, hole_top + DEEP_INSIDE)
 ring = db.Region(db.Box(grid(deep[0] - DEEP_OUTSIDE), grid(deep[1] - DEEP_OUTSIDE),
@@ -570,24 +585,27 @@ for tx in (deep[0] + 0.2, deep[2] - 0.2):
     rect("li", tx - 0.085, hole_bottom, tx + 0.085, hole_top)
     contacts(tx, hole_bottom + 0.1, hole_top - 0.1, "mcon")
     vertical("vdd", "met1", tx, hole_bottom, hole_top)
-bar("vdd", y0 + 0.14 * width, -vdd_trunk, vdd_trunk, CORE_BAR)
-bar("da", y0 + 0.45 * width, -upper_half, upper_half, CORE_BAR)
-bar("db", y0 + 0.75 * width, -upper_half, upper_half, CORE_BAR)
+bar("vdd", y0 + ROW_BARS["supply"] * width, -vdd_trunk, vdd_trunk, CORE_BAR)
+bar("da", y0 + ROW_BARS["da"] * width, -upper_half, upper_half, CORE_BAR)
+bar("db", y0 + ROW_BARS["db"] * width, -upper_half, upper_half, CORE_BAR)
 y = hole_bottom - DEEP_INSIDE - DEEP_OUTSIDE - 1.0
 
 # TAIL PAIR
 # M1 (gate gb, drain da) as A, M2 (gate ga, drain db) as B
+# gb's gate bar is below the row and ga's above, so each gate has one bar at
+# an outer edge of the two rows and one between them.
 quarter = TAIL["nf"] // 2
 width = TAIL["w"] / TAIL["nf"]
-regions, gates = rows_of([(("gb", 1, "da"), quarter), (("ga", -1, "db"), TAIL["nf"]),
-                          (("gb", 1, "da"), quarter)], "vss")
+regions, gates = rows_of([(("gb", -1, "da"), quarter), (("ga", 1, "db"), TAIL["nf"]),
+                          (("gb", -1, "da"), quarter)], "vss")
 tail_half = fet_width(len(gates), TAIL["l"]) / 2
 y0 = y - width
 box, pins = fet(-tail_half, y0, width, regions, gates, body="vss", length=TAIL["l"])
-gate_bars(pins, {"gb": (0, gate_trunk[1]), "ga": (-gate_trunk[1], 0)})
-bar("vss", y0 + 0.14 * width, -vss_trunk, vss_trunk, CORE_BAR)
-bar("da", y0 + 0.45 * width, min(-drain_trunk[1], box[0]), box[2], CORE_BAR)
-bar("db", y0 + 0.75 * width, box[0], max(drain_trunk[1], box[2]), CORE_BAR)
+span = max(gate_trunk[1], box[2])
+gate_bars(pins, {"gb": (-span, span), "ga": (-span, span)})
+bar("vss", y0 + ROW_BARS["supply"] * width, -vss_trunk, vss_trunk, CORE_BAR)
+bar("da", y0 + ROW_BARS["da"] * width, min(-drain_trunk[1], box[0]), box[2], CORE_BAR)
+bar("db", y0 + ROW_BARS["db"] * width, box[0], max(drain_trunk[1], box[2]), CORE_BAR)
 y = y0 - 1.5
 core_bottom = y
 
@@ -625,19 +643,9 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
         side = spec["mim"][bit]
         cy = y0 + fw / 2
         top = {"p": "da", "s": "ga", "c": "vb"}[name]
-        mim(-mim_x - side, cy - side / 2, side, side, top,
-            f"x{name}{bit}", reach=mim_x - (inner[-1] + 0.6) - MIM_PLATE)
-        if twin:
-            mim(mim_x, cy - side / 2, side, side, "vb", f"y{name}{bit}",
-                reach=-(mim_x - (inner[-1] + 0.6) - MIM_PLATE))
-        else:
-            # the schematic puts the y side's top plate on the switch, so the
-            # bottom plates share one met3 column on db or gb
-            mim(mim_x, cy - side / 2, side, side, f"y{name}{bit}", "db" if name == "p" else "gb",
-                draw_plate=False)
-            ext = inner[-1] + 1.0
-            rect("met4", ext - 0.3, cy - side / 2 + 0.1, mim_x + 0.1, cy + side / 2 - 0.1)
-            verticals.append((f"y{name}{bit}", "met4", ext, cy - side / 2 + 0.1, cy + side / 2 - 0.1, 0.6))
+        plate_reach = mim_x - (inner[-1] + 0.6) - MIM_PLATE
+        mim(-mim_x - side, cy - side / 2, side, side, top, f"x{name}{bit}", reach=plate_reach)
+        mim(mim_x, cy - side / 2, side, side, mirror(top), f"y{name}{bit}", reach=-plate_reach)
         bar(f"x{name}{bit}", y0 + 0.25 * fw, -(inner[-1] + 1.0), half)
         bar(f"y{name}{bit}", y0 + 0.75 * fw, -half, inner[-1] + 1.0)
 
@@ -666,18 +674,6 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
             bar(f"gate{bit}", below, -outer[3], outer[3], 0.33)
             bar("vdd", y0 + 0.5 * fw, -vdd_trunk, vdd_trunk)  # follower drains
     bottom = y - len(order) * pitch
-    column_bottom = bottom - (2.0 if name == "p" else 0.5)
-    if not twin:
-        rect("met3", mim_x - MIM_PLATE, column_bottom, mim_x + max(spec["mim"]) + MIM_PLATE, top_y + 2.0)
-    if name == "p":
-        for x in trunk_vias:
-            for j in range(3):
-                square("via3", x, column_bottom + 0.3 + j * 0.45, 0.2)
-    if name == "s":
-        # gb lands on the shared bottom plate column above the first row
-        for x in cuts(gate_trunk[0], gate_trunk[1], 0.2, 0.5):
-            for j in range(3):
-                square("via3", x, top_y + 0.5 + j * 0.45, 0.2)
 
     # channel
     nets = ["vss"] + [f"x{name}{k}" for k in range(4)] + [f"y{name}{k}" for k in range(4)] \
@@ -722,9 +718,8 @@ def bank(y, spec, half, tap_x, inner, mim_x, name):
 
 
 # SECONDARY BANK
-secondary_top = y
 y = bank(y, SECONDARY, half_secondary, tap_secondary, inner_secondary, mim_secondary, "s")
-trunk_ga_bottom = y
+gate_trunk_bottom = y
 
 # CANCELLATION TWINS
 # vb reaches both columns' top plates on its own met4 trunks
@@ -748,15 +743,8 @@ if FIXED_PRIMARY:
             square("via3", x, y0 + 0.3 + j * 0.5, 0.2)
     y = y0
 y = y - 1.8
-if not FIXED_PRIMARY:
-    # the db trunk lands straight on the bank's bottom plate column
-    for x in trunk_vias:
-        for j in range(3):
-            square("via3", x, y + 0.6 + j * 0.45, 0.2)
 
 # PRIMARY BANK
-primary_top = y
-primary_rows_bottom = y - len(BANK_ORDER) * PRIMARY["pitch"]
 y = bank(y, PRIMARY, half_primary, tap_primary, inner_primary, mim_primary, "p")
 
 # DATA STEP
@@ -862,7 +850,7 @@ for sign in (-1, 1):
     rect("met3", sign * (series_x - MIM_PLATE), series_bottom, sign * (series_x + unit + MIM_PLATE), y)
     vertical(net_of("x"), "met3", sign * (series_x + unit / 2), series_bottom, channel_top, 0.6)
     mod_bottom = y_cursor
-da_bottom = series_bottom
+drain_trunk_bottom = series_bottom
 for net, yb in mod_y.items():
     points = [x for n, layer, x, y1, y2, w in verticals if n == net and y1 <= yb <= y2]
     if net == "vss":
@@ -1034,16 +1022,11 @@ for net in AXIS_NETS:
     vertical(net, "met4", 0.0, lowest_bar(net) - 0.3, mod_gate_y[net] + 0.3, 0.4)
 gate_width = gate_trunk[1] - gate_trunk[0]
 drain_width = drain_trunk[1] - drain_trunk[0]
-vertical("ga", "met4", -(gate_trunk[0] + gate_trunk[1]) / 2, trunk_ga_bottom, 0.0, gate_width)
-for sign in (-1, 1):
+for sign, gate, drain in ((-1, "ga", "da"), (1, "gb", "db")):
+    vertical(gate, "met4", sign * (gate_trunk[0] + gate_trunk[1]) / 2, gate_trunk_bottom, 0.0, gate_width)
     vertical("vb", "met4", sign * (vb_trunk[0] + vb_trunk[1]) / 2, cancel_rows_bottom, 0.0,
              vb_trunk[1] - vb_trunk[0])
-vertical("gb", "met4", (gate_trunk[0] + gate_trunk[1]) / 2, secondary_top + 0.2, 0.0, gate_width)
-vertical("da", "met4", -(drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, 0.0, drain_width)
-vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, primary_top + (1.8 if FIXED_PRIMARY else 0.3),
-         0.0, drain_width)
-vertical("db", "met4", (drain_trunk[0] + drain_trunk[1]) / 2, da_bottom, primary_rows_bottom - 0.3,
-         drain_width)
+    vertical(drain, "met4", sign * (drain_trunk[0] + drain_trunk[1]) / 2, drain_trunk_bottom, 0.0, drain_width)
 
 # PINS
 with open(os.path.join(ROOT, "cells", "finsco_core.spice")) as schematic:
