@@ -49,10 +49,11 @@ layout:
 	$(LAYOUT_PYTHON) layout/finsco_core.py
 
 # Magic's extraction of the drawn core with its parallel fingers merged,
-# which the chip benches simulate
+# which the chip benches simulate, and the balance of da, db, ga and gb on it
 extracted: layout tools
 	signoff extract signoff/finsco_core.toml
 	$(PYTHON) -m finsco.extraction build/extracted/finsco_core.spice build/extracted/finsco_core_merged.spice
+	$(PYTHON) -m finsco.symmetry build/extracted/finsco_core_merged.spice
 
 # the core's own sign-off (drc, lvs, extraction and its row), then the
 # whole oscillator on the extracted core
