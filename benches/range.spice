@@ -44,5 +44,26 @@ if first > 0 & last > first
   let f_high_ghz = 30 / (last - first) / 1e9
   print f_high_ghz
 end
+
+* SWING BALANCE
+* single-ended peak-to-peak of da against db at each code, worse of the two
+let imbalance = 0
+let windows = 0
+foreach window 140n 195n
+  let from = $window
+  let to = from + 12n
+  let swing_a = -1
+  let swing_b = -1
+  meas tran swing_a pp v(xdut.da) from=$&from to=$&to
+  meas tran swing_b pp v(xdut.db) from=$&from to=$&to
+  if swing_a > 0 & swing_b > 0
+    let imbalance = max(imbalance, 200 * abs(swing_a - swing_b) / (swing_a + swing_b))
+    let windows = windows + 1
+  end
+end
+if windows = 2
+  let swing_imbalance_pct = imbalance
+  print swing_imbalance_pct
+end
 .endc
 .end

@@ -27,6 +27,12 @@ vcode0 code0drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t
 .save v(xdut.xdetector.half) v(vdd) i(vsupply) v(thresholddrive) i(vthreshold)
 .save v(endrive) i(venable) v(datadrive) i(vdata)
 .save v(code3drive) i(vcode3) v(code2drive) i(vcode2) v(code1drive) i(vcode1) v(code0drive) i(vcode0)
+* bank switch nodes under the flat names of the drawn core
+.save v(code3) v(code2) v(code1) v(code0)
+.save v(xdut.xcore.xbank_xp0) v(xdut.xcore.xbank_yp0) v(xdut.xcore.xbank_xs0) v(xdut.xcore.xbank_ys0)
+.save v(xdut.xcore.xbank_xp1) v(xdut.xcore.xbank_yp1) v(xdut.xcore.xbank_xs1) v(xdut.xcore.xbank_ys1)
+.save v(xdut.xcore.xbank_xp2) v(xdut.xcore.xbank_yp2) v(xdut.xcore.xbank_xs2) v(xdut.xcore.xbank_ys2)
+.save v(xdut.xcore.xbank_xp3) v(xdut.xcore.xbank_yp3) v(xdut.xcore.xbank_xs3) v(xdut.xcore.xbank_ys3)
 .options klu
 * 20 ps step: against 10 ps, ready moved by 0.6 % at tt and 0.2 % at ss_cold, power by
 * 0.5 %, and the PA-driver swing not at all
@@ -34,7 +40,7 @@ vcode0 code0drive 0 pwl(0 {vdd} {t_code0} {vdd} {t_code0+0.1n} 0 {t_code15} 0 {t
 
 .control
 run
-write startup.raw v(vdd) v(en) v(ready) v(driverp) v(drivern)
+write startup.raw v(vdd) v(en) v(ready) v(driverp) v(drivern) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.xbank_xp0) v(xdut.xcore.xbank_yp0) v(xdut.xcore.xbank_xs0) v(xdut.xcore.xbank_ys0) v(xdut.xcore.xbank_xp1) v(xdut.xcore.xbank_yp1) v(xdut.xcore.xbank_xs1) v(xdut.xcore.xbank_ys1) v(xdut.xcore.xbank_xp2) v(xdut.xcore.xbank_yp2) v(xdut.xcore.xbank_xs2) v(xdut.xcore.xbank_ys2) v(xdut.xcore.xbank_xp3) v(xdut.xcore.xbank_yp3) v(xdut.xcore.xbank_xs3) v(xdut.xcore.xbank_ys3)
 let tank = v(xdut.da) - v(xdut.db)
 let magnitude = abs(tank)
 let supply = v(vdd)[0]
