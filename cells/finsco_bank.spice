@@ -1,24 +1,11 @@
 .subckt finsco_bank vdd vss da db ga gb vb code3 code2 code1 code0
 
-* SECONDARY OFF RAIL
-* An off secondary switch node swings about 0.8 of the secondary amplitude around its bias, so at 1.1 V
-* a node biased at vdd reaches 2.2 V. rail holds the secondary nodes and the cancel twins at 7/8 vdd,
-* high enough that an off node's trough stays above vss at 0.9 V. The divider draws 4 uA and stays on
-* in sleep, so no common-mode step reaches vb at wake.
-xrailtop vdd rail vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom1 rail rail1 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom2 rail1 rail2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom3 rail2 rail3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom4 rail3 rail4 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom5 rail4 rail5 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom6 rail5 rail6 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xrailbottom7 rail6 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
-xraildecap1 rail vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xraildecap2 rail vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
 * CODE DRIVERS
 * bias is the complement of gate and sets the primary switch nodes (vss on, vdd off), so an on switch sees
-* the full vdd as Vgs. biass does the same for the secondary units from rail.
+* the full vdd as Vgs. biass does the same for the secondary units, and cancel for their twins.
+* biass and cancel pull up from vdd. A code edge draws 1.4 to 1.6 pC within 3 ns through them, which a
+* 7/8 vdd divider on 6.4 pF could not give: it fell by 0.2 V over two edges and left the off nodes
+* forward-biased. At 1.1 V an off secondary node then peaks at 1.92 V (ss_cold).
 * Every pull-up is sized for ss_cold on 0.9 V, where pfet_01v8 gives about 1.3 uA/um.
 * gate and cancel hang off codeb, which keeps their load off the code pin.
 * The gate pull-ups are twice the rest. With half of that, gate rose over about 3.5 ns at ss_cold on
@@ -29,9 +16,9 @@ xpre0p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=
 xpre0n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgate0p gate0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=11.6 pd=68.64 ps=85.8
 xgate0n gate0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcancel0p cancel0 codeb0 rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcancel0p cancel0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xcancel0n cancel0 codeb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsecond0p biass0 gate0 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=12.87
+xsecond0p biass0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=12.87
 xsecond0n biass0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 xbias1p bias1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
@@ -40,9 +27,9 @@ xpre1p codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as
 xpre1n codeb1 code1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xgate1p gate1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=20.88 pd=137.28 ps=154.44
 xgate1n gate1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcancel1p cancel1 codeb1 rail rail sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xcancel1p cancel1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xcancel1n cancel1 codeb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsecond1p biass1 gate1 rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsecond1p biass1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsecond1n biass1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 xbias2p bias2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
@@ -51,9 +38,9 @@ xpre2p codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40 ad=23.2 a
 xpre2n codeb2 code2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xgate2p gate2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=39.44 pd=274.6 ps=291.8
 xgate2n gate2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xcancel2p cancel2 codeb2 rail rail sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcancel2p cancel2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xcancel2n cancel2 codeb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xsecond2p biass2 gate2 rail rail sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.32 ps=51.49
+xsecond2p biass2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.32 ps=51.49
 xsecond2n biass2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 xbias3p bias3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.15 nf=96 ad=55.68 as=56.84 pd=411.8 ps=420.4
@@ -62,9 +49,9 @@ xpre3p codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 a
 xpre3n codeb3 code3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xgate3p gate3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=128 ad=74.24 as=76.56 pd=549.2 ps=566.2
 xgate3n gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xcancel3p cancel3 codeb3 rail rail sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xcancel3p cancel3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 xcancel3n cancel3 codeb3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xsecond3p biass3 gate3 rail rail sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=102.98
+xsecond3p biass3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=102.98
 xsecond3n biass3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * PRIMARY UNITS
@@ -256,7 +243,7 @@ xsdy3u7 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0
 xcsb3u7 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 
 * CENTRE TAP CANCELLATION
-* A code edge moves every secondary switch node between vss and rail, and the winding carries that charge to vb.
+* A code edge moves every secondary switch node between vss and vdd, and the winding carries that charge to vb.
 * Each secondary unit has a twin MIM from vb to a node that cancel moves the opposite way, so the charge
 * cancels during the edge and not only after it. An off dummy switch gives the twin node the same junction,
 * and the twin resistor is 1.2 times longer for the channel and overlap that the real switch node also carries.

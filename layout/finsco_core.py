@@ -39,8 +39,8 @@ DRIVERS = [
     ("code", "bias", [48, 96, 192, 384], [2, 4, 8, 16], "vdd"),
     ("code", "codeb", [40, 80, 160, 320], [4, 8, 16, 32], "vdd"),
     ("codeb", "gate", [64, 128, 256, 512], [4, 8, 16, 32], "vdd"),
-    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16], "rail"),
-    ("gate", "biass", [8, 16, 32, 64], [1, 1, 2, 4], "rail"),
+    ("codeb", "cancel", [16, 32, 64, 128], [2, 4, 8, 16], "vdd"),
+    ("gate", "biass", [8, 16, 32, 64], [1, 1, 2, 4], "vdd"),
 ]
 OUTER_KINDS = ["gate", "bias", "biass", "cancel", "codeb"]  # driver outputs on the outer tracks, inside first
 SUPPLIES = ["vdd", "rail"]  # pull-up supplies, each in its own nwell
@@ -50,7 +50,7 @@ FOLD_P, FOLD_N = 4.0, 3.4  # fingers longer than this are folded
 # RAIL
 # A divider (top and bottom resistors, um of res_high_po) with its decoupling
 # MIMs (sides in um) under the drivers; None where the schematic has no rail.
-RAIL = dict(net="rail", top=40.0, bottom=280.0, longest=20.0, decap=[40.0, 40.0])
+RAIL = None
 
 # DATA STEP
 # MIM counts per side and their bottom plates, in square units of MOD_UNIT
@@ -126,7 +126,9 @@ def rect(layer, x1, y1, x2, y2):
 
 
 def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    # corner snapped once and the side added, so no cut comes out a grid step narrow
+    left, bottom = grid(x - size / 2), grid(y - size / 2)
+    top.shapes(index[layer]).insert(db.Box(left, bottom, left + grid(size), bottom + grid(size)))
 
 
 def label(layer, text, x, y):
