@@ -9,6 +9,7 @@ import numpy as np
 from finsco import raw
 
 AVERAGE = 1e-9
+SETTLE = 20e-9
 BITS = 4
 # the drawn core is flat, so its bank nets are xbank_NET; the schematic keeps xbank.NET
 PREFIXES = ("v(xdut.xcore.xbank_", "v(xdut.xcore.xbank.")
@@ -62,14 +63,25 @@ def rail_step(time, rail, edge, width=AVERAGE):
     return float(np.max(np.abs(after - before)))
 
 
-def off_node_min(time, vectors, edge, level):
+def settled(time, off, settle):
+    """off, less the first settle seconds of every stretch in which it holds."""
+    starts = np.flatnonzero(off & ~np.concatenate(([False], off[:-1])))
+    since = np.full(len(time), -np.inf)
+    for start in starts:
+        since[start:] = time[start:] - time[start]
+    return off & (since >= settle)
+
+
+def off_node_min(time, vectors, edge, level, settle=0.0):
     """(volts, net, time) of the lowest switch node of an off bit after the first edge.
 
-    A bit is off while its code pin is below level.
+    A bit is off while its code pin is below level. With settle, the first
+    settle seconds after each turn-off are left out.
     """
     worst = (np.inf, None, None)
     for bit in range(BITS):
         off = (code_pin(vectors, bit) < level) & (time >= edge)
+        off = settled(time, off, settle) if settle else off
         if not off.any():
             continue
         for node in NODES:
@@ -95,18 +107,20 @@ def measure(vectors):
     level = float(vectors["v(vdd)"][0]) / 2
     edge = first_edge(time, [code_pin(vectors, bit) for bit in range(BITS)], level)
     step = rail_step(time, off_supply(vectors)[1], edge)
-    return step, off_node_min(time, vectors, edge, level)
+    return step, off_node_min(time, vectors, edge, level), off_node_min(time, vectors, edge, level, SETTLE)
 
 
 def main(argv):
     name = argv[1] if len(argv) > 1 else "startup.raw"
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
     vectors = raw.read(path)
-    step, (volts, net, at) = measure(vectors)
+    step, (volts, net, at), (settled_volts, settled_net, settled_at) = measure(vectors)
     print(f"off switch nodes pulled up to {off_supply(vectors)[0]}")
     print(f"lowest off switch node: {net} at {at * 1e9:.2f} ns")
+    print(f"lowest settled off switch node: {settled_net} at {settled_at * 1e9:.2f} ns")
     print(f"rail_step_mv = {step * 1e3:.2f}")
     print(f"off_node_min_v = {volts:.4f}")
+    print(f"off_node_settled_v = {settled_volts:.4f}")
 
 
 if __name__ == "__main__":

@@ -34,13 +34,13 @@ def test_rail_dip_is_read_on_averages():
     # 30 mV dip for 5 ns after the edge, under 20 mV of ripple at twice the carrier
     dip = np.where((TIME > 50e-9) & (TIME < 55e-9), 0.03, 0.0)
     wave = 0.96 - dip + 0.02 * np.sin(4 * np.pi * 2.44e9 * TIME)
-    step, _ = rail.measure(bank(rail_wave=wave))
+    step, *_ = rail.measure(bank(rail_wave=wave))
     assert step == pytest.approx(0.03, abs=2e-3)
 
 
 def test_rail_rise_counts_as_a_move():
     wave = 0.96 + np.where(TIME > 60e-9, 0.012, 0.0)
-    step, _ = rail.measure(bank(rail_wave=wave))
+    step, *_ = rail.measure(bank(rail_wave=wave))
     assert step == pytest.approx(0.012, abs=1e-3)
 
 
@@ -101,6 +101,26 @@ def test_supply_stands_for_a_missing_rail():
     vectors = bank()
     del vectors["v(xdut.xcore.xbank_rail)"]
     vectors["v(vdd)"] = SUPPLY - np.where(TIME > 60e-9, 0.005, 0.0)
-    step, _ = rail.measure(vectors)
+    step, *_ = rail.measure(vectors)
     assert rail.off_supply(vectors)[0] == "vdd"
     assert step == pytest.approx(0.005, abs=5e-4)
+
+
+def test_settled_figure_leaves_out_the_turn_off_dip():
+    # xs3 dips to -0.6 V in the 4 ns after its bit turns off, then swings 0.4 to 1.4 V
+    dip = np.where((TIME >= EDGE) & (TIME < EDGE + 4e-9), -1.0, 0.0)
+    vectors = bank(nodes={"xs3": 0.9 + 0.5 * SINE + dip})
+    _, lowest, settled = rail.measure(vectors)
+    assert lowest[0] == pytest.approx(-0.6, abs=2e-3)
+    assert lowest[1] == "xs3"
+    assert settled[0] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_settle_restarts_at_every_turn_off():
+    # bit 1 turns off at 40 ns, on at 60 ns and off again at 70 ns, where it dips
+    vectors = bank()
+    vectors["v(code1)"] = np.where((TIME >= 60e-9) & (TIME < 70e-9), SUPPLY, code())
+    vectors["v(xdut.xcore.xbank_yp1)"] = 0.9 + 0.5 * SINE + np.where((TIME >= 70e-9) & (TIME < 75e-9), -0.5, 0.0)
+    _, lowest, settled = rail.measure(vectors)
+    assert lowest[0] == pytest.approx(-0.1, abs=2e-3)
+    assert settled[0] == pytest.approx(0.4, abs=2e-3)
