@@ -30,12 +30,12 @@ vcode3 code3drive 0 {vdd*group}
 * a control-mode measure keeps only seven digits (1 ps here, or 400 kHz in
 * an 8 ns window). The data switch gate (datab) goes with them, to show it
 * is up as each window opens.
-.save v(xdut.da) v(xdut.db) v(xdut.xcore.xmod.datab) v(vdd)
+.save v(xdut.da) v(xdut.db) v(xdut.xcore.xmod.datab) v(vdd) v(xdut.vb)
 .options klu
 .tran 10p {t_first+8*t_code} 0 10p
 
 .control
 run
-write datastep.raw v(xdut.da) v(xdut.db) v(xdut.xcore.xmod.datab) v(vdd)
+write datastep.raw v(xdut.da) v(xdut.db) v(xdut.xcore.xmod.datab) v(vdd) v(xdut.vb)
 .endc
 .end

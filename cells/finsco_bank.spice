@@ -3,9 +3,8 @@
 * CODE DRIVERS
 * bias is the complement of gate and sets the primary switch nodes (vss on, vdd off), so an on switch sees
 * the full vdd as Vgs. biass does the same for the secondary units, and cancel for their twins.
-* biass and cancel pull up from vdd. A code edge draws 1.4 to 1.6 pC within 3 ns through them, which a
-* 7/8 vdd divider on 6.4 pF could not give: it fell by 0.2 V over two edges and left the off nodes
-* forward-biased. At 1.1 V an off secondary node then peaks at 1.92 V (ss_cold).
+* biass and cancel pull up from vdd, because a code edge draws 1.4 to 1.6 pC through them within 3 ns.
+* A 7/8 vdd divider on 6.4 pF fell by 0.2 V over two edges and left the off nodes forward-biased.
 * Every pull-up is sized for ss_cold on 0.9 V, where pfet_01v8 gives about 1.3 uA/um.
 * gate and cancel hang off codeb, which keeps their load off the code pin.
 * The gate pull-ups are twice the rest. With half of that, gate rose over about 3.5 ns at ss_cold on
@@ -248,7 +247,8 @@ xcsb3u7 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 * cancels during the edge and not only after it. An off dummy switch gives the twin node the same junction,
 * and the twin resistor is 1.2 times longer for the channel and overlap that the real switch node also carries.
 * The secondary pull-downs empty a switch node faster than the twin resistor fills its twin, so nfet
-* followers on gate lift each twin node most of the way at once.
+* followers on gate give each twin node a fast start. They lift it by only about 0.3 V at ss and tt,
+* and the twin resistor does the rest.
 xrcx0 cx0 cancel0 vss sky130_fd_pr__res_high_po w=0.35 l=210.30
 xrcy0 cy0 cancel0 vss sky130_fd_pr__res_high_po w=0.35 l=210.30
 xcca0u0 vb cx0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36

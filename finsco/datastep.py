@@ -16,6 +16,7 @@ GROUP = re.compile(r"^\.param group=0\s*$", re.M | re.I)
 # the flat extraction of finsco_core names the mod cell's nets xmod_NET
 SCHEMATIC_GATE = "v(xdut.xcore.xmod.datab)"
 EXTRACTED_GATE = "v(xdut.xcore.xmod_datab)"
+BIAS = "v(xdut.vb)"
 READ_SLOTS = 4
 GAP = 1.5e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -99,6 +100,27 @@ def steps(time, tank, t_first, t_code, t_slot, codes=CODES):
     return results
 
 
+def bias_moves(time, vb, t_first, t_code, t_slot, codes=CODES):
+    """Move of vb's mean between the two data-low read windows of every code.
+
+    It is read over the same windows as the carrier, so it can be set
+    beside each code's drift.
+    """
+    if time[-1] < t_first + codes * t_code - GAP:
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
+    moves = []
+    for code in range(codes):
+        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
+        means = []
+        for k in (0, 2):
+            inside = (time >= base + k * t_slot + GAP) & (time < base + (k + 1) * t_slot)
+            if inside.sum() < 2:
+                raise ValueError(f"fewer than two samples of vb in a window of code {code}")
+            means.append(float(np.mean(vb[inside])))
+        moves.append(abs(means[1] - means[0]))
+    return moves
+
+
 def gate_drive(time, gate, supply, t_first, t_code, t_slot, codes=CODES):
     """Lowest switch-gate level, as a share of the supply, where a data-low window opens.
 
@@ -147,25 +169,29 @@ def simulate(template, folder):
 
 
 def measure(folder, deck):
-    """(results, gate share) of one group's run folder."""
+    """(results, gate share, vb moves) of one group's run folder."""
     vectors = raw.read(folder / "datastep.raw")
     gate = next((vectors[name] for name in (SCHEMATIC_GATE, EXTRACTED_GATE) if name in vectors), None)
     if gate is None:
         raise ValueError(f"{folder}: the run saved no data switch gate")
+    if BIAS not in vectors:
+        raise ValueError(f"{folder}: the run saved no {BIAS}")
     tank = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
     slots = timing(deck)
     results = steps(vectors["time"], tank, *slots, codes=CODES // GROUPS)
     supply = float(vectors["v(vdd)"][0])
     share = gate_drive(vectors["time"], gate, supply, *slots, codes=CODES // GROUPS)
-    return results, share
+    moves = bias_moves(vectors["time"], vectors[BIAS], *slots, codes=CODES // GROUPS)
+    return results, share, moves
 
 
-def report(results, share):
-    for code, (step, drift) in enumerate(results):
-        print(f"code {code}: step {step / 1e3:.1f} kHz, drift {drift / 1e3:.1f} kHz")
+def report(results, share, moves):
+    for code, ((step, drift), move) in enumerate(zip(results, moves)):
+        print(f"code {code}: step {step / 1e3:.1f} kHz, drift {drift / 1e3:.1f} kHz, vb moved {move * 1e3:.2f} mV")
     print(f"step_min_khz = {min(step for step, _ in results) / 1e3:.2f}")
     print(f"step_max_khz = {max(step for step, _ in results) / 1e3:.2f}")
     print(f"null_khz = {max(drift for _, drift in results) / 1e3:.2f}")
+    print(f"null_vb_mv = {max(moves) * 1e3:.3f}")
     print(f"switch_gate_pct = {100 * share:.1f}")
 
 
@@ -182,7 +208,8 @@ def main(argv):
     except (RuntimeError, ValueError, raw.RawError) as error:
         print(error, file=sys.stderr)
         return 1
-    report([result for results, _ in measured for result in results], min(share for _, share in measured))
+    report([result for results, _, _ in measured for result in results], min(share for _, share, _ in measured),
+           [move for _, _, moves in measured for move in moves])
     return 0
 
 

@@ -81,19 +81,43 @@ def test_group_figures_are_printed(tmp_path, capsys):
         gate = switch_gate(time, 0.2e-9)
         vectors = {"time": time[keep], "v(xdut.da)": tank[keep] / 2, "v(xdut.db)": -tank[keep] / 2}
         vectors.update({"v(xdut.xcore.xmod.datab)": gate[keep], "v(vdd)": np.ones(keep.sum())})
+        vectors["v(xdut.vb)"] = 0.7 + 2e-3 * group * np.ones(keep.sum())
         folder = tmp_path / f"group{group}"
         folder.mkdir()
         write_raw(folder / "datastep.raw", vectors)
         folders.append(folder)
     deck = ".param t_first=150n t_code=80n t_slot=8n\n"
     measured = [datastep.measure(folder, deck) for folder in folders]
-    assert all(len(results) == 8 for results, _ in measured)
-    datastep.report([result for results, _ in measured for result in results], min(share for _, share in measured))
+    assert all(len(results) == 8 for results, _, _ in measured)
+    datastep.report([result for results, _, _ in measured for result in results], min(share for _, share, _ in measured),
+                    [move for _, _, moves in measured for move in moves])
     out = capsys.readouterr().out
     assert "code 15:" in out
     assert "step_min_khz = 45" in out
     assert "step_max_khz = 60" in out
     assert "switch_gate_pct = 99.9" in out
+    assert "null_vb_mv = 0.000" in out
+
+
+def test_bias_move_between_data_low_windows():
+    # vb recovers at 0.5 mV/ns after each code edge, so the two data-low
+    # windows, 16 ns apart, see 8 mV; rising or falling reads the same
+    time = np.arange(0, T_FIRST + 16 * T_CODE + 2e-9, 10e-12)
+    since = np.clip(time - T_FIRST, 0, None) % T_CODE
+    for sign in (1, -1):
+        moves = datastep.bias_moves(time, 0.7 + sign * 0.5e6 * since, T_FIRST, T_CODE, T_SLOT)
+        assert len(moves) == 16
+        assert moves == pytest.approx([8e-3] * 16, abs=1e-5)
+
+
+def test_run_without_vb_fails(tmp_path):
+    time, tank = carrier([500e3] * 16)
+    keep = time < T_FIRST + 8 * T_CODE + 2e-9
+    vectors = {"time": time[keep], "v(xdut.da)": tank[keep] / 2, "v(xdut.db)": -tank[keep] / 2,
+               "v(xdut.xcore.xmod.datab)": np.ones(keep.sum()), "v(vdd)": np.ones(keep.sum())}
+    write_raw(tmp_path / "datastep.raw", vectors)
+    with pytest.raises(ValueError):
+        datastep.measure(tmp_path, ".param t_first=150n t_code=80n t_slot=8n\n")
 
 
 def test_group_deck_sets_the_high_bits():
