@@ -19,6 +19,12 @@ EXTRACTED_GATE = "v(xdut.xcore.xmod_datab)"
 BIAS = "v(xdut.vb)"
 READ_SLOTS = 4
 GAP = 1.5e-9
+# A carrier period this close to a whole number of time steps is read again at
+# RETRY_STEP, which moves every period from 37 to 46 steps by 0.56 to 0.70 of a step.
+SLOW_BEAT = 0.035
+RETRY_STEP = "9.85p"
+PULSED = re.compile(r"^(vcode([0-2]) code[0-2]drive 0 )pulse\(.*$", re.M | re.I)
+TRAN = re.compile(r"^\.tran .*$", re.M | re.I)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -73,30 +79,65 @@ def rising_crossings(time, wave):
     return at
 
 
-def frequency(crossings, start, stop):
-    inside = crossings[(crossings >= start) & (crossings < stop)]
-    if len(inside) < 3:
-        raise ValueError(f"fewer than three crossings between {start:.4g} and {stop:.4g} s")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+def slot_frequencies(crossings, windows, step):
+    """Carrier frequency in each window.
+
+    At a fixed time step the integration error of a cycle depends on where
+    the cycle falls on the grid, so a crossing is off by an amount that
+    repeats with its place in the step (up to 90 fs seen). Each window gets
+    its own line through its crossings, and one sine and cosine of the
+    crossing's place in the step, common to every window, takes that error.
+    """
+    picked = [crossings[(crossings >= start) & (crossings < stop)] for start, stop in windows]
+    for (start, stop), inside in zip(windows, picked):
+        if len(inside) < 3:
+            raise ValueError(f"fewer than three crossings between {start:.4g} and {stop:.4g} s")
+    count = len(picked)
+    origin = picked[0][0]
+    rows, times = [], []
+    for slot, inside in enumerate(picked):
+        for cycle, when in enumerate(inside):
+            row = np.zeros(2 * count + 2)
+            row[slot] = 1.0
+            row[count + slot] = cycle
+            angle = 2 * np.pi * ((when / step) % 1.0)
+            row[-2:] = np.cos(angle), np.sin(angle)
+            rows.append(row)
+            times.append(when - origin)
+    solution = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)[0]
+    return 1.0 / solution[count:2 * count]
+
+
+def grid_offset(period, step):
+    """Distance of period / step from the nearest whole number.
+
+    Near zero, consecutive cycles sit at almost the same place on the grid,
+    their errors add up into a slow swing of the carrier, and windows 16 ns
+    apart read that swing as a step.
+    """
+    ratio = period / step
+    return abs(ratio - round(ratio))
 
 
 def steps(time, tank, t_first, t_code, t_slot, codes=CODES):
-    """(step_hz, drift_hz) for every code.
+    """(step_hz, drift_hz, grid offset) for every code.
 
     The last four slots of each code hold data low, high, low, high; the
     slots before them are the bank's settling time.
-    Weights -1, 3, -3, 1 cancel a linear drift of the carrier; the drift is
-    the difference between the two data-low slots.
+    Weights -1, 3, -3, 1 cancel a linear and a quadratic drift of the
+    carrier; the drift is the difference between the two data-low slots.
     """
     if time[-1] < t_first + codes * t_code - GAP:
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
     crossings = rising_crossings(time, tank)
+    grid = float(np.median(np.diff(time)))
     results = []
     for code in range(codes):
         base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
-        slots = [frequency(crossings, base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(READ_SLOTS)]
+        windows = [(base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(READ_SLOTS)]
+        slots = slot_frequencies(crossings, windows, grid)
         step = (-slots[0] + 3 * slots[1] - 3 * slots[2] + slots[3]) / 4
-        results.append((step, abs(slots[2] - slots[0])))
+        results.append((step, abs(slots[2] - slots[0]), grid_offset(1 / np.mean(slots), grid)))
     return results
 
 
@@ -144,13 +185,29 @@ def group_deck(template, group):
     return marked
 
 
+def held_deck(deck, code, step=RETRY_STEP):
+    """The group deck with code[2:0] held at code from the start, run for one code at another step."""
+    held, count = PULSED.subn(lambda match: f"{match[1]}{{vdd*{(code >> int(match[2])) & 1}}}", deck)
+    if count != 3:
+        raise ValueError("the deck needs pulse sources on code0drive to code2drive")
+    held, count = TRAN.subn(f".tran {step} {{t_first+t_code}} 0 {step}", held)
+    if count != 1:
+        raise ValueError("the deck needs exactly one .tran card")
+    return held
+
+
 def simulate(template, folder):
     """Run every group side by side, each in its own folder; the folders in group order."""
+    return run_decks(folder, [(f"group{group}", group_deck(template, group)) for group in range(GROUPS)])
+
+
+def run_decks(folder, decks):
+    """Run (name, deck) pairs side by side, each in its own folder; the folders in order."""
     folders, runs = [], []
-    for group in range(GROUPS):
-        run = folder / f"group{group}"
+    for name, deck in decks:
+        run = folder / name
         run.mkdir(parents=True, exist_ok=True)
-        (run / "run.sp").write_text(group_deck(template, group))
+        (run / "run.sp").write_text(deck)
         (run / ".spiceinit").write_text(probes.SPICEINIT)
         log = open(run / "run.log", "w")
         runs.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT), log))
@@ -168,8 +225,8 @@ def simulate(template, folder):
     return folders
 
 
-def measure(folder, deck):
-    """(results, gate share, vb moves) of one group's run folder."""
+def measure(folder, deck, codes=CODES // GROUPS):
+    """(results, gate share, vb moves) of one run folder."""
     vectors = raw.read(folder / "datastep.raw")
     gate = next((vectors[name] for name in (SCHEMATIC_GATE, EXTRACTED_GATE) if name in vectors), None)
     if gate is None:
@@ -178,19 +235,46 @@ def measure(folder, deck):
         raise ValueError(f"{folder}: the run saved no {BIAS}")
     tank = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
     slots = timing(deck)
-    results = steps(vectors["time"], tank, *slots, codes=CODES // GROUPS)
+    results = steps(vectors["time"], tank, *slots, codes=codes)
     supply = float(vectors["v(vdd)"][0])
-    share = gate_drive(vectors["time"], gate, supply, *slots, codes=CODES // GROUPS)
-    moves = bias_moves(vectors["time"], vectors[BIAS], *slots, codes=CODES // GROUPS)
+    share = gate_drive(vectors["time"], gate, supply, *slots, codes=codes)
+    moves = bias_moves(vectors["time"], vectors[BIAS], *slots, codes=codes)
     return results, share, moves
 
 
+def read_again(folder, folders, measured):
+    """Codes whose carrier beats slowly with the grid, each run alone at RETRY_STEP.
+
+    The figures of the group runs are replaced in place; the codes read
+    again are returned.
+    """
+    slow = [(group, index) for group, (results, _, _) in enumerate(measured)
+            for index, (_, _, offset) in enumerate(results) if offset < SLOW_BEAT]
+    if not slow:
+        return []
+    decks = []
+    for group, index in slow:
+        deck = held_deck((folders[group] / "run.sp").read_text(), index)
+        decks.append((f"code{group * CODES // GROUPS + index}", deck))
+    runs = run_decks(folder, decks)
+    for (group, index), run in zip(slow, runs):
+        (result,), share, (move,) = measure(run, (run / "run.sp").read_text(), codes=1)
+        if result[2] < SLOW_BEAT:
+            raise ValueError(f"{run}: the carrier still beats slowly with the {RETRY_STEP} grid")
+        results, group_share, moves = measured[group]
+        results[index] = result
+        moves[index] = move
+        measured[group] = (results, min(group_share, share), moves)
+    return [group * CODES // GROUPS + index for group, index in slow]
+
+
 def report(results, share, moves):
-    for code, ((step, drift), move) in enumerate(zip(results, moves)):
-        print(f"code {code}: step {step / 1e3:.1f} kHz, drift {drift / 1e3:.1f} kHz, vb moved {move * 1e3:.2f} mV")
-    print(f"step_min_khz = {min(step for step, _ in results) / 1e3:.2f}")
-    print(f"step_max_khz = {max(step for step, _ in results) / 1e3:.2f}")
-    print(f"null_khz = {max(drift for _, drift in results) / 1e3:.2f}")
+    for code, ((step, drift, offset), move) in enumerate(zip(results, moves)):
+        print(f"code {code}: step {step / 1e3:.1f} kHz, drift {drift / 1e3:.1f} kHz, vb moved {move * 1e3:.2f} mV,"
+              f" grid offset {offset:.3f}")
+    print(f"step_min_khz = {min(step for step, _, _ in results) / 1e3:.2f}")
+    print(f"step_max_khz = {max(step for step, _, _ in results) / 1e3:.2f}")
+    print(f"null_khz = {max(drift for _, drift, _ in results) / 1e3:.2f}")
     print(f"null_vb_mv = {max(moves) * 1e3:.3f}")
     print(f"switch_gate_pct = {100 * share:.1f}")
 
@@ -205,9 +289,12 @@ def main(argv):
     try:
         folders = simulate(template, folder)
         measured = [measure(run, (run / "run.sp").read_text()) for run in folders]
+        again = read_again(folder, folders, measured)
     except (RuntimeError, ValueError, raw.RawError) as error:
         print(error, file=sys.stderr)
         return 1
+    for code in again:
+        print(f"code {code} read again alone at a {RETRY_STEP}s step")
     report([result for results, _, _ in measured for result in results], min(share for _, share, _ in measured),
            [move for _, _, moves in measured for move in moves])
     return 0

@@ -24,7 +24,7 @@ def test_known_step_at_every_code():
     time, tank = carrier([500e3] * 16)
     results = datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)
     assert len(results) == 16
-    for step, drift in results:
+    for step, drift, _ in results:
         assert step == pytest.approx(500e3, abs=5e3)
         assert drift < 5e3
 
@@ -33,14 +33,14 @@ def test_linear_drift_cancels_but_is_reported():
     # 10 kHz per ns of drift moves the two data-low slots 160 kHz apart
     time, tank = carrier([500e3] * 16, drift_hz_per_s=10e3 / 1e-9)
     results = datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)
-    for step, drift in results:
+    for step, drift, _ in results:
         assert step == pytest.approx(500e3, abs=5e3)
         assert drift == pytest.approx(160e3, abs=5e3)
 
 
 def test_inverted_data_gives_negative_step():
     time, tank = carrier([500e3] * 16, data_sign=-1)
-    for step, _ in datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT):
+    for step, _, _ in datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT):
         assert step == pytest.approx(-500e3, abs=5e3)
 
 
@@ -48,7 +48,7 @@ def test_extremes_found_in_either_order(tmp_path):
     rising = list(np.linspace(400e3, 700e3, 16))
     for order in (rising, rising[::-1]):
         time, tank = carrier(order)
-        steps = [step for step, _ in datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)]
+        steps = [step for step, _, _ in datastep.steps(time, tank, T_FIRST, T_CODE, T_SLOT)]
         assert min(steps) == pytest.approx(400e3, abs=5e3)
         assert max(steps) == pytest.approx(700e3, abs=5e3)
 
@@ -167,3 +167,64 @@ def test_crossings_of_a_coarsely_sampled_sine():
     exact = (np.arange(1, len(found) + 1) - phase / (2 * np.pi)) / frequency
     assert len(found) > 40
     assert np.max(np.abs(found - exact)) < 0.5e-15
+
+
+def grid_locked_carrier(frequency_hz, error_s, grid_s, steps_hz):
+    """Tank whose crossings are off by error_s times the sine of their place in a grid_s step.
+
+    The data step alternates with the 8 ns slots from T_FIRST, as in the bench.
+    """
+    time = np.arange(0, T_FIRST + 16 * T_CODE + 2e-9, 1e-12)
+    code = np.clip(((time - T_FIRST) // T_CODE).astype(int), 0, 15)
+    data_high = ((time - T_FIRST) // T_SLOT).astype(int) % 2 == 1
+    offset = np.where(data_high & (time >= T_FIRST), np.asarray(steps_hz)[code], 0.0)
+    phase = 2 * np.pi * np.cumsum(frequency_hz + offset) * 1e-12
+    shifted = phase - 2 * np.pi * frequency_hz * error_s * np.sin(2 * np.pi * time / grid_s)
+    return time, np.sin(shifted)
+
+
+def test_error_tied_to_the_grid_is_taken_out():
+    # crossings off by up to 90 fs with their place in a 10 ps step; read
+    # from windows alone, the step at a slowly beating carrier is far off
+    grid = 10e-12
+    time, tank = grid_locked_carrier(2.5009e9, 90e-15, grid, [500e3] * 16)
+    crossings = datastep.rising_crossings(time, tank)
+    base = T_FIRST + T_CODE - 4 * T_SLOT
+    windows = [(base + k * T_SLOT + datastep.GAP, base + (k + 1) * T_SLOT) for k in range(4)]
+    fitted = datastep.slot_frequencies(crossings, windows, grid)
+    plain = []
+    for start, stop in windows:
+        inside = crossings[(crossings >= start) & (crossings < stop)]
+        plain.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    weights = np.array([-1, 3, -3, 1]) / 4
+    assert weights @ fitted == pytest.approx(500e3, abs=3e3)
+    assert abs(weights @ np.array(plain) - 500e3) > 10e3
+
+
+def test_slow_beat_is_flagged():
+    assert datastep.grid_offset(399.857e-12, 10e-12) == pytest.approx(0.0143, abs=1e-4)
+    assert datastep.grid_offset(402.3e-12, 10e-12) == pytest.approx(0.23, abs=1e-3)
+    # the retry step moves every period of 2.2 to 2.7 GHz well clear of a whole number
+    for period in np.linspace(1 / 2.7e9, 1 / 2.2e9, 200):
+        for offset in (-0.035, 0.0, 0.035):
+            ratio = round(period / 10e-12) + offset
+            assert datastep.grid_offset(ratio * 10e-12, 9.85e-12) > 0.25
+
+
+def test_held_deck_holds_the_code_and_runs_one_code():
+    deck = """.param group=1
+.param t_first=166n t_code=64n t_slot=8n
+vcode0 code0drive 0 pulse(0 {vdd} {t_first+t_code} 0.1n 0.1n {t_code-0.1n} {2*t_code})
+vcode1 code1drive 0 pulse(0 {vdd} {t_first+2*t_code} 0.1n 0.1n {2*t_code-0.1n} {4*t_code})
+vcode2 code2drive 0 pulse(0 {vdd} {t_first+4*t_code} 0.1n 0.1n {4*t_code-0.1n} {8*t_code})
+vcode3 code3drive 0 {vdd*group}
+.tran 10p {t_first+8*t_code} 0 10p
+"""
+    held = datastep.held_deck(deck, 5)
+    assert "vcode0 code0drive 0 {vdd*1}" in held
+    assert "vcode1 code1drive 0 {vdd*0}" in held
+    assert "vcode2 code2drive 0 {vdd*1}" in held
+    assert "vcode3 code3drive 0 {vdd*group}" in held
+    assert ".tran 9.85p {t_first+t_code} 0 9.85p" in held
+    with pytest.raises(ValueError):
+        datastep.held_deck(deck.replace("pulse", "pwl"), 5)
