@@ -5,7 +5,7 @@ CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
 ALL_CORNERS := tt,$(CORNERS)
 JOBS ?= 4
 
-.PHONY: deps tools typ corners table crossed layout extracted pex picture pytest test
+.PHONY: deps tools typ corners table crossed layout merged extracted pex picture pytest test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,10 +49,14 @@ layout:
 	$(LAYOUT_PYTHON) layout/finsco_core.py
 
 # Magic's extraction of the drawn core with its parallel fingers merged,
-# which the chip benches simulate, and the balance of da, db, ga and gb on it
-extracted: layout tools
+# which the chip benches simulate
+merged: layout tools
 	signoff extract signoff/finsco_core.toml
 	$(PYTHON) -m finsco.extraction build/extracted/finsco_core.spice build/extracted/finsco_core_merged.spice
+
+# the merged extraction, and da against db and ga against gb on it, which
+# fails over 1 %
+extracted: merged
 	$(PYTHON) -m finsco.symmetry build/extracted/finsco_core_merged.spice
 
 # the core's own sign-off (drc, lvs, extraction and its row), then the
