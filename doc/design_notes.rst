@@ -201,6 +201,63 @@ Benches
   aim is not met. Shorter data-step windows would cut the most, but the
   carrier still drifts by up to 700 kHz with data held, and the step at
   ff_hot has only 3 % of margin, so the windows were left as they are.
+- **The data step read up to 100 kHz wrong at some codes.** At a fixed
+  10 ps step the integration error of a cycle depends on where the cycle
+  falls on the time grid. A carrier whose period sits close to a whole
+  number of steps lands on nearly the same place cycle after cycle, so
+  those errors add up into a slow swing of the crossings, about 90 fs at
+  code 7 at ff_hot (2.5009 GHz, 0.014 of a step from 40 steps, a beat of
+  about 28 ns). Read windows 16 ns apart take that swing for a step: code 7
+  at ff_hot read 335.4 kHz with 80 ns codes and 430.8 kHz with 64 ns codes
+  (datastep bench, extracted), and two runs whose kicks were 1 ns apart
+  differed by up to 47 kHz at ss_hot. The crossings were found from a copy
+  of the datastep deck that holds code 7 for 500 ns, which is not
+  committed. Attempts:
+
+  1. trtol=1, so that the truncation-error control places the steps (5.9
+     to 10 ps, 19 % more time points): the grid term fell from 90 to
+     about 1 fs on the held code, but the step moved by up to 43 kHz
+     between 64 and 80 ns codes at ss_hot and ff_hot. The cause was not
+     isolated; the step sizes, and with them the trapezoidal error, are
+     no longer the same in every window. trtol=2 and reltol=1e-4 were
+     tried on the held code only.
+  2. Fix: finsco/datastep.py fits each window's line through its
+     crossings together with one sine and cosine of each crossing's place
+     in the step, common to the four windows. Codes that sit within 0.035
+     of a whole number of steps are read again from a run of that code
+     alone at 9.85 ps, which moves every period from 37 to 46 steps by
+     more than half a step. The other codes then agreed within 7.8 kHz between
+     runs with 80 and 64 ns codes and shifted kicks, against up to 47 kHz
+     before (ss_hot and ff_hot, datastep runs on the new core). The
+     sign-off run of revision 1994d5e read eight codes again over the
+     five corners, which cost 37 of the bench's 196 process-minutes.
+
+  This grid term may also be behind the unexplained dip at code 3 noted
+  under Corners and the review of the first circuit.
+- **Shorter codes in the data-step bench.** With the bank's pull-ups on
+  vdd, the drift after a code edge is 4 to 35 kHz 48 ns after the edge at
+  ss_hot. Each code now lasts 64 ns with 32 ns of settling, and the first
+  code is read at the same time after the wake as before. With the fit
+  above, the step moved by at most 7.8 kHz against 80 ns codes, no more
+  than between two runs whose kicks were 1 ns apart (copies of the
+  datastep deck with the other timing or with the kicks 1 ns later, which
+  are not committed, at ss_hot and ff_hot).
+- **The drift with data held is vb's recovery.** null_khz is largest at
+  the first code of each group, up to 710.1 kHz at ss_hot, and falls by
+  about half with each later code. Between the two data-low windows of
+  that first code vb moves by up to 1.23 mV, at 350 to 580 kHz of carrier
+  a mV over the corners. Codes 4 to 7 and 12 to 15 drift by 35 kHz or
+  less, except at ss_cold after the edges that turn bit 1 on and bit 0
+  off, where vb moves by 0.55 to 0.58 mV and the carrier by 212.8 to
+  215.8 kHz (datastep bench, sign-off run of revision 1994d5e). The 50 kHz
+  aim for the drift within a packet is met only once vb has settled.
+- **The sign-off run took 44 min 51 s on 8 cores.** Shorter codes cut
+  each data-step run from 790 to 678 ns, but the eight codes read again
+  at 9.85 ps added 37 process-minutes, and the data-step commands start
+  two to five ngspice runs each, so up to 13 runs shared the eight cores
+  and every bench ran slower than in the last landing (clean clone of
+  revision 1994d5e, 311 CPU-minutes; per bench in signoff/pending under
+  ci:time). The 30-minute aim is not met.
 - **The pulling bench found no frequency on the extracted core.** It read
   90 cycles between 130 and 170 ns, which needs 2.25 GHz, and code 8 runs
   at 2.15 to 2.21 GHz on the extraction (pulling bench, tt and ss_cold).
@@ -585,3 +642,84 @@ step of 387.5 to 463.1 kHz at ff_hot, 388.8 to 501.4 kHz at ff_cold,
 412.7 to 522.7 kHz at ss_cold, 415.6 to 527.7 kHz at tt and 424.4 to
 512.8 kHz at ss_hot, with the switch gate at 90.0 % at ss_cold (datastep
 bench, extracted). Both data-step rows are met.
+
+Off rail and symmetric core
+---------------------------
+
+The review of the drawn core found the bank's off rail collapsing on code
+edges (R20) and about 0.3 pF more on da than on db (R21). Figures below
+come from the committed benches on the merged extraction of finsco_core,
+with the other blocks as schematics, unless a line says otherwise.
+
+- **The off rail collapsed on code edges (R20).** The secondary switch
+  nodes and the twins were pulled up to a 7/8 vdd rail, a res_high_po
+  divider of about 32.5 kohm on 6.4 pF. On revision 215550e (stress
+  bench, ss_cold, 1.1 V) it fell from 0.985 to 0.84 V on the 0 to 15
+  edge and kept falling to 0.76 V after the 15 to 0 edge, 228 mV in all
+  on 1 ns averages, and the off switch nodes swung down to -0.66 V. A
+  copy of that bench with an ideal 7/8 vdd source on the rail, which is
+  not committed, showed why: the source gave 1.6 pC on the 0 to 15 edge
+  and 1.4 pC on the 15 to 0 edge, 200 to 310 uA over the first 2 to
+  3 ns, through the biass and cancel inverters. A reservoir alone would
+  need about 75 pF for 20 mV, and 30 pF beside a 2 kohm divider still
+  moved 48 mV in the same copy. Fix: the biass and cancel pull-ups draw
+  from vdd, so every edge takes its charge from the supply, and the
+  divider and its decap are gone. The core is 75 um shorter.
+- **The off secondary nodes now peak closer to the stress limit.** At
+  vdd instead of 7/8 vdd, an off secondary node at 1.1 V swings about
+  0.82 V about vdd. It reaches 1.950 V at ss_cold during the wake and
+  1.947 V on the 0 to 15 edge (stress bench, ss_cold at 1.1 V), against
+  about 1.81 V on a rail that held. M2's gate still sets the worst pair
+  (2.124 V), and the regulated tank rail that brings both down is the
+  next change. At 0.9 V the settled trough of an off node is higher than
+  before, since the rail no longer sits below the supply.
+- **An off node dips at turn-off whatever its pull-up.** When a bit turns
+  off, its pull-downs release the switch nodes at vss. Each node already
+  swings with its winding while its bias resistor lifts it over about
+  3.5 ns, so its junction clamps the trough near -0.6 V for a few ns.
+  off_node_min_v counts that dip and off_node_settled_v leaves out the
+  first 20 ns after each turn-off. Attempts, each on the stress bench at
+  ss_cold and 1.1 V on the extraction:
+
+  1. The ideal 7/8 vdd source of the copy above: -0.665 V, 1.7 ns after
+     the 15 to 0 edge, on the earlier core.
+  2. Pull-ups from vdd (the fix above): -0.671 V, settled +0.281 V, on
+     the symmetric core.
+  3. A precharge path on every switch node in the same copy, two series
+     pfets from vdd gated by the code pin and by biass, which conduct
+     only between the code pin's fall and the bias driver's rise: 16 to
+     64 um a secondary node and 64 to 256 um a primary node gave
+     -0.447 V, and a quarter of those widths -0.614 V, on the earlier
+     core with the rail at vdd.
+
+  The window in which a precharge can act is two inverter delays, so it
+  would need hundreds of um of pfet a bit and mA of edge current. Holding
+  a switch on while its nodes are lifted leaves every unit partly on,
+  which nearly stopped the tank once (Corners and the review of the
+  first circuit). The row
+  stands in signoff/pending under bank:off_node_min.
+- **Cuts came out a grid step narrow.** With one pull-up well in the
+  driver rows, a tap strip's contact pitch was no longer a multiple of
+  the 5 nm grid, and two licons came out 0.165 um wide (KLayout licon.3,
+  Magic licon.1). Fix: a cut's corner is snapped once and its side added.
+- **Magic counted every vdd diffusion on one dummy (R21).** A device whose
+  drain and source sit on one net gets one terminal's area, and the other
+  terminal takes the whole net's diffusion, taps included, so an
+  upper-pair dummy with its bulk on da carried as = 294.7 um2 and
+  ps = 1702 um. Fix: every end dummy is shorted to its own group's source.
+  The shorted dummies still carry a lump of 89.1 um2 on each of da and db,
+  equal on both sides.
+- **The upper pair gave da two end wells and db one middle well.** Fix:
+  four equal p-wells A B B A over the deep n-well, 40 fingers each with
+  end dummies and taps on both sides, each body on its own source.
+- **The bank's b side did not mirror its a side.** The b-side top plates
+  sat on the switch nodes, so the bottom-plate column loaded db and gb
+  directly, about 6 fF more from db to vss and 8.6 fF of gate-bar
+  coupling. Fix: the b-side MIMs have their top plates on db and gb, and
+  the b side is drawn as the mirror of the a side.
+- **Row bars and gate bars loaded one side more.** da's bar sat beside
+  the vdd bar (11.4 fF more to vdd) and db's beside ga's gate bars, ga's
+  bar ran twice as far as gb's, and both of ga's bars sat at outer edges.
+  Fix: the supply bar sits mid-row with da and db at equal distances,
+  both gate bars span the whole row, and the tail's gate bars swap sides
+  so that each gate has one outer and one inner bar.

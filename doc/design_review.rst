@@ -6,8 +6,14 @@ had only the specification and the plan. They worked concrete cases by hand
 and reported faults they could show. The first circuit was then reviewed
 by a reviewer who had no part in it, from the specification, the plan, the
 netlists and the logs and raw files of a clean-clone sign-off run (R10 to
-R17). The table keeps each finding, what we changed and what now covers
-it. Severity is the reviewers' own.
+R17). The drawn core was reviewed in the same way from a clean-clone
+sign-off run and a rerun of the stress bench on its extraction (R18 to
+R23). Moving the bank's off-node pull-ups from their rail to vdd was
+reviewed by hand at the worst corners before it was built, by a reviewer
+who had no part in it, from the plan, the netlists, the earlier reviews,
+two operating-point runs of one transistor and the scratch figures of the
+proposal (R29 to R32). The table keeps each finding, what we changed and
+what now covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +196,105 @@ it. Severity is the reviewers' own.
        (min(max, vdd) - max(min, 0)) / vdd, over every 2 ns window while
        ready and en are high.
      - finsco/swing.py with its tests; typ and startup benches.
+   * - R18
+     - The primary swings from rail to rail on the drawn core, so the
+       secondary amplitude follows the supply. At ss_cold and 1.1 V, ga
+       peaks at 2.067 V and M2's gate to source is the worst pair; a
+       smaller tail current moved it by 30 mV.
+     - Serious
+     - None yet. The upper pair is to draw from a regulated tank rail,
+       the next change to the architecture.
+     - Open. Row terminal_voltage stands in signoff/pending (stress
+       bench at every corner at 1.1 V).
+   * - R19
+     - lo_n swings from -0.888 to 1.661 V at ss_cold and 1.1 V, so the
+       PA-driver pfet sees 1.994 V gate to source, and the stress bench
+       scans only the IP's own devices.
+     - Serious
+     - None yet. It comes with the regulated tank rail, when the stress
+       bench scans the loads' devices as well.
+     - Open, with row terminal_voltage in signoff/pending.
+   * - R20
+     - The bank's 7/8 vdd rail, a divider of about 32.5 kohm on 6.4 pF,
+       fell from 0.985 to 0.76 V over the two code edges (stress bench,
+       ss_cold, 1.1 V), the off switch nodes swung to -0.66 V and code 0
+       read 2.9 MHz low after the round trip.
+     - Serious
+     - The biass and cancel pull-ups draw from vdd, and the divider is
+       gone. An off node still dips to about -0.6 V for a few ns after
+       its bit turns off, because its bias resistor lifts it from vss
+       while it already swings (design notes, Off rail and symmetric
+       core). Once settled its trough stays above vss.
+     - startup and stress benches: rail_step_mv, off_node_min_v and
+       off_node_settled_v at every corner; datastep bench: null_khz and
+       null_vb_mv. off_node_min_v stands in signoff/pending.
+   * - R21
+     - The extraction held 365.7 um2 of vdd diffusion on da against
+       68.5 um2 on db, and da had two end wells against db's one, so
+       da and db swung 1.126 and 1.217 V peak to peak at ss_cold.
+     - Serious
+     - Four equal p-wells A B B A with shorted end dummies, the bank's
+       b side drawn as the mirror of its a side, and the row and gate
+       bars placed alike for both sides.
+     - make extracted runs finsco/symmetry.py, which fails over 1 % on
+       diffusion or capacitance of da against db and ga against gb (0.22 %
+       at most on the new drawing); range bench: swing_imbalance_pct at
+       every corner, 0.012 to 0.019 % (sign-off run of revision 1994d5e).
+   * - R22
+     - vb moves the carrier by -60 to -520 MHz/V, so about 10 nV/sqrt(Hz)
+       of bias noise at 3 MHz gives -137 to -119 dBc/Hz, which the
+       planned model leaves out.
+     - Minor
+     - None yet. The model adds the bias path.
+     - Open, with the model and row phase_noise in signoff/pending.
+   * - R23
+     - The carrier moves 17 kHz per fF of PA-driver load and 2.85 kHz
+       per mV of driver supply, so a packet's 50 kHz drift budget allows
+       about 3 fF or 18 mV through the PA ramp.
+     - Minor
+     - None in the specification's scope. The datasheet is to state the
+       figures and the limits they put on the PA's ramp.
+     - Open, with the datasheet (model in signoff/pending); pulling
+       bench by make corners.
+   * - R29
+     - The post step of startup and stress read the rail net, which the
+       change removes, so both benches and their rows would fail.
+     - Serious
+     - finsco/rail.py reads the supply that the off nodes are pulled up
+       to, the rail where there is one and vdd otherwise, and startup
+       saves no rail net.
+     - tests/test_rail.py (a run without a rail); startup and stress in
+       the sign-off run.
+   * - R30
+     - After a turn-off edge an off secondary node stays below -0.1 V
+       for about 4 ns, -0.66 V at 1.1 V and -0.58 V at 0.9 V, with an
+       ideal rail as well.
+     - Minor
+     - The settled figure is printed apart from the dip. Three attempts
+       on the dip are recorded in the design notes.
+     - startup and stress benches: off_node_min_v and
+       off_node_settled_v.
+   * - R31
+     - With the off node at vdd, the plan's stress formula for the bank
+       gives 1.97 V at 1.1 V. The measured ratio of node swing to
+       secondary amplitude is 0.62, not 0.8, which gives 1.92 V, and
+       1.77 V once the tank rail is regulated to 0.90 V.
+     - Minor
+     - None in this change. The bank node reaches 1.950 V at ss_cold
+       during the wake (stress bench at 1.1 V), below M2's 2.124 V, and
+       the regulated tank rail brings both down.
+     - stress bench at every corner at 1.1 V; make crossed.
+   * - R32
+     - The twin followers lift a twin by only about 0.3 V at ss and tt,
+       so the slow part of the twin edge grows by 17 to 22 % with the
+       twins at vdd, and vb's code step could reach 19.7 to 21.0 mV in
+       the worst mismatch sample.
+     - Minor
+     - The bank's comment on the followers is corrected. A twin pull-up
+       that reaches vdd is the fix if vb's step passes 20 mV.
+     - startup bench: vb_code_step_mv at every corner and in the 20
+       mismatch samples, 9.1 to 14.0 mV over the corners and 8.4 to
+       18.0 mV over the samples (sign-off run of revision 1994d5e).
 
 Changes after the review
 ------------------------
@@ -223,3 +328,9 @@ read again in the review of the first circuit.
   2.48 GHz, and code 15 had room to rise. Its gate pull-ups are twice
   the other drivers' so that a 0 to 15 edge does not leave every unit
   partly on for several nanoseconds.
+- The bank's secondary off nodes and twins are pulled up to vdd, not to
+  a rail below it, so that no code edge draws its charge from a divider
+  (R20, reviewed as R29 to R32 before it was built). The plan's bank row
+  still describes a rail below vdd.
+- The upper pair sits in four equal p-wells A B B A, and the bank's b side
+  is drawn as the mirror of its a side (R21).

@@ -58,56 +58,86 @@ reverse isolation, so the carrier moves with the driver's load and supply
 ## Results
 
 Every figure in this table is from the sign-off run of `make test` on a
-clean clone of revision a7985fe, whose circuits and benches equal this
-one's. The chip benches simulate the drawn core as extracted (merged
-extraction, below) with the other blocks as schematics. Benches are run
-alone with `signoff sim signoff/finsco.toml BENCH --corner CORNER`.
+clean clone of revision 1994d5e. The chip benches simulate the drawn
+core as extracted (merged extraction, below) with the other blocks as
+schematics. Benches are run alone with
+`signoff sim signoff/finsco.toml BENCH --corner CORNER`.
 
 | Row | Limit | Result (extracted core) | Worst corner | Bench |
 |---|---|---|---|---|
-| enable to ready | 150 ns max | 17.8 to 95.2 ns | ss_cold | startup |
-| enable to ready, 20 mismatch samples | 150 ns max | 28.5 to 31.8 ns | tt | startup |
-| loop gain at resonance, worst code | 2.5 min | 3.70 (ss_cold), 3.15 (ss_hot) | ss_hot | loopgain |
+| enable to ready | 150 ns max | 18.5 to 93.5 ns | ss_cold | startup |
+| enable to ready, 20 mismatch samples | 150 ns max | 27.6 to 32.1 ns | tt | startup |
+| loop gain at resonance, worst code | 2.5 min | 3.87 (ss_cold), 3.30 (ss_hot) | ss_hot | loopgain |
 | PA-driver swing, code walk at tt | 90 % min | 100 % | tt | typ |
 | PA-driver swing while ready is high | 90 % min | 100 % at every corner | | startup |
 | PA-driver swing, 20 mismatch samples | 90 % min | 100 % in every sample | tt | startup |
-| frequency at code 15 | 2.40 GHz max | 2.203 to 2.357 GHz | ff_hot | range |
-| frequency at code 0 | 2.48 GHz min | 2.515 to 2.581 GHz | ss_cold | range |
-| smallest data step | 375 kHz min | 387.5 kHz at ff_hot, 388.8 at ff_cold, 412.7 at ss_cold, 415.6 at tt, 424.4 at ss_hot | ff_hot | datastep |
-| largest data step | 625 kHz max | 463.1 to 527.7 kHz | tt | datastep |
-| MOS terminal pair at 1.1 V | 1.95 V max | 2.068 V at ss_cold, 1.993 to 2.028 V at the other corners, **unmet** | ss_cold | stress |
+| frequency at code 15 | 2.40 GHz max | 2.243 to 2.394 GHz | ff_hot | range |
+| frequency at code 0 | 2.48 GHz min | 2.564 to 2.620 GHz | ss_cold | range |
+| smallest data step | 375 kHz min | 391.6 kHz at ff_hot, 401.4 at ff_cold, 433.2 at ss_hot, 435.6 at ss_cold, 447.2 at tt | ff_hot | datastep |
+| largest data step | 625 kHz max | 470.4 to 531.7 kHz | tt | datastep |
+| MOS terminal pair at 1.1 V | 1.95 V max | 2.124 V at ss_cold, 2.038 to 2.091 V at the other corners, **unmet** | ss_cold | stress |
 | phase noise at 3 MHz | -115 dBc/Hz max | not built (model) | | noise |
-| total power at tt | 5 mW max | 2.45 mW | tt | startup |
+| total power at tt | 5 mW max | 2.38 mW | tt | startup |
 | model against transistors | 0.5 % max | not built (model) | | model |
-| supply pushing (stretch) | 40 MHz/V max | 2.2 to 54.0 MHz/V, over at ff_cold (49.8) and ff_hot (54.0) | ff_hot | pushing |
+| supply pushing (stretch) | 40 MHz/V max | 11.6 to 67.5 MHz/V, over at ff_cold (62.0) and ff_hot (67.5) | ff_hot | pushing |
 
-The unmet rows stand in signoff/pending with their reasons. To bring
-code 0 above 2.48 GHz on the extraction, the upper pair went from 480 to
-400 um, the bank's units shrank to 0.76 of their planned capacitance,
-and the bank's gate pull-ups doubled (design notes, Drawn core). The
-data switch gate now reaches 90.0 % of vdd as a read window opens at
-ss_cold and 99.8 to 99.9 % elsewhere (datastep bench, switch_gate_pct),
-since datab climbs the differential axis from a 96 um pull-up (design
-notes, Data step on the drawn core). With data held, the carrier still
-drifts by 226.0 to 699.3 kHz between read windows (null_khz, worst at
-ss_hot), which no row judges.
+The unmet rows stand in signoff/pending with their reasons. Since
+revision a7985fe the bank's off-node pull-ups draw from vdd instead of a
+7/8 vdd divider, and the core is drawn symmetric (design notes, Off rail
+and symmetric core). The symmetric core lifts the whole range by 1.6 to
+1.9 %, so code 15 at ff_hot now sits 6.3 MHz under its limit, and the
+larger secondary swing lifts M2's gate-to-drain pair to 2.124 V at
+ss_cold. The
+worst pair at ff is the PA-driver pfet's gate to source (2.039 V), which
+the regulated tank rail is also to bring down. The data switch gate
+reaches 89.4 % of vdd as a read window opens at ss_cold and 99.7 to
+99.9 % elsewhere (datastep bench, switch_gate_pct).
 
-Other figures of the same run (startup bench): vb sits 161.8 mV and the
-iref pin 157.7 mV below vdd at ss_cold. vb overshoots its settled value
-by at most 7.4 mV at wake over the corners (ff_cold) and 16.0 mV over the
-samples. The tank is at 0.84 to 1.09 V when ready rises over the
-corners, and at 973.9 to 993.2 mV over the samples at tt, which is the
-spread of the untrimmed ready threshold. vb moves by 7.8 to 14.4 mV on
-the code edges over the corners and by 6.3 to 17.2 mV over the samples,
+The bank's own figures from the same run are below. rail_step_mv reads
+the supply that the off switch nodes are pulled up to, which is vdd and
+so does not move in these benches. off_node_min_v includes the first few
+ns after a bit turns off, and off_node_settled_v leaves out the first
+20 ns; the aim of -0.1 V or more is met only by the settled figure
+(signoff/pending). swing_imbalance_pct is the difference of the
+single-ended peak-to-peak swings of da and db over their mean.
+
+| Figure | Aim | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| rail_step_mv | 20 max | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | startup, stress |
+| off_node_min_v | -0.1 min | -0.598 | -0.588 | -0.576 | -0.596 | -0.576 | startup |
+| off_node_min_v at 1.1 V | -0.1 min | -0.634 | -0.671 | -0.653 | -0.586 | -0.567 | stress |
+| off_node_settled_v | | 0.312 | 0.070 | 0.227 | 0.396 | 0.397 | startup |
+| swing_imbalance_pct | 1 max | 0.012 | 0.012 | 0.019 | 0.012 | 0.015 | range |
+| null_khz | 50 | 169.0 | 273.3 | 710.1 | 29.5 | 133.7 | datastep |
+| null_vb_mv | | 0.296 | 0.646 | 1.229 | 0.086 | 0.262 | datastep |
+
+The drift with data held (null_khz) is vb's recovery. It is largest at
+the first code after the wake, where vb still moves by up to 1.23 mV
+between the two data-low windows (ss_hot), at 350 to 580 kHz of carrier
+a mV. Codes 4 to 7 and 12 to 15, read once vb has recovered from the
+wake, drift by 35 kHz or less, except at ss_cold after the edges that
+turn bit 1 on and bit 0 off (codes 6 and 14, 215.8 and 212.8 kHz with vb
+moving 0.55 and 0.58 mV).
+
+Other figures of the same run (startup bench): vb sits 161.9 mV and the
+iref pin 157.8 mV below vdd at ss_cold. vb overshoots its settled value
+by at most 7.2 mV at wake over the corners (ff_cold) and 16.4 mV over the
+samples. The tank is at 0.85 to 1.10 V when ready rises over the
+corners, and at 976.0 to 989.1 mV over the samples at tt, which is the
+spread of the untrimmed ready threshold. vb moves by 9.1 to 14.0 mV on
+the code edges over the corners and by 8.4 to 18.0 mV over the samples,
 taken on 1 ns averages. The typ bench at tt walks code 0 to code 15 from
-2.544 to 2.275 GHz, draws 2.45 mA and reads ready at 28.6 ns; it runs at
+2.589 to 2.315 GHz, draws 2.35 mA and reads ready at 29.0 ns; it runs at
 a 10 ps step, which reads about 0.2 % low against the range bench's
 5 ps.
 
-The whole of `.ci/run` took 36 min 26 s on 8 cores (253 CPU-minutes of
-user time), 33 minutes of it in the spec check of signoff/finsco.toml,
-against a 30-minute aim. The last runs to finish were stress and
-pushing at three corners each, which started after the 25 startup runs.
+The whole of `.ci/run` took 44 min 51 s on 8 cores (311 CPU-minutes of
+user time), 41.6 minutes of it in the spec check of signoff/finsco.toml,
+against a 30-minute aim. Summed over run folders, datastep took 196
+process-minutes, 37 of them in the eight codes read again at 9.85 ps,
+startup 96, stress 53, range 33, typ 22 and pushing 19. The data-step
+runs start two or more ngspice processes each, so up to 13 shared the
+eight cores.
 
 ### Corners
 
@@ -171,25 +201,38 @@ overshoots by 17.6 mV at wake.
 
 finsco_core is drawn by layout/finsco_core.py: M1 and M2 and M3 and M4
 each interdigitated in common centroid with end dummies, M3 and M4 in
-p-wells over deep n-well, the bank in mirrored unit rows with the LSB in
-the middle, and the transformer ports on the top edge. It has no fixed
-MIM. It measures 239.94 x 625.20 um (150,010 um2).
+four equal p-wells A B B A over one deep n-well with every end dummy
+shorted to its own source, the bank in mirrored unit rows with the LSB in
+the middle and its b side drawn as the mirror of its a side, and the
+transformer ports on the top edge. It has no fixed MIM, and since the
+bank's pull-ups draw from vdd it has no rail divider or decap either. It
+measures 235.94 x 549.84 um (129,728 um2).
 `signoff run signoff/finsco_core.toml` in the same run gives zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match,
 and a capacitance-only extraction, and ends in SIGNOFF PASS. On the
 extracted core with the transformer alone, the loop gain at resonance is
-3.77 at ss_cold and 3.20 at ss_hot (core_loopgain bench, limit 2.5).
+3.99 at ss_cold and 3.40 at ss_hot (core_loopgain bench, limit 2.5).
 
-Magic writes every finger as its own device (1298 MOS in this drawing).
+Magic writes every finger as its own device (1300 MOS in this drawing).
 On an earlier drawing with 1198, a range run took 28.7 minutes against
-4.8 once merged (ss_hot). `make extracted`
+4.8 once merged (ss_hot). `make merged`
 merges parallel fingers into one device each (104 MOS) with
 finsco/extraction.py, keeping every capacitor, and signoff/finsco.toml
-names that netlist. The top level has no wire-load estimates. The
-extraction holds 256 fF on da, 269 fF on db and about 70 fF on each of ga
-and gb. With the first drawing the whole range sat about 6.5 % too low
-for coarse_high, which the narrower upper pair and the smaller bank
-units recovered (design notes, Drawn core).
+names that netlist. The top level has no wire-load estimates.
+`make extracted` then prints the diffusion and the capacitance that the
+extraction puts on da against db and on ga against gb
+(finsco/symmetry.py), and fails if any pair differs by more than 1 %.
+
+| Pair | Diffusion area | Perimeter | Capacitance |
+|---|---|---|---|
+| da / db | 239.25 / 239.25 um2 | 1545.70 / 1545.70 um | 254.73 / 254.17 fF |
+| ga / gb | none | none | 71.95 / 71.94 fF |
+
+The capacitance column sums the extracted capacitors on each net, and
+the diffusion columns count every drain and source on the net or on a
+bulk tied to it. The earlier drawing held 444.9 against 147.7 um2 of
+diffusion and 256.4 against 268.9 fF on da and db (design notes, Off
+rail and symmetric core).
 
 ![finsco_core](doc/finsco_core.png)
 
@@ -202,7 +245,8 @@ make corners   # typ at the four other corners, the mismatch run of start-up and
 make crossed   # each block's shortest bench where process, supply, temperature and
                # passives cross in ways the sign-off corners do not pair
 make layout    # draw the core into build/gds/finsco_core.gds
-make extracted # Magic's extraction of the core with its parallel fingers merged
+make merged    # Magic's extraction of the core with its parallel fingers merged
+make extracted # the merged extraction, then da against db and ga against gb on it (fails over 1 %)
 make pex       # the core's own sign-off (drc, lvs, extraction), then the whole oscillator
 make picture   # redraw doc/finsco_core.png from the layout
 make test      # Python tests, the layout and its extraction, then signoff run on every configuration, then signoff/pending
