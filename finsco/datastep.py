@@ -79,6 +79,17 @@ def rising_crossings(time, wave):
     return at
 
 
+def read_windows(time, t_first, t_code, t_slot, codes):
+    """(start, stop) of the four read windows of every code, once the run is known to reach the last."""
+    if time[-1] < t_first + codes * t_code - GAP:
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
+    found = []
+    for code in range(codes):
+        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
+        found.append([(base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(READ_SLOTS)])
+    return found
+
+
 def slot_frequencies(crossings, windows, step):
     """Carrier frequency in each window.
 
@@ -127,14 +138,11 @@ def steps(time, tank, t_first, t_code, t_slot, codes=CODES):
     Weights -1, 3, -3, 1 cancel a linear and a quadratic drift of the
     carrier; the drift is the difference between the two data-low slots.
     """
-    if time[-1] < t_first + codes * t_code - GAP:
-        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
+    every_code = read_windows(time, t_first, t_code, t_slot, codes)
     crossings = rising_crossings(time, tank)
     grid = float(np.median(np.diff(time)))
     results = []
-    for code in range(codes):
-        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
-        windows = [(base + k * t_slot + GAP, base + (k + 1) * t_slot) for k in range(READ_SLOTS)]
+    for windows in every_code:
         slots = slot_frequencies(crossings, windows, grid)
         step = (-slots[0] + 3 * slots[1] - 3 * slots[2] + slots[3]) / 4
         results.append((step, abs(slots[2] - slots[0]), grid_offset(1 / np.mean(slots), grid)))
@@ -147,14 +155,11 @@ def bias_moves(time, vb, t_first, t_code, t_slot, codes=CODES):
     It is read over the same windows as the carrier, so it can be set
     beside each code's drift.
     """
-    if time[-1] < t_first + codes * t_code - GAP:
-        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
     moves = []
-    for code in range(codes):
-        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
+    for code, windows in enumerate(read_windows(time, t_first, t_code, t_slot, codes)):
         means = []
-        for k in (0, 2):
-            inside = (time >= base + k * t_slot + GAP) & (time < base + (k + 1) * t_slot)
+        for start, stop in windows[0::2]:
+            inside = (time >= start) & (time < stop)
             if inside.sum() < 2:
                 raise ValueError(f"fewer than two samples of vb in a window of code {code}")
             means.append(float(np.mean(vb[inside])))
@@ -168,12 +173,7 @@ def gate_drive(time, gate, supply, t_first, t_code, t_slot, codes=CODES):
     In the data-low slots the switch is on, so its gate must be up by the
     time each read window opens.
     """
-    if time[-1] < t_first + codes * t_code - GAP:
-        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code")
-    opening = []
-    for code in range(codes):
-        base = t_first + (code + 1) * t_code - READ_SLOTS * t_slot
-        opening += [base + k * t_slot + GAP for k in range(0, READ_SLOTS, 2)]
+    opening = [start for windows in read_windows(time, t_first, t_code, t_slot, codes) for start, _ in windows[0::2]]
     return float(np.min(np.interp(opening, time, gate))) / supply
 
 
