@@ -143,30 +143,28 @@ eight cores.
 
 `make corners` repeats the typ run at the other four corners and runs
 the wake and pulling benches. The figures below are on the extracted
-core. typ at the other four corners, wake and pulling come from revision
-357a1cc, whose core differs from this one only in the data-step cell
-and the routes beside it (its retune came after), and typ at tt from the
-sign-off run. The
-mismatch run of start-up in `make corners` is the sign-off run's 20
-samples above.
+core of revision 1994d5e: typ at tt from the sign-off run, and typ at
+the other four corners, wake and pulling from the same commands that
+`make corners` runs. The mismatch run of start-up in `make corners` is
+the sign-off run's 20 samples above.
 
 | Corner | Ready | Code 0 | Code 8 | Code 15 | Tank peak | Current | PA-driver swing |
 |---|---|---|---|---|---|---|---|
-| tt | 28.6 ns | 2.544 GHz | 2.384 GHz | 2.275 GHz | 982 mV | 2.45 mA | 100 % |
-| ss_cold | 93.2 ns | 2.512 GHz | 2.325 GHz | 2.198 GHz | 879 mV | 2.35 mA | 100 % |
-| ss_hot | 51.5 ns | 2.523 GHz | 2.330 GHz | 2.205 GHz | 859 mV | 2.30 mA | 100 % |
-| ff_cold | 17.2 ns | 2.567 GHz | 2.435 GHz | 2.343 GHz | 1092 mV | 2.59 mA | 100 % |
-| ff_hot | 20.0 ns | 2.577 GHz | 2.445 GHz | 2.353 GHz | 1079 mV | 2.59 mA | 100 % |
+| tt | 29.0 ns | 2.589 GHz | 2.426 GHz | 2.315 GHz | 996 mV | 2.35 mA | 100 % |
+| ss_cold | 90.8 ns | 2.561 GHz | 2.367 GHz | 2.239 GHz | 895 mV | 2.22 mA | 100 % |
+| ss_hot | 48.6 ns | 2.572 GHz | 2.376 GHz | 2.247 GHz | 880 mV | 2.20 mA | 100 % |
+| ff_cold | 18.1 ns | 2.604 GHz | 2.472 GHz | 2.379 GHz | 1100 mV | 2.54 mA | 100 % |
+| ff_hot | 18.8 ns | 2.616 GHz | 2.483 GHz | 2.390 GHz | 1090 mV | 2.56 mA | 100 % |
 
 The wake bench finds no early ready at any corner after sleeps of 3, 5,
-8, 12 and 20 ns, and the slowest wake after a sleep takes 30.9 ns at tt,
-93.6 ns at ss_cold, 54.8 ns at ss_hot, 18.7 ns at ff_cold and 19.6 ns at
+8, 12 and 20 ns, and the slowest wake after a sleep takes 29.8 ns at tt,
+92.0 ns at ss_cold, 51.6 ns at ss_hot, 18.8 ns at ff_cold and 21.4 ns at
 ff_hot.
 
 The pulling bench holds code 8 and moves each PA-driver load from 20 to
 40 fF, then the driver supply by 50 mV either way. The carrier moves by
-341.8 kHz with the load and 142.4 kHz with the supply at tt, 202.9 and
-142.0 kHz at ss_cold, and 381.8 and 127.3 kHz at ff_hot. The PA-driver
+339.1 kHz with the load and 125.3 kHz with the supply at tt, 245.8 and
+112.3 kHz at ss_cold, and 370.4 and 123.5 kHz at ff_hot. The PA-driver
 bench shows what the driver needs, on its own: at ss_cold an ideal 0 to
 vdd square at 2.44 GHz swings it 7.9 % of vdd, a 0.9 V peak-to-peak
 square at 2.68 GHz 26.3 % at best, and a sine of 0.90 V peak about 0.3 V
@@ -179,6 +177,10 @@ benches where process, supply, temperature and passives cross in ways
 the locked corners do not pair (benches/crossed.toml, extracted core,
 revision a7985fe). No block stopped working there. What it found beyond
 the locked corners' misses is listed in signoff/pending under crossed.
+These figures predate the bank's vdd pull-ups and the symmetric core,
+which lift the range by 1.6 to 1.9 % at the locked corners, and `make
+crossed` has not been run again since, so code 15 at the fast crossings
+is likely closer to 2.40 GHz than the table shows.
 
 | Crossing | Ready | Swing | Loop gain | Code 15 / code 0 | Stress | Data step |
 |---|---|---|---|---|---|---|
