@@ -31,8 +31,8 @@ vcode3 code3drive 0 {vdd*group}
 * falls on the grid, which finsco.datastep fits out, and a code whose
 * period is close to a whole number of steps is read again alone at
 * 9.85 ps. Letting the truncation-error control place the steps (trtol=1)
-* took the grid term out but moved the step by up to 40 kHz between data
-* states. The crossings are read from the raw file, since
+* took the grid term out but moved the step by up to 43 kHz between code
+* timings. The crossings are read from the raw file, since
 * a control-mode measure keeps only seven digits (1 ps here, or 400 kHz in
 * an 8 ns window). The data switch gate (datab) goes with them, to show it
 * is up as each window opens.
