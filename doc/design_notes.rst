@@ -234,6 +234,13 @@ Benches
 
   This grid term may also be behind the unexplained dip at code 3 noted
   under Corners and the review of the first circuit.
+- **The loop-gain fault's copy stopped at the symmetry check.** With the
+  tail gates swapped by tests/faults/tail_gates_swapped.patch, the patched
+  drawing puts 1.9 % more capacitance on ga than on gb, so `make
+  extracted` failed before any bench ran. Fix: `make merged` builds the
+  merged extraction alone, the fault builds with it, and `make extracted`
+  adds the symmetry check on top. The fault still fails loop_gain (0.71
+  at ss_hot, sign-off run of revision 1994d5e).
 - **Shorter codes in the data-step bench.** With the bank's pull-ups on
   vdd, the drift after a code edge is 4 to 35 kHz 48 ns after the edge at
   ss_hot. Each code now lasts 64 ns with 32 ns of settling, and the first
