@@ -240,7 +240,8 @@ Benches
   extracted` failed before any bench ran. Fix: `make merged` builds the
   merged extraction alone, the fault builds with it, and `make extracted`
   adds the symmetry check on top. The fault still fails loop_gain (0.71
-  at ss_hot, sign-off run of revision 1994d5e).
+  at ss_hot, `signoff run signoff/finsco.toml --only faults` on revision
+  1994d5e).
 - **Shorter codes in the data-step bench.** With the bank's pull-ups on
   vdd, the drift after a code edge is 4 to 35 kHz 48 ns after the edge at
   ss_hot. Each code now lasts 64 ns with 32 ns of settling, and the first
