@@ -137,7 +137,9 @@ against a 30-minute aim. Summed over run folders, datastep took 196
 process-minutes, 37 of them in the eight codes read again at 9.85 ps,
 startup 96, stress 53, range 33, typ 22 and pushing 19. The data-step
 runs start two or more ngspice processes each, so up to 13 shared the
-eight cores.
+eight cores. A second run on a clean clone of revision 26020e1 gave the same
+figures in 34 min 2 s (240 CPU-minutes), so the time also varies by
+about a quarter from run to run.
 
 ### Corners
 
