@@ -201,8 +201,8 @@ def simulate(template, folder):
     return run_decks(folder, [(f"group{group}", group_deck(template, group)) for group in range(GROUPS)])
 
 
-def run_decks(folder, decks):
-    """Run (name, deck) pairs side by side, each in its own folder; the folders in order."""
+def run_decks(folder, decks, output="datastep.raw"):
+    """Run (name, deck) pairs side by side, each in its own folder, each writing output; the folders in order."""
     folders, runs = [], []
     for name, deck in decks:
         run = folder / name
@@ -218,7 +218,7 @@ def run_decks(folder, decks):
         log.close()
         text = (run / "run.log").read_text()
         errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-        if process.returncode != 0 or errors or not (run / "datastep.raw").is_file():
+        if process.returncode != 0 or errors or not (run / output).is_file():
             failed.append(run)
     if failed:
         raise RuntimeError("ngspice failed in " + ", ".join(str(run) for run in failed) + "; see run.log")
