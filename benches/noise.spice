@@ -4,11 +4,13 @@
 .include benches/lib/finsco_fixture.spice
 
 xdut vdd 0 en iref vthr code3 code2 code1 code0 data ready lo_p lo_n finsco
-* en is high from the start, so the run begins at the operating point with
-* vb at its final value. From an enable edge vb was still 35 mV low 40 ns
-* later at ss_hot and took hundreds of ns to settle (datastep, sign-off run
-* of 1994d5e). One 0.4 pC kick then puts the tank within a few ns of its
-* steady amplitude.
+* en is high from the start, so the run begins at the operating point, where
+* vb is within 1 mV of the level it settles to hundreds of ns after an
+* enable edge (datastep, sign-off run of 1994d5e). From an enable edge vb was
+* still 35 mV low 40 ns later at ss_hot. One 0.4 pC kick then puts the tank
+* within a few ns of its steady amplitude. The tank's start lifts vb by 6
+* to 8 mV (tt and ss_hot, revision 96d6bb8), which the replica returns only
+* slowly, and the read windows see that level.
 ikick xdut.da xdut.db pwl(0 0 {t_kick} 0 {t_kick+10p} 4m {t_kick+100p} 4m {t_kick+110p} 0)
 
 * python3 -m finsco.noise sets the code

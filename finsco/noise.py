@@ -38,10 +38,12 @@ ROLES = {
 TANK_NETS = ("da", "db")
 NODES = ("da", "db", "ga", "gb", "vb")
 QUANTITIES = ("gm", "gds", "id")
-# phases of the cycle at which each device's copy is biased for .noise
+# Each device's copy is biased at 32 phases of the cycle; 64 moved the
+# noise factor by 0.004 dB (tt, code 8, revision 96d6bb8).
 GAMMA_PHASES = 32
-# Channel noise is read at 1 GHz, far above the flicker corner and below
-# the frequencies where the device capacitances lift the drain noise.
+# Drain noise is read at 1 GHz. A sweep of the copies at tt was flat within
+# 0.2 % from 100 MHz to 3 GHz, above the flicker corner and below where the
+# device capacitances lift it (revision 96d6bb8).
 GAMMA_FREQUENCY = 1e9
 TRAN_OUTPUT = "noise.raw"
 SLOTS = 4
