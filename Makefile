@@ -80,3 +80,20 @@ test: pytest tools extracted
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# MODEL AND DATASHEET
+# make model reruns the model commands on the corner headers and netlists
+# of the sign-off run in $(BUILD) and adds the runs that the datasheet sets
+# beside them. make datasheet reads both.
+BUILD ?= build
+MODEL ?= build/model
+MODEL_JOBS ?= 2
+DOC ?= doc
+README ?= README.md
+.PHONY: model datasheet
+
+model: deps tools extracted
+	$(PYTHON) -m finsco.model --signoff $(BUILD)/signoff/finsco --out $(MODEL) --jobs $(MODEL_JOBS) $(PARTS)
+
+datasheet: deps
+	$(PYTHON) -m finsco.datasheet --build $(BUILD) --model $(MODEL) --doc $(DOC) $(if $(README),--readme $(README))
