@@ -248,13 +248,12 @@ def run_parts(root, signoff, out, parts, jobs, corners=CORNERS):
     return records
 
 
-def write_record(out, signoff, parts, records, seconds, cpu_seconds):
+def write_record(out, signoff, parts, records, revision, changed, seconds, cpu_seconds):
     """runs.json in out, whose entries for the parts run now replace their earlier ones."""
     path = out / "runs.json"
     kept = []
     if path.is_file():
         kept = [entry for entry in json.loads(path.read_text()).get("runs", []) if entry.get("part") not in parts]
-    revision, changed = checkout_revision(Path.cwd())
     signoff_rev, differ = signoff_revision(signoff)
     record = {
         "revision": revision, "changed": changed, "signoff": str(Path(signoff).resolve()),
@@ -291,10 +290,12 @@ def main(argv):
             shutil.rmtree(folder, ignore_errors=True)
     out.mkdir(parents=True, exist_ok=True)
 
+    revision, changed = checkout_revision(root)
     start = time.monotonic()
     records = run_parts(root, signoff, out, options.parts, options.jobs, corners)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    write_record(out, signoff, options.parts, records, time.monotonic() - start, usage.ru_utime + usage.ru_stime)
+    write_record(out, signoff, options.parts, records, revision, changed, time.monotonic() - start,
+                 usage.ru_utime + usage.ru_stime)
 
     failed = [record for record in records if record["status"] != "pass"]
     for record in records:
