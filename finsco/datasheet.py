@@ -235,12 +235,8 @@ class ModelRuns:
     def __init__(self, folder, signoff):
         self.folder = Path(folder)
         self.record = read_json(self.folder / "runs.json")
-        revision = "none"
         note = ""
         if self.record:
-            revision = self.record.get("revision") or "not recorded"
-            if self.record.get("changed"):
-                revision += " with uncommitted changes"
             if self.record.get("note"):
                 note = f" ({self.record['note']})"
             used = self.record.get("signoff")
@@ -248,16 +244,25 @@ class ModelRuns:
                 note += f", netlists from {used} (revision {self.record.get('signoff_revision')})"
         done = {entry.get("part") for entry in self.runs() if entry.get("status") == "pass"}
         base = str(self.folder)
-        self.commands = Run("M1", "make model: noise and model commands on S1's corner netlists" + note, revision,
-                            "model", base + "/CORNER", "commands" in done)
-        self.schematic = Run("M2", "make model: range, loopgain and startup on the schematic" + note, revision,
-                             "schematic", base + "/schematic", "schematic" in done)
-        self.pulling = Run("M3", "make model: pulling at tt on the checkout's extracted core" + note, revision,
-                           "extracted", base + "/pulling", "pulling" in done)
-        self.loopgain = Run("M4", "make model: loopgain at tt on the checkout's extracted core" + note, revision,
-                            "extracted", base + "/loopgain", "loopgain" in done)
+        self.commands = Run("M1", "make model: noise and model commands on S1's corner netlists" + note,
+                            self.revision("commands"), "model", base + "/CORNER", "commands" in done)
+        self.schematic = Run("M2", "make model: range, loopgain and startup on the schematic" + note,
+                             self.revision("schematic"), "schematic", base + "/schematic", "schematic" in done)
+        self.pulling = Run("M3", "make model: pulling at tt on the checkout's extracted core" + note,
+                           self.revision("pulling"), "extracted", base + "/pulling", "pulling" in done)
+        self.loopgain = Run("M4", "make model: loopgain at tt on the checkout's extracted core" + note,
+                            self.revision("loopgain"), "extracted", base + "/loopgain", "loopgain" in done)
         self.waveform = Run("M5", "make model: the startup deck on S1's corner netlists, writing tank and vb" + note,
-                            revision, "extracted", base + "/waveform", "waveform" in done)
+                            self.revision("waveform"), "extracted", base + "/waveform", "waveform" in done)
+
+    def revision(self, part):
+        """Revision of the checkout that ran a part, as its entry or the record records it."""
+        if self.record is None:
+            return "none"
+        entries = [entry for entry in self.runs() if entry.get("part") == part]
+        source = entries[0] if entries and "revision" in entries[0] else self.record
+        revision = source.get("revision") or "not recorded"
+        return revision + " with uncommitted changes" if source.get("changed") else revision
 
     def runs(self):
         return self.record.get("runs", []) if self.record else []

@@ -253,7 +253,14 @@ def write_record(out, signoff, parts, records, revision, changed, seconds, cpu_s
     path = out / "runs.json"
     kept = []
     if path.is_file():
-        kept = [entry for entry in json.loads(path.read_text()).get("runs", []) if entry.get("part") not in parts]
+        earlier = json.loads(path.read_text())
+        for entry in earlier.get("runs", []):
+            if entry.get("part") not in parts:
+                entry.setdefault("revision", earlier.get("revision"))
+                entry.setdefault("changed", earlier.get("changed", False))
+                kept.append(entry)
+    for record in records:
+        record.update(revision=revision, changed=changed)
     signoff_rev, differ = signoff_revision(signoff)
     record = {
         "revision": revision, "changed": changed, "signoff": str(Path(signoff).resolve()),
