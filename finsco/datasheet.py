@@ -243,10 +243,13 @@ class ModelRuns:
             if used and Path(used).resolve() != signoff.folder.resolve():
                 note += f", netlists from {used} (revision {self.record.get('signoff_revision')})"
         done = {entry.get("part") for entry in self.runs() if entry.get("status") == "pass"}
+        if "schematic_startup" not in done:
+            done.discard("schematic")
         base = str(self.folder)
         self.commands = Run("M1", "make model: noise and model commands on S1's corner netlists" + note,
                             self.revision("commands"), "model", base + "/CORNER", "commands" in done)
-        self.schematic = Run("M2", "make model: range, loopgain and startup on the schematic" + note,
+        self.schematic = Run("M2", "make model: range and loopgain on the schematic, and the startup deck on it "
+                             "writing tank and vb" + note,
                              self.revision("schematic"), "schematic", base + "/schematic", "schematic" in done)
         self.pulling = Run("M3", "make model: pulling at tt on the checkout's extracted core" + note,
                            self.revision("pulling"), "extracted", base + "/pulling", "pulling" in done)
@@ -298,10 +301,13 @@ class ModelRuns:
 
     def signoff_figures(self, part, bench, name, unit=""):
         """{corner: Figure} from a signoff sim run that make model made."""
-        run = {"schematic": self.schematic, "pulling": self.pulling, "loopgain": self.loopgain}[part]
+        run = {"schematic": self.schematic, "schematic_startup": self.schematic, "pulling": self.pulling,
+               "loopgain": self.loopgain}[part]
         result = {}
         for corner in CORNERS:
             folder = self.folder / part / "spec" / bench / corner
+            if part == "schematic_startup":
+                folder = self.folder / part / corner
             found = {}
             for log in ("run.log", "post.log", "command.log"):
                 if (folder / log).is_file():
@@ -393,7 +399,8 @@ def results_rows(signoff, runs):
         lines.append([label, limit_text(spec), *(cells[corner] for corner in CORNERS), shown, source_text(run, bench)])
         if name in SIDE_BY_SIDE and not samples:
             figure_name = spec["figure"].split(".")[1]
-            schematic = runs.signoff_figures("schematic", SIDE_BY_SIDE[name], figure_name, unit)
+            part = "schematic_startup" if SIDE_BY_SIDE[name] == "startup" else "schematic"
+            schematic = runs.signoff_figures(part, SIDE_BY_SIDE[name], figure_name, unit)
             side = [schematic[corner].text() if corner in SIDE_CORNERS else "" for corner in CORNERS]
             lines.append([f"`{name}` on the schematic", "", *side, "", source_text(runs.schematic, bench)])
     return lines

@@ -21,14 +21,18 @@ COMMANDS = {  # bench: (module, deck)
     "noise": ("finsco.noise", "benches/noise.spice"),
     "model": ("finsco.frequency", "benches/model.spice"),
 }
-SCHEMATIC_BENCHES = ("range", "loopgain", "startup")
+SCHEMATIC_BENCHES = ("range", "loopgain")
 SCHEMATIC_CORNERS = ("tt", "ss_cold")
-PARTS = ("commands", "waveform", "schematic", "pulling", "loopgain")
+PARTS = ("commands", "waveform", "schematic", "schematic_startup", "pulling", "loopgain")
 
 # The startup bench writes en and ready to its raw file but not the tank or
 # vb, so the waveform run adds them to the write line of the same deck.
 WAVEFORM_VECTORS = ("v(xdut.da)", "v(xdut.db)", "v(xdut.vb)", "v(xdut.xdetector.half)", "v(vthr)")
 WRITE = re.compile(r"^write startup\.raw .*$", re.M)
+# The startup bench also writes the bank's switch nodes under the extracted
+# core's flat names, which the schematic lacks, so on the schematic the
+# write line keeps only the vectors that both views have.
+SCHEMATIC_WRITE = "write startup.raw v(vdd) v(en) v(ready) v(driverp) v(drivern) " + " ".join(WAVEFORM_VECTORS)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -166,9 +170,12 @@ def run_signoff(root, part, benches, corners, folder, jobs, schematic=False):
 
 
 # ENABLE-TO-READY WAVEFORM
-def waveform_deck(root, header, cells):
+def waveform_deck(root, header, cells, schematic=False):
     deck = probes.assemble(root / "benches" / "startup.spice", root, header, cells)
-    deck, count = WRITE.subn(lambda match: match[0] + " " + " ".join(WAVEFORM_VECTORS), deck)
+    if schematic:
+        deck, count = WRITE.subn(SCHEMATIC_WRITE, deck)
+    else:
+        deck, count = WRITE.subn(lambda match: match[0] + " " + " ".join(WAVEFORM_VECTORS), deck)
     if count != 1:
         raise ModelRunError("the startup deck needs exactly one 'write startup.raw' line")
     return deck
@@ -198,13 +205,18 @@ def measure_waveform(folder, deck):
             "vb_final_v": final, "bias_time_s": bias - enable, "detector_delay_s": ready - threshold}
 
 
-def run_waveform(root, signoff, out, corner):
-    folder = out / "waveform" / corner
-    record = {"part": "waveform", "bench": "startup", "corner": corner, "folder": str(folder), "view": "extracted"}
+def run_waveform(root, signoff, out, corner, schematic=False):
+    """The startup deck at one corner on the sign-off run's netlist, or on the schematic, writing tank and vb."""
+    part = "schematic_startup" if schematic else "waveform"
+    folder = out / part / corner
+    record = {"part": part, "bench": "startup", "corner": corner, "folder": str(folder),
+              "view": "schematic" if schematic else "extracted"}
     try:
         source = corner_source(signoff, corner, ("model", "noise", "datastep"))
         header, cells = take_inputs(source, folder)
-        deck = waveform_deck(root, header.resolve(), cells.resolve())
+        if schematic:
+            cells.write_text("* empty: the deck keeps its own schematics of every cell\n")
+        deck = waveform_deck(root, header.resolve(), cells.resolve(), schematic)
     except (ModelRunError, OSError, ValueError) as error:
         return {**record, "status": "fail", "reason": str(error)}
     record["source"] = str(source)
@@ -241,6 +253,9 @@ def run_parts(root, signoff, out, parts, jobs, corners=CORNERS):
     if "schematic" in parts:
         records.append(run_signoff(root, "schematic", SCHEMATIC_BENCHES, SCHEMATIC_CORNERS, out / "schematic", jobs,
                                    schematic=True))
+    if "schematic_startup" in parts:
+        records += parallel(jobs, [lambda corner=corner: run_waveform(root, signoff, out, corner, schematic=True)
+                                   for corner in SCHEMATIC_CORNERS])
     # loop gain at tt sits beside the schematic's, because the sign-off run binds it at the ss corners only
     for part in ("pulling", "loopgain"):
         if part in parts:
@@ -292,7 +307,8 @@ def main(argv):
     out = Path(options.out)
     for part in options.parts:
         for folder in {"commands": [out / corner for corner in corners], "waveform": [out / "waveform"],
-                       "schematic": [out / "schematic"], "pulling": [out / "pulling"],
+                       "schematic": [out / "schematic"], "schematic_startup": [out / "schematic_startup"],
+                       "pulling": [out / "pulling"],
                        "loopgain": [out / "loopgain"]}[part]:
             shutil.rmtree(folder, ignore_errors=True)
     out.mkdir(parents=True, exist_ok=True)
