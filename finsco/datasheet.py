@@ -24,7 +24,6 @@ DIGITS = {"GHz": 4, "kHz": 1, "ns": 1, "V": 3, "%": 1, "dBc/Hz": 1, "dB": 1, "mW
           "MHz/V": 1, "kHz/fF": 1, "kHz/mV": 2, "fF": 1, "C": 0, "": 2}
 # BLE allows the carrier to drift 50 kHz within a packet (Babaie et al., section V)
 DRIFT_BUDGET_HZ = 50e3
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 STEP = re.compile(r"^code (\d+): step ([-+0-9.]+) kHz", re.M)
 PORTS = [  # name, direction, meaning
     ("vdd, vss", "supply", "0.9 to 1.1 V rail and ground"),
@@ -95,10 +94,6 @@ class Figure:
 
 def missing(reason, unit=""):
     return Figure(None, unit, missing=reason)
-
-
-def figures_of(text):
-    return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
 def read_json(path):
@@ -180,7 +175,7 @@ class Signoff:
         found = {}
         for log in ("run.log", "post.log", "command.log"):
             if (folder / log).is_file():
-                found.update(figures_of((folder / log).read_text()))
+                found.update(modelrun.figures((folder / log).read_text()))
         if not folder.is_dir():
             return missing(f"no {bench} run at {corner} in S1", unit)
         if name not in found:
@@ -209,7 +204,7 @@ class Signoff:
         log = self.folder / "spec" / "typ" / "tt" / "run.log"
         if not log.is_file():
             return None
-        found = figures_of(log.read_text())
+        found = modelrun.figures(log.read_text())
         codes = [code for code in range(16) if f"f_code{code:02d}_ghz" in found]
         return (codes, [found[f"f_code{code:02d}_ghz"] for code in codes]) if codes else None
 
@@ -311,7 +306,7 @@ class ModelRuns:
             found = {}
             for log in ("run.log", "post.log", "command.log"):
                 if (folder / log).is_file():
-                    found.update(figures_of((folder / log).read_text()))
+                    found.update(modelrun.figures((folder / log).read_text()))
             if name in found:
                 result[corner] = Figure(found[name], unit, run, bench, corner)
             else:
@@ -535,7 +530,7 @@ def pulling_figures(runs):
     folder = runs.folder / "pulling" / "spec" / "pulling" / "tt"
     if not (folder / "run.log").is_file():
         return {"reason": runs.reason("pulling", "tt")}
-    found = figures_of((folder / "run.log").read_text())
+    found = modelrun.figures((folder / "run.log").read_text())
     deck = (folder / "run.sp").read_text() if (folder / "run.sp").is_file() else ""
     loads = [modelrun.datastep.value(value) for value in re.findall(r"alterparam driver_load\s*=\s*(\S+)", deck)]
     offsets = [abs(modelrun.datastep.value(value)) for value in re.findall(r"alterparam driver_offset\s*=\s*(\S+)", deck)]

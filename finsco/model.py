@@ -1,4 +1,4 @@
-"""make model: the model commands on the netlists of the latest sign-off run, and the runs the datasheet sets beside them."""
+"""make model: the model commands on the last sign-off run's netlists, and the runs the datasheet sets beside them."""
 
 import argparse
 import hashlib
