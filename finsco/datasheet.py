@@ -26,14 +26,14 @@ DIGITS = {"GHz": 4, "kHz": 1, "ns": 1, "V": 3, "%": 1, "dBc/Hz": 1, "dB": 1, "mW
 DRIFT_BUDGET_HZ = 50e3
 STEP = re.compile(r"^code (\d+): step ([-+0-9.]+) kHz", re.M)
 PORTS = [  # name, direction, meaning
-    ("vdd, vss", "supply", "0.9 to 1.1 V rail and ground"),
-    ("en", "in", "enable, logic level; low is sleep, with vb and the detector's hold node at vss"),
-    ("iref", "in", "10 uA into the pin from a pfet_01v8 mirror on vdd; the pin sits 0.15 V or more below vdd"),
-    ("vthr", "in", "ready threshold from the chip's reference, 0.25 V at every corner"),
-    ("code3 to code0", "in", "coarse code, binary, static during a packet; 0 turns every unit off (highest frequency)"),
-    ("data", "in", "data bit; high raises the frequency by the step"),
-    ("ready", "out", "logic level, loaded by one logic input"),
-    ("lo_p, lo_n", "out", "to the PA-driver inverters"),
+    ("vdd, vss", "supply", "0.9 to 1.1 V rail and ground."),
+    ("en", "in", "enable (logic level). Low is sleep, with vb and the detector's hold node at vss."),
+    ("iref", "in", "10 uA into the pin from a pfet_01v8 mirror on vdd. The pin sits 0.15 V or more below vdd."),
+    ("vthr", "in", "ready threshold from the chip's reference, 0.25 V at every corner."),
+    ("code3 to code0", "in", "coarse code, binary, static during a packet. 0 turns every unit off (highest frequency)."),
+    ("data", "in", "data bit. High raises the frequency by the step."),
+    ("ready", "out", "logic level, loaded by one logic input."),
+    ("lo_p, lo_n", "out", "to the PA-driver inverters."),
 ]
 CELLS = {
     "finsco": "top level, wiring only",
@@ -427,29 +427,29 @@ def spread(figures, unit, digits=None):
 
 
 def model_startup(signoff, runs):
-    """{corner: ({code: seconds or reason}, inputs)} from model.json and the bias and detector times."""
+    """{corner: ({code: seconds or reason} or None, inputs)} from model.json and the bias and detector times."""
     result = {}
     for corner in CORNERS:
-        record, reason = runs.corner_json(corner, "model")
-        if record is None:
-            result[corner] = (None, {"reason": reason})
-            continue
-        amplitude = signoff.log_figure("startup", corner, "ready_amplitude_mv", "mV")
-        if amplitude.value is None:
-            result[corner] = (None, {"reason": amplitude.missing})
-            continue
         timing, _ = runs.timing(corner)
         if timing:
-            bias, detector, where = timing["bias_time_s"], timing["detector_delay_s"], f"measured ({runs.waveform.label})"
+            inputs = {"bias_s": timing["bias_time_s"], "detector_s": timing["detector_delay_s"],
+                      "source": f"measured, {runs.waveform.label}"}
         else:
-            bias, detector, where = startup.BIAS_BUDGET_S, startup.DETECTOR_BUDGET_S, "enable-to-ready budget"
-        missing_fields = [field for field in ("codes", "q", "loop_gain", "model_hz") if field not in record]
-        if missing_fields:
-            result[corner] = (None, {"reason": f"model.json at {corner} has no {', '.join(missing_fields)}"})
+            inputs = {"bias_s": startup.BIAS_BUDGET_S, "detector_s": startup.DETECTOR_BUDGET_S,
+                      "source": "enable-to-ready budget"}
+        amplitude = signoff.log_figure("startup", corner, "ready_amplitude_mv", "mV")
+        inputs["amplitude"] = amplitude
+        record, reason = runs.corner_json(corner, "model")
+        if record is not None:
+            absent = [field for field in ("codes", "q", "loop_gain", "model_hz") if field not in record]
+            reason = f"model.json at {corner} has no {', '.join(absent)}" if absent else ""
+        if not reason and amplitude.value is None:
+            reason = amplitude.missing
+        if reason:
+            result[corner] = (None, {**inputs, "reason": reason})
             continue
-        times = startup.per_code(record, amplitude.value * 1e-3, bias, detector)
-        result[corner] = (times, {"bias_s": bias, "detector_s": detector, "source": where,
-                                  "amplitude_mv": amplitude.value})
+        times = startup.per_code(record, amplitude.value * 1e-3, inputs["bias_s"], inputs["detector_s"])
+        result[corner] = (times, inputs)
     return result
 
 
@@ -722,8 +722,7 @@ def status_sentences(signoff):
     if unmeasured:
         benches = sorted({signoff.limits[name]["figure"].split(".")[0] for name in unmeasured})
         names = " and ".join(f"`{name}`" for name in unmeasured)
-        second = (f"{names} have no figure there, because that run had no {' or '.join(benches)} bench; "
-                  "their figures below come from make model where it has run.")
+        second = f"{names} have no figure there, because that run had no {' or '.join(benches)} bench."
     else:
         second = "Every binding row has a figure."
     return first + " " + second
@@ -776,11 +775,12 @@ def startup_section(startups, signoff, runs):
     ]
     for corner in CORNERS:
         times, inputs = startups[corner]
+        line = (f"- {corner}: vb within 2 % after {inputs['bias_s'] * 1e9:.1f} ns and ready "
+                f"{inputs['detector_s'] * 1e9:.1f} ns after the threshold crossing ({inputs['source']}), "
+                f"ready amplitude {inputs['amplitude'].text(unit=True)}")
         if times is None:
-            lines.append(f"- {corner}: missing ({inputs['reason']})")
-        else:
-            lines.append(f"- {corner}: bias {inputs['bias_s'] * 1e9:.1f} ns, detector {inputs['detector_s'] * 1e9:.1f} ns "
-                         f"({inputs['source']}), ready amplitude {inputs['amplitude_mv']:.0f} mV")
+            line += f", start-up time missing ({inputs['reason']})"
+        lines.append(line)
     lines.append("")
     if present:
         rows = []
@@ -879,15 +879,14 @@ def document(root, signoff, runs, pending, corners_spec, doc):
         startup_section(startups, signoff, runs),
         "## Plots",
         "",
-        "Each plot was generated by finsco/plots.py with `make datasheet`, which also writes that script and the "
-        "runs into the PNG's text chunks.",
+        "Each PNG also names its script and its runs in its text chunks.",
         "",
     ]
     for name, title in (("frequency", "Frequency against code"), ("waveform", "Enable to ready"),
                         ("phase_noise", "Phase noise"), ("data_step", "Data step")):
         path, caption = made[name]
         if path:
-            parts += [f"![{title}]({path})", "", caption, ""]
+            parts += [f"![{title}]({path})", "", f"{caption} Drawn by finsco/plots.py (`make datasheet`).", ""]
         else:
             parts += [f"{title}: missing ({caption}).", ""]
     parts += ["![Drawn core](finsco_core.png)", "",

@@ -159,14 +159,24 @@ def run_signoff(root, part, benches, corners, folder, jobs, schematic=False):
     folder.parent.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        return {**record, "status": "fail", "reason": f"exit {result.returncode}; see {folder.parent}/{folder.name}.log"}
-    missing = [f"{bench}/{corner}" for bench in benches for corner in corners
-               if not (folder / "spec" / bench / corner).is_dir()]
-    if missing:
-        return {**record, "status": "fail", "reason": "no run folder for " + ", ".join(missing)}
+    log = folder.parent / f"{folder.name}.log"
+    log.write_text(result.stdout + result.stderr)
+    failed = run_failures(result.stdout + result.stderr, benches, corners)
+    # signoff sim also exits 1 when a row misses, which on the schematic is a result, not a failed run
+    if result.returncode not in (0, 1) or failed:
+        return {**record, "status": "fail", "reason": f"{', '.join(failed) or f'exit {result.returncode}'}; see {log}"}
     return {**record, "status": "pass"}
+
+
+def run_failures(text, benches, corners):
+    """Bench runs of a signoff sim log that printed no figures, or none at all."""
+    failed = []
+    for bench in benches:
+        for corner in corners:
+            lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+            if not lines or "=" not in lines[0]:
+                failed.append(f"{bench} at {corner} made no figures")
+    return failed
 
 
 # ENABLE-TO-READY WAVEFORM

@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -172,3 +173,24 @@ def test_waveform_deck_writes_the_tank_and_bias(tmp_path):
     for vector in model.WAVEFORM_VECTORS:
         assert f" {vector}" in write_line[0]
     assert model.deck_times(deck) == pytest.approx(260e-9)
+
+
+# START-UP TIME
+def test_start_up_table_sets_the_model_beside_the_bench(sheet):
+    # fixture tt, code 15: Q 8, g 3.15 at 2.319 GHz, 900 mV at ready, budget times of 30 and 25 ns
+    tau = 2 * 8.0 / ((3.15 - 1) * 2 * math.pi * 2.319e9)
+    expected = (30e-9 + tau * math.log(0.9 / 50e-6) + 25e-9) * 1e9
+    assert line_of(sheet, "| 15 |") == f"| 15 | {expected:.1f} |"
+    assert line_of(sheet, "| startup bench, code 15") == "| startup bench, code 15 (ext., S1) | 30.2 |"
+    ss_cold = line_of(sheet, "- ss_cold:")
+    assert "(enable-to-ready budget)" in ss_cold
+    assert "start-up time missing (no startup run at ss_cold in S1)" in ss_cold
+
+
+def test_a_voided_run_of_signoff_sim_is_a_failure():
+    log = ("startup tt: ngspice: Error during 'write': no writable vector found.; see run.log\n"
+           "range tt: first=1.40e-07, f_low_ghz=2.4933, f_high_ghz=2.9443\n"
+           "row coarse_low, missed on the schematic: 2.49333 GHz (at most 2.4) at tt\n")
+    assert model.run_failures(log, ("range",), ("tt",)) == []
+    assert model.run_failures(log, ("startup", "range"), ("tt", "ss_cold")) == [
+        "startup at tt made no figures", "startup at ss_cold made no figures", "range at ss_cold made no figures"]
