@@ -243,9 +243,10 @@ class ModelRuns:
         base = str(self.folder)
         self.commands = Run("M1", "make model: noise and model commands on S1's corner netlists" + note,
                             self.revision("commands"), "model", base + "/CORNER", "commands" in done)
+        revisions = dict.fromkeys([self.revision("schematic"), self.revision("schematic_startup")])
         self.schematic = Run("M2", "make model: range and loopgain on the schematic, and the startup deck on it "
                              "writing tank and vb" + note,
-                             self.revision("schematic"), "schematic", base + "/schematic", "schematic" in done)
+                             " and ".join(revisions), "schematic", base + "/schematic", "schematic" in done)
         self.pulling = Run("M3", "make model: pulling at tt on the checkout's extracted core" + note,
                            self.revision("pulling"), "extracted", base + "/pulling", "pulling" in done)
         self.loopgain = Run("M4", "make model: loopgain at tt on the checkout's extracted core" + note,
@@ -814,8 +815,12 @@ def pulling_section(pulling, runs):
 
 def runs_table(signoff, runs):
     rows = [[signoff.run.label, signoff.run.what, signoff.run.revision, VIEWS[signoff.run.view], f"`{signoff.run.folder}`"]]
-    for run in (runs.commands, runs.schematic, runs.pulling, runs.loopgain, runs.waveform):
-        revision = run.revision if run.done else "not run"
+    for run, part in ((runs.commands, "commands"), (runs.schematic, "schematic"), (runs.pulling, "pulling"),
+                      (runs.loopgain, "loopgain"), (runs.waveform, "waveform")):
+        revision = run.revision
+        if not run.done:
+            tried = any(entry.get("part") == part for entry in runs.runs())
+            revision = f"failed at {run.revision}" if tried else "not run"
         rows.append([run.label, run.what, revision, VIEWS[run.view], f"`{run.folder}`"])
     return markdown_table(["Run", "What ran", "Revision", "View", "Folder"], rows)
 
