@@ -129,8 +129,11 @@ class Signoff:
         self.limits = limits
         self.values = {}
         with open(self.folder / "spec" / "values.csv", newline="") as handle:
-            for row in csv.DictReader(handle):
-                self.values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
+            for line, row in enumerate(csv.DictReader(handle), start=2):
+                try:
+                    self.values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
+                except (KeyError, TypeError, ValueError):
+                    raise DatasheetError(f"{self.folder}/spec/values.csv, line {line}: unreadable row") from None
         self.table = table_rows((self.folder / "spec" / "table.md").read_text())
         self.items = {item["name"]: item for item in self.report.get("checks", {}).get("spec", {}).get("items", [])}
         self.notes = self.report.get("checks", {}).get("spec", {}).get("notes", [])

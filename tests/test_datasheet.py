@@ -194,3 +194,12 @@ def test_a_voided_run_of_signoff_sim_is_a_failure():
     assert model.run_failures(log, ("range",), ("tt",)) == []
     assert model.run_failures(log, ("startup", "range"), ("tt", "ss_cold")) == [
         "startup at tt made no figures", "startup at ss_cold made no figures", "range at ss_cold made no figures"]
+
+
+def test_garbled_values_fail(tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(BUILD, build)
+    values = build / "signoff" / "finsco" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "ready_time,ff_hot,,ns,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        write(tmp_path, build=build)

@@ -254,7 +254,8 @@ The datasheet is regenerated after a sign-off run (`make test`) with
 that the run left under build/signoff/finsco/spec, reruns the noise and
 model commands on them, and fails if any of its runs fails. It runs two
 jobs at a time (MODEL_JOBS), and `PARTS=...` runs some of its parts
-alone (commands, waveform, schematic, pulling, loopgain). make datasheet
+alone (commands, waveform, schematic, schematic_startup, pulling,
+loopgain). make datasheet
 then rewrites doc/datasheet.md, doc/datasheet_*.png and the results
 table above. A figure that no run made is printed as missing with its
 reason. `BUILD=DIR` reads the sign-off run of another checkout's build
@@ -262,6 +263,6 @@ folder.
 
 The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with
 numpy, scipy, matplotlib and pytest, the klayout Python module (in
-$PYTHON_EXE here), Magic and netgen, and signoff, the project's sign-off command. Only a run that
-ends in SIGNOFF PASS is signed off. Items not yet met stand in
+$PYTHON_EXE here), Magic and netgen, and signoff, the project's sign-off
+command. Only a run that ends in SIGNOFF PASS is signed off. Items not yet met stand in
 signoff/pending with their reasons, and `make test` prints that list.
