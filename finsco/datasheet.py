@@ -249,7 +249,8 @@ class ModelRuns:
         revisions = dict.fromkeys([self.revision("schematic"), self.revision("schematic_startup")])
         self.schematic = Run("M2", "make model: range and loopgain on the schematic, and the startup deck on it "
                              "writing tank and vb" + note,
-                             " and ".join(revisions), "schematic", base + "/schematic", "schematic" in done)
+                             " and ".join(revisions), "schematic", f"{base}/schematic, {base}/schematic_startup",
+                             "schematic" in done)
         self.pulling = Run("M3", "make model: pulling at tt on the checkout's extracted core" + note,
                            self.revision("pulling"), "extracted", base + "/pulling", "pulling" in done)
         self.loopgain = Run("M4", "make model: loopgain at tt on the checkout's extracted core" + note,
@@ -582,12 +583,12 @@ def plot_all(signoff, runs, doc):
     if model:
         parts.append(f"model bench at {', '.join(model)} ({runs.commands.label}, model line and transistor points)")
     else:
-        parts.append("no model bench (" + runs.reason("commands") + ")")
+        parts.append("no model bench (" + runs.reason("commands", "tt", "model") + ")")
     parts.append(f"typ bench at tt and range bench at every corner ({signoff.run.label}, extracted core)")
     source = "; ".join(parts)
     if model or typ or extremes:
         plots.frequency(doc / "datasheet_frequency.png", source, model, typ, extremes)
-        made["frequency"] = ("datasheet_frequency.png", "Frequency against code: " + source + ".")
+        made["frequency"] = ("datasheet_frequency.png", "Frequency against code, range limits dotted: " + source + ".")
     else:
         stale("frequency")
         made["frequency"] = (None, "no model bench, typ bench or range figures")
