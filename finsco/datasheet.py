@@ -22,6 +22,7 @@ VIEWS = {"extracted": "extracted core, other blocks schematic", "schematic": "sc
 SHORT_VIEWS = {"extracted": "ext.", "schematic": "sch.", "model": "model"}
 DIGITS = {"GHz": 4, "kHz": 1, "ns": 1, "V": 3, "%": 1, "dBc/Hz": 1, "dB": 1, "mW": 2, "mA": 2, "mV": 0,
           "MHz/V": 1, "kHz/fF": 1, "kHz/mV": 2, "fF": 1, "C": 0, "": 2}
+ROW_DIGITS = {"model_agreement": 2}  # a 0.5 % limit needs more than the 0.1 % of the unit's default
 # BLE allows the carrier to drift 50 kHz within a packet (Babaie et al., section V)
 DRIFT_BUDGET_HZ = 50e3
 STEP = re.compile(r"^code (\d+): step ([-+0-9.]+) kHz", re.M)
@@ -367,7 +368,7 @@ def results_rows(signoff, runs):
         cells = {}
         for corner in CORNERS:
             if corner in corners:
-                cells[corner] = corners[corner].text()
+                cells[corner] = corners[corner].text(ROW_DIGITS.get(name))
             elif status == "not measured" and corner in bound:
                 cells[corner] = "missing"
             else:
@@ -383,7 +384,8 @@ def results_rows(signoff, runs):
         if not corners and bench in modelrun.COMMANDS:
             for corner in bound:
                 extra = model_figure(runs, corner, bench)
-                cells[corner] = f"{extra.text()} ({extra.run.label})" if extra.value is not None else "missing"
+                shown = extra.text(ROW_DIGITS.get(name))
+                cells[corner] = f"{shown} ({extra.run.label})" if extra.value is not None else "missing"
         if name == "loop_gain" and "tt" not in corners:
             extra = runs.signoff_figures("loopgain", "loopgain", "gain_min")["tt"]
             cells["tt"] = f"{extra.text()} ({runs.loopgain.label})"
@@ -516,7 +518,7 @@ def key_rows(signoff, runs, corners_spec, startups, pulling):
     if not errors:
         errors = {corner: model_figure(runs, corner, "model") for corner in CORNERS}
         source = f"model, model, {runs.commands.label}"
-    add("Model against transistors, frequency, worst code", "%", errors, source)
+    add("Model against transistors, frequency, worst code", "%", errors, source, digits=ROW_DIGITS["model_agreement"])
     for name, label in (("pushing_stretch", "Supply pushing, magnitude"),
                         ("terminal_voltage", "Worst MOS terminal pair at 1.1 V")):
         spec = signoff.limits[name]
