@@ -136,3 +136,84 @@ def lower_mode(inductance, capacitance):
     lower = int(np.argmin(values.real))
     vector = vectors[:, lower].real
     return math.sqrt(values[lower].real) / (2 * math.pi), vector[1] / vector[0]
+
+
+# LOSSY TWO-PORT
+def winding_admittance(inductance, series, omega):
+    """Admittance matrix of the windings, (R + j omega L)^-1."""
+    return np.linalg.inv(np.diag(series) + 1j * omega * np.asarray(inductance))
+
+
+def input_admittance(admittance):
+    """Admittance at the primary with the secondary left open: Y11 - Y12 Y21 / Y22."""
+    return admittance[0, 0] - admittance[0, 1] * admittance[1, 0] / admittance[1, 1]
+
+
+def secondary_ratio(admittance):
+    """V2/V1 with the secondary left open, -Y21 / Y22; its magnitude is A0 of eq. (14) in the lossless case."""
+    return -admittance[1, 0] / admittance[1, 1]
+
+
+def resonance(admittance, low, high, points=64):
+    """Frequency in Hz where the input susceptance at the primary rises through zero, between low and high.
+
+    admittance(omega) is the whole two-port, windings and devices. A real
+    current at the primary, as the active devices inject it in steady
+    state, can then hold the tank at this frequency.
+    """
+    def susceptance(frequency):
+        return input_admittance(admittance(2 * math.pi * frequency)).imag
+
+    grid = np.linspace(low, high, points)
+    values = [susceptance(frequency) for frequency in grid]
+    for index in range(points - 1):
+        if values[index] < 0 <= values[index + 1]:
+            return bisect(susceptance, grid[index], grid[index + 1])
+    raise TankError(f"no resonance between {low / 1e9:.3f} and {high / 1e9:.3f} GHz")
+
+
+def bisect(function, low, high, steps=60):
+    """Root of function between low and high, where it changes sign."""
+    low_value = function(low)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        value = function(middle)
+        if (value < 0) == (low_value < 0):
+            low, low_value = middle, value
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def susceptance_slope(admittance, omega, step=1e-4):
+    """d Im(Y_in) / d omega at omega, by central difference."""
+    upper = input_admittance(admittance(omega * (1 + step))).imag
+    lower = input_admittance(admittance(omega * (1 - step))).imag
+    return (upper - lower) / (2 * omega * step)
+
+
+def quality_factor(omega, slope, resistance):
+    """Q = (omega0 / 2) (dB/d omega) R_in of the tank seen at the primary."""
+    return omega * slope * resistance / 2
+
+
+def lossless_admittance(inductance, capacitance):
+    """Y(omega) of the lossless two-port, (j omega L)^-1 + j omega C."""
+    inverse = np.linalg.inv(np.asarray(inductance))
+    return lambda omega: inverse / (1j * omega) + 1j * omega * np.asarray(capacitance)
+
+
+# HARMONIC SHIFT
+def harmonic_shift(omega, currents, voltage, susceptance, slope):
+    """Groszkowski shift of omega in rad/s.
+
+    A memoryless nonlinearity absorbs no net sum of n times the reactive
+    power over the harmonics, so the fundamental's reactive power
+    |V1|^2 B'(omega0) d omega / 2 balances the harmonics' sum of
+    n |I_n|^2 / (2 B(n omega0)). currents maps n to the amplitude I_n of
+    the injected current, voltage is the fundamental amplitude V1 and
+    susceptance(omega) the tank's input susceptance at the primary. For a
+    parallel tank and a square current this is -omega0 / (8 Q^2).
+    """
+    total = sum(n * abs(current) ** 2 / susceptance(n * omega) for n, current in currents.items() if n >= 2)
+    return -total / (abs(voltage) ** 2 * slope)
