@@ -141,7 +141,10 @@ class PortAC:
         return self.frequencies[0], self.frequencies[-1]
 
     def voltage(self, node, omega):
-        """Voltages of node for the primary and the secondary drive, interpolated at omega."""
+        """Voltages of node for the primary and the secondary drive, interpolated at omega.
+
+        The tank's impedances fall as 1/f, so f V is interpolated, which is flat for a capacitance.
+        """
         if node in GROUND or node in SUPPLY:
             return np.zeros(2, dtype=complex)
         if node not in self.primary or node not in self.secondary:
@@ -149,9 +152,9 @@ class PortAC:
         frequency = omega / (2 * math.pi)
         if not self.frequencies[0] <= frequency <= self.frequencies[-1]:
             raise ModelError(f"{frequency / 1e9:.3f} GHz lies outside the AC sweep")
-        return np.array([np.interp(frequency, self.frequencies, drive[node].real)
-                         + 1j * np.interp(frequency, self.frequencies, drive[node].imag)
-                         for drive in (self.primary, self.secondary)])
+        scaled = [drive[node] * self.frequencies for drive in (self.primary, self.secondary)]
+        return np.array([np.interp(frequency, self.frequencies, values.real)
+                         + 1j * np.interp(frequency, self.frequencies, values.imag) for values in scaled]) / frequency
 
     def impedance(self, omega):
         """Differential port impedance; column k holds V1 and V2 for 1 A into port k."""
