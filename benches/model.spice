@@ -29,8 +29,11 @@ iprimaryb xdut.db 0 dc 0 ac 1
 isecondarya 0 xdut.ga dc 0 ac 0
 isecondaryb xdut.gb 0 dc 0 ac 0
 
+* en is high, and the nodeset puts the bias latch in its stopped state,
+* as in the walk runs
 .param bit3=0 bit2=0 bit1=0 bit0=0
 venable endrive 0 {vdd}
+.nodeset v(xdut.xbias.armed)=0 v(xdut.xbias.stopped)={vdd}
 vdata datadrive 0 0
 vcode3 code3drive 0 {bit3*vdd}
 vcode2 code2drive 0 {bit2*vdd}

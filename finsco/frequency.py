@@ -63,12 +63,15 @@ def tank_devices(text):
 
 def pairs(devices):
     """(lower, upper): the devices whose channel joins a primary net to ground, and those joining vdd to one."""
-    lower = [device for device in devices if device[2][1] in SECONDARY
-             and {device[2][0], device[2][2]} in ({PRIMARY[0], GROUND[0]}, {PRIMARY[1], GROUND[0]})]
-    upper = [device for device in devices if device[2][1] in SECONDARY
-             and {device[2][0], device[2][2]} in ({PRIMARY[0], SUPPLY[0]}, {PRIMARY[1], SUPPLY[0]})]
-    if len(lower) != 2 or len(upper) != 2:
-        raise ModelError(f"expected two tail and two upper devices on the tank, found {len(lower)} and {len(upper)}")
+    def joining(rail):
+        return [device for device in devices if device[2][1] in SECONDARY
+                and {device[2][0], device[2][2]} in ({PRIMARY[0], rail}, {PRIMARY[1], rail})]
+
+    lower, upper = joining(GROUND[0]), joining(SUPPLY[0])
+    for name, found in (("tail", lower), ("upper", upper)):
+        for net in PRIMARY:
+            if not any(net in device[2] for device in found):
+                raise ModelError(f"no {name} device on {net}")
     return lower, upper
 
 
@@ -90,15 +93,19 @@ def with_saves(deck, cards):
     return f"{title}\n{cards}\n{body}"
 
 
+def vector_name(device, quantity):
+    """Name of a saved device quantity in an ngspice raw file, which files a current as i(...) and a voltage as v(...)."""
+    name = probe(device, quantity)
+    return f"i({name})" if quantity == "id" else f"v({name})" if quantity == "vds" else name
+
+
 def device_quantities(vectors, device, quantities, where):
-    """The device's quantities by name; ngspice files a current as i(...) and a voltage as v(...)."""
     found = {}
     for quantity in quantities:
-        name = probe(device, quantity)
-        vector = next((vectors[key] for key in (name, f"i({name})", f"v({name})") if key in vectors), None)
-        if vector is None:
+        name = vector_name(device, quantity)
+        if name not in vectors:
             raise ModelError(f"{where}: no vector {name}")
-        found[quantity] = vector
+        found[quantity] = vectors[name]
     return found
 
 
@@ -228,7 +235,7 @@ def slope(phase, values):
     return (np.roll(values, -1, axis=0) - np.roll(values, 1, axis=0)) / (2 * step)
 
 
-def effective(phase, values, voltage):
+def weighted(phase, values, voltage):
     """Describing function <x dv/dphi>_1 / <dv/dphi>_1 of a capacitance x(phi) driven by v(phi).
 
     It is the share of x that the fundamental of v sees. For v = V cos(phi)
@@ -243,13 +250,14 @@ def effective(phase, values, voltage):
 class Cycle:
     """One steady cycle of a code: port fundamentals, device capacitances and channel currents."""
 
-    def __init__(self, time, vectors, devices, start, stop, where):
-        tank_voltage = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
-        waves = {("node", node): vectors[f"v({node})"] for node in TANK}
+    def __init__(self, time, vectors, devices, start, stop):
+        near = (time >= start - 1e-9) & (time <= stop + 1e-9)
+        tank_voltage = (vectors["v(xdut.da)"] - vectors["v(xdut.db)"])[near]
+        waves = {("node", node): vectors[f"v({node})"][near] for node in TANK}
         for device in devices:
-            for quantity, values in device_quantities(vectors, device, STEADY, where).items():
-                waves[(device[0], quantity)] = values
-        self.phase, self.tank, folded, _ = cycle.steady_cycle(time, tank_voltage, waves, start, stop)
+            for quantity in STEADY:
+                waves[(device[0], quantity)] = vectors[vector_name(device, quantity)][near]
+        self.phase, self.tank, folded, _ = cycle.steady_cycle(time[near], tank_voltage, waves, start, stop)
         self.nodes = {node: folded[("node", node)] for node in TANK}
         self.quantities = {device[0]: {quantity: folded[(device[0], quantity)] for quantity in STEADY}
                            for device in devices}
@@ -266,11 +274,11 @@ class Cycle:
         """
         path, _, nodes = device
         matrices = capacitance_matrix(self.quantities[path])
-        weighted = capacitance_matrix(operating).astype(complex)
+        matrix = capacitance_matrix(operating).astype(complex)
         for column, node in enumerate(nodes):
             if node in TANK:
-                weighted[:, column] = effective(self.phase, matrices[:, :, column], self.nodes[node])
-        return weighted
+                matrix[:, column] = weighted(self.phase, matrices[:, :, column], self.nodes[node])
+        return matrix
 
     def current(self, device):
         """Fundamental of the channel current into each terminal of the device."""
@@ -299,6 +307,21 @@ def linear_admittance(ac, inductance, series):
     return lambda omega: tank.winding_admittance(inductance, series, omega) + ac.admittance(omega)
 
 
+def capacitance_change(devices, operating, steady):
+    """Weighted capacitance matrix less the operating point's, by device."""
+    return {device[0]: steady.capacitance(device, operating[device[0]]) - capacitance_matrix(operating[device[0]])
+            for device in devices}
+
+
+def port_capacitance(ac, devices, change, omega):
+    """Differential capacitance matrix of the ports in steady state, Im(Y)/omega with the weighted devices."""
+    total = ac.admittance(omega).imag / omega
+    for device in devices:
+        rows = ac.transfer(device[2], omega)
+        total = total + (rows.T @ change[device[0]] @ rows).real
+    return total
+
+
 def steady_admittance(ac, inductance, series, devices, operating, steady, quadrature=True):
     """Y(omega) of the two-port in steady state.
 
@@ -306,12 +329,11 @@ def steady_admittance(ac, inductance, series, devices, operating, steady, quadra
     channel current to the cycle's fundamental along the cycle's own port
     voltages. Without quadrature only the channel current in phase with V1
     is kept, which is the energy balance of eq. (6) of Babaie et al.,
-    section II-C; the rest is the harmonic shift.
+    section II-C; the quadrature part is the harmonic shift.
     """
     linear = linear_admittance(ac, inductance, series)
     voltage = steady.ports()
-    capacitance = {device[0]: steady.capacitance(device, operating[device[0]]) - capacitance_matrix(operating[device[0]])
-                   for device in devices}
+    change = capacitance_change(devices, operating, steady)
     reference = np.exp(1j * np.angle(voltage[0]))
 
     def admittance(omega):
@@ -319,7 +341,7 @@ def steady_admittance(ac, inductance, series, devices, operating, steady, quadra
         current = np.zeros(2, dtype=complex)
         for device in devices:
             rows = ac.transfer(device[2], omega)
-            total = total + 1j * omega * rows.T @ capacitance[device[0]] @ rows
+            total = total + 1j * omega * rows.T @ change[device[0]] @ rows
             current += rows.T @ steady.current(device) - rows.T @ conductance_matrix(operating[device[0]]) @ rows @ voltage
         if not quadrature:
             current = (current / reference).real * reference
@@ -363,25 +385,29 @@ def start_up(ac, inductance, series, devices, operating):
 
 
 def steady_state(ac, inductance, series, devices, operating, steady):
-    """Model frequency of one code with its parts: resonance, harmonic shift and the Groszkowski estimate."""
+    """Model frequency of one code with its parts: in-phase resonance, harmonic shift and the Groszkowski estimate.
+
+    The harmonic shift is the move that the quadrature part of the channel
+    current makes. Groszkowski's balance of n times the reactive power over
+    the harmonics of the current injected into the primary estimates the
+    same move for a memoryless one-port, and is given beside it.
+    """
     whole = steady_admittance(ac, inductance, series, devices, operating, steady)
     in_phase = steady_admittance(ac, inductance, series, devices, operating, steady, quadrature=False)
     frequency = tank.resonance(whole, *ac.span())
     resonance = tank.resonance(in_phase, *ac.span())
-    omega = 2 * math.pi * frequency
-    admittance = whole(omega)
-    capacitance = (admittance - tank.winding_admittance(inductance, series, omega)).imag / omega
+    omega, omega_r = 2 * math.pi * frequency, 2 * math.pi * resonance
+    change = capacitance_change(devices, operating, steady)
+    capacitance = port_capacitance(ac, devices, change, omega)
 
-    omega_r = 2 * math.pi * resonance
-    lossless = tank.lossless_admittance(inductance, (in_phase(omega_r) - tank.winding_admittance(
-        inductance, series, omega_r)).imag / omega_r)
+    lossless = tank.lossless_admittance(inductance, port_capacitance(ac, devices, change, omega_r))
     injected = steady.injected(devices)
     estimate = tank.harmonic_shift(omega_r, {n: abs(fundamental(n * steady.phase, injected)) for n in HARMONICS},
                                    abs(steady.ports()[0]), lambda value: tank.input_admittance(lossless(value)).imag,
                                    tank.susceptance_slope(in_phase, omega_r))
     return {"frequency": frequency, "resonance": resonance, "groszkowski": estimate / (2 * math.pi),
-            "a0": abs(tank.secondary_ratio(admittance)), "c1": capacitance[0, 0], "c2": capacitance[1, 1],
-            "residual": tank.input_admittance(admittance).real}
+            "a0": abs(tank.secondary_ratio(whole(omega))), "c1": capacitance[0, 0], "c2": capacitance[1, 1],
+            "residual": tank.input_admittance(whole(omega)).real}
 
 
 def transistor_frequency(time, tank_voltage, start, stop):
@@ -463,17 +489,22 @@ def measure(template, folder, header, cells):
     ports = port_run(folder, ac_deck)
     runs = datastep.run_decks(folder, [(f"group{group}", group_deck(walk, group)) for group in range(GROUPS)],
                               output="model.raw")
-    slots = timing(walk)
+    return evaluate(ports, runs, timing(walk), devices, inductance, series)
+
+
+def evaluate(ports, runs, slots, devices, inductance, series):
+    """The figures of every code from the port run and the walk runs."""
+    names = [f"v({node})" for node in TANK] + [vector_name(device, quantity) for device in devices
+                                               for quantity in STEADY]
     rows = []
     for group, run in enumerate(runs):
-        vectors = raw.read(run / "model.raw")
-        checked = cycle.read(run / "model.raw", ["v(xdut.da)", "v(xdut.db)"])
-        time = checked["time"]
-        tank_voltage = checked["v(xdut.da)"] - checked["v(xdut.db)"]
+        vectors = cycle.read(run / "model.raw", names)
+        time = vectors["time"]
+        tank_voltage = vectors["v(xdut.da)"] - vectors["v(xdut.db)"]
         for index in range(CODES // GROUPS):
             code = group * CODES // GROUPS + index
             start, stop = read_window(index, *slots)
-            steady = Cycle(time, vectors, devices, start, stop, str(run))
+            steady = Cycle(time, vectors, devices, start, stop)
             ac = code_ac(ports, code)
             operating = code_op(ports, code, devices)
             rows.append((code, transistor_frequency(time, tank_voltage, start, stop),

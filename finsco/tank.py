@@ -168,7 +168,10 @@ def resonance(admittance, low, high, points=64):
     values = [susceptance(frequency) for frequency in grid]
     for index in range(points - 1):
         if values[index] < 0 <= values[index + 1]:
-            return bisect(susceptance, grid[index], grid[index + 1])
+            root = bisect(susceptance, grid[index], grid[index + 1])
+            # a pole of Y_in also changes sign, but grows where a zero shrinks
+            if abs(susceptance(root)) <= min(-values[index], values[index + 1]):
+                return root
     raise TankError(f"no resonance between {low / 1e9:.3f} and {high / 1e9:.3f} GHz")
 
 

@@ -25,7 +25,7 @@ def test_rectangular_capacitance_gives_c0_minus_c2():
     values = rectangle(phase, width, on, off)
     c0 = off + (on - off) / 3
     c2 = (on - off) * math.sin(width) / (2 * math.pi)  # (1/2 pi) integral of cos(2 phi) over the window
-    weighted = frequency.effective(phase, values[:, None], np.cos(phase))[0]
+    weighted = frequency.weighted(phase, values[:, None], np.cos(phase))[0]
     assert weighted.real == pytest.approx(c0 - c2, rel=2e-3)
     assert abs(weighted.imag) < 1e-3 * c0
     assert cycle.effective(phase, values) == pytest.approx(c0 - c2, rel=2e-3)
@@ -39,7 +39,7 @@ def test_weighting_follows_the_waveform_of_its_own_terminal():
     c0 = 200e-15
     capacitance = c0 * (1 + voltage / 2)
     charge = c0 * (voltage + voltage ** 2 / 4)
-    weighted = frequency.effective(phase, capacitance[:, None], voltage)[0]
+    weighted = frequency.weighted(phase, capacitance[:, None], voltage)[0]
     expected = frequency.fundamental(phase, charge) / frequency.fundamental(phase, voltage)
     assert weighted == pytest.approx(expected, rel=1e-4)
     plain = cycle.effective(phase, capacitance)
@@ -49,7 +49,7 @@ def test_weighting_follows_the_waveform_of_its_own_terminal():
 def test_linear_capacitance_is_left_alone():
     phase = 2 * np.pi * np.arange(512) / 512
     voltage = np.cos(phase) + 0.3 * np.cos(2 * phase) + 0.1 * np.sin(3 * phase)
-    weighted = frequency.effective(phase, np.full((512, 1), 50e-15), voltage)[0]
+    weighted = frequency.weighted(phase, np.full((512, 1), 50e-15), voltage)[0]
     assert weighted == pytest.approx(50e-15, rel=1e-9)
 
 
@@ -188,9 +188,8 @@ def test_steady_model_of_a_linear_device_is_the_closed_form(tmp_path):
     vectors = {"v(xdut.da)": 0.3 + 0.5 * np.cos(carrier), "v(xdut.db)": 0.3 - 0.5 * np.cos(carrier),
                "v(xdut.ga)": 0.6 + np.cos(carrier), "v(xdut.gb)": 0.6 - np.cos(carrier)}
     for name, value in operating.items():
-        key = frequency.probe(device, name)
-        vectors[f"i({key})" if name == "id" else f"v({key})" if name == "vds" else key] = np.full_like(time, value)
-    steady = frequency.Cycle(time, vectors, [device], 5e-9, 19e-9, "test")
+        vectors[frequency.vector_name(device, name)] = np.full_like(time, value)
+    steady = frequency.Cycle(time, vectors, [device], 5e-9, 19e-9)
     figures = frequency.steady_state(ac, INDUCTANCE, (0.0, 0.0), [device], {"m3": operating}, steady)
     assert figures["frequency"] == pytest.approx(tank.lower_mode_frequency(L1, L2, K, c1, c2), rel=1e-6)
     assert figures["c1"] == pytest.approx(c1, rel=1e-4)

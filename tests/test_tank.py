@@ -78,6 +78,16 @@ def test_winding_admittance_and_series_loss():
     assert np.linalg.inv(admittance) == pytest.approx(np.diag([4.6, 18.4]) + 1j * omega * inductance)
 
 
+def test_search_steps_over_the_pole_between_the_modes():
+    # Y_in passes through a pole where the secondary resonates with the primary shorted
+    l1, l2, k, c1, c2 = 3e-9, 12e-9, 0.7, 0.83e-12, 0.2075e-12
+    inductance = np.array([[l1, k * math.sqrt(l1 * l2)], [k * math.sqrt(l1 * l2), l2]])
+    admittance = tank.lossless_admittance(inductance, np.diag([c1, c2]))
+    lower = tank.lower_mode_frequency(l1, l2, k, c1, c2)
+    upper = lower * math.sqrt((1 + k) / (1 - k))  # upper mode at zeta = 1
+    assert tank.resonance(admittance, 1.1 * lower, 1.1 * upper) == pytest.approx(upper, rel=1e-9)
+
+
 def test_no_resonance_is_refused():
     admittance = tank.lossless_admittance(np.array([[3e-9, 0], [0, 12e-9]]), np.diag([1e-12, 1e-12]))
     with pytest.raises(tank.TankError):
