@@ -478,7 +478,7 @@ def linear_frequencies(folder, header, netlist_path):
     ac_deck, _, devices = decks(ROOT / "benches/model.spice", header, netlist_path)
     inductance, series = tank.windings(Path(netlist_path).read_text())
     run = port_run(folder, ac_deck)
-    return [start_up(code_ac(run, code), inductance, series, devices, code_op(run, code, devices))["frequency"]
+    return [float(start_up(code_ac(run, code), inductance, series, devices, code_op(run, code, devices))["frequency"])
             for code in range(CODES)]
 
 
