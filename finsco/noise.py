@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from finsco import cycle, datastep, netlist, probes, raw, tank
+from finsco.frequency import linear_frequencies
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 3e6
@@ -485,14 +486,15 @@ def ngspice_cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def choose_code(requested, folder, header, cells):
-    if requested is not None:
-        return requested
-    try:
-        from finsco.frequency import linear_frequencies
-    except ImportError:
-        raise NoiseError("no --code given and finsco.frequency offers no linear_frequencies") from None
-    return nearest_code(linear_frequencies(folder, header, cells))
+def corrected_code(frequencies, code, carrier, target=TARGET):
+    """The code nearest target once the AC-only frequencies are moved to the carrier measured at code.
+
+    The AC-only resonance reads 0.5 to 2 % off the transistors, which can
+    be one or two codes of the walk, so the run at the first choice sets
+    the offset of the whole curve.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    return nearest_code(frequencies + carrier - frequencies[code], target)
 
 
 def estimate(template, folder, header, cells, corner, supply, temperature, code):
@@ -501,7 +503,8 @@ def estimate(template, folder, header, cells, corner, supply, temperature, code)
     inductance, _ = tank.windings(cell_text)
     transient, bias_deck = bench_decks(template, code, header, cells)
     transient = transient.replace("\n.control", "\n" + saves(devices) + ".control", 1)
-    tran_run, bias_run = datastep.run_decks(folder, [("transient", transient), ("bias", bias_deck)], TRAN_OUTPUT)
+    tran_run, bias_run = datastep.run_decks(folder / f"code{code}", [("transient", transient), ("bias", bias_deck)],
+                                            TRAN_OUTPUT)
 
     vectors = read_transient(tran_run / TRAN_OUTPUT, devices)
     figures = cycle_figures(vectors, devices, transient, supply)
@@ -598,10 +601,21 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    supply, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15
     try:
-        code = choose_code(args.code, folder, header, cells)
-        result, extra = estimate(Path(args.template), folder, header, cells, os.environ.get("SIGNOFF_CORNER", ""),
-                                 float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15, code)
+        if args.code is not None:
+            code = args.code
+            result, extra = estimate(Path(args.template), folder, header, cells, corner, supply, temperature, code)
+        else:
+            frequencies = linear_frequencies(folder, header, cells)
+            first = nearest_code(frequencies)
+            result, extra = estimate(Path(args.template), folder, header, cells, corner, supply, temperature, first)
+            code = corrected_code(frequencies, first, result["carrier_hz"])
+            print(f"code {first} reads {result['carrier_hz'] / 1e9:.5f} GHz against {frequencies[first] / 1e9:.5f} GHz"
+                  f" from AC alone; code {code} is nearest {TARGET / 1e9:.2f} GHz")
+            if code != first:
+                result, extra = estimate(Path(args.template), folder, header, cells, corner, supply, temperature, code)
     except (RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -134,6 +134,13 @@ def test_nearest_code():
     assert noise.nearest_code([2.43e9, 2.45e9]) == 0
 
 
+def test_code_moves_with_the_measured_carrier():
+    frequencies = 2.60e9 - 0.02e9 * np.arange(16)
+    # the AC-only curve reads 40 MHz high, so the carrier at code 8 is 2.40 GHz
+    assert noise.corrected_code(frequencies, 8, 2.40e9) == 6
+    assert noise.corrected_code(frequencies, 8, 2.44e9) == 8
+
+
 def test_nearest_code_needs_frequencies():
     with pytest.raises(noise.NoiseError):
         noise.nearest_code([])
