@@ -731,3 +731,103 @@ with the other blocks as schematics, unless a line says otherwise.
   Fix: the supply bar sits mid-row with da and db at equal distances,
   both gate bars span the whole row, and the tail's gate bars swap sides
   so that each gate has one outer and one inner bar.
+
+Model
+-----
+
+The model in finsco/ has two command benches. noise estimates the phase
+noise at 3 MHz from one steady cycle of the extracted core, and model
+compares the frequency at every code with the transistors. Figures below
+come from those benches on the merged extraction of finsco_core with the
+other blocks as schematics, at the revisions named. The first three items
+come from prototypes of the model bench at tt that were not committed.
+
+- **The planned capacitance weighting missed 0.5 %.** Each device
+  capacitance weighted by C[0] - C[2] against the tank's phase put the
+  frequency 0.45 to 1.15 % low at tt.
+  Cause: single-ended, da and db are half-wave shaped and carry a large
+  second harmonic, so a capacitance driven from them does not see the
+  V cos(phi) that C[0] - C[2] assumes. Fix: each column of a device's
+  capacitance matrix is weighted by the waveform of its own terminal,
+  the fundamental of x dv/dphi over the fundamental of dv/dphi, which is
+  C[0] - C[2] for a cosine drive.
+- **Conductances weighted by G[0] - G[2] did not balance the tank.** With
+  g_m and g_ds weighted that way at tt, the conductance left over at the
+  model's frequency was +13.8 mS against about 3.7 mS of tank loss,
+  because M1's triode g_ds is counted while da sits flat near vss.
+  Rebuilding the channel current from g_m and g_ds missed 20 % of M1's
+  quadrature current, and codes 0 to 2 came out 0.96 to 0.98 % low.
+  Fix: the model takes the fundamental of the drain current saved over
+  the cycle. The conductance left over is now under 0.15 mS.
+- **The Groszkowski closed form does not fit this core.** Added to the
+  in-phase current, -1/(8 Q^2) for a square current left tt within
+  0.5 % (+0.22 to +0.39 %) but missed at ss_cold (-0.70 %), ss_hot
+  (-0.69 %) and ff_hot (+1.16 %). Cause: the theorem assumes a
+  memoryless one-port, and M1 and M2 are driven from the secondary.
+  Fix: the harmonic shift comes from the quadrature part of the channel
+  current over the same cycle, with the closed form printed beside it
+  (-35.1 MHz against -33.4 MHz at tt, code 0). The transient's period
+  and crossings never enter the model's frequency.
+- **Walk runs that started from an enable edge read a dead tank.** At
+  ss_cold the bias took about 60 ns, and codes 0, 1, 8 and 9 were read
+  before the tank had started (84 % error). Steady oscillation also costs
+  1.3 to 1.45 s of CPU a ns, and that design took 8.4 and 8.6 minutes a
+  corner at tt. Fix: each walk run starts with en high from the
+  operating point, the bias latch set stopped by a .nodeset, and a 20 fC
+  kick that fills the tank within 5 ns. The bench now takes 5.1 to 6.4
+  minutes of ngspice CPU a corner run alone (revision 1b32d34), and 8.9
+  to 9.2 in the sign-off run of revision fb5ae26, where it shared the
+  cores with the rest of the run.
+- **The noise bench's tank was not steady after an enable edge.** At
+  ss_hot it settled only near 40 ns, with vb still 35 mV low. Fix: en is
+  high from the start, so vb starts at its final level, and one 0.4 pC
+  kick starts the tank. The bench fails if the amplitude moves more than
+  1 % across its cycle window or if vb starts more than 2 mV from the
+  operating point of its .noise run.
+- **The AC-only frequencies choose the wrong code.** Against the
+  transistors they read 0.5 to 2.0 % low at tt and ss and 0.8 to 1.1 %
+  high at ff_hot, one or two codes. Fix: the noise bench runs the code
+  nearest 2.44 GHz on that curve, moves the curve to the carrier it
+  measures, and runs again if another code is then nearer.
+- **vb's noise sets the phase noise.** The total is -118.0 to -118.6
+  dBc/Hz at 3 MHz, of which the core gives -130.3 to -132.4 and the vb
+  path -118.2 to -118.8 (noise bench at every corner, revision 96d6bb8).
+  vb moves the carrier by -468 to -593 MHz/V and carries 8.6 to 11.1
+  nV/sqrt(Hz) at 3 MHz. At tt about half of that noise power comes from
+  the testbench's reference mirror and half from the replica. The
+  phase_noise row holds by about 3 dB. The stretch row (-120) is missed
+  at every corner and is not fixed here.
+- **The tail pair's triode loading dominates the noise factor.** F_loss
+  is 6.6 to 11 against about 1.6 in Babaie et al., "A Fully Integrated
+  Bluetooth Low-Energy Transmitter in 28 nm CMOS With 36% System
+  Efficiency at 3 dBm", section II-C, because M1 and M2 reach up to
+  136 mS of g_ds in deep triode. Eq. (5) counts that conductance across
+  the tank while the same device clamps one side of it, so the sin(phi)
+  sensitivity probably overstates it and the core term is pessimistic.
+  The kit's channel noise in deep triode is only about 0.6 of 4kT g_ds,
+  so gamma is taken as the drain noise in excess of 4kT g_ds, weighted
+  over the cycle. The tail pair's gamma is then small and can be
+  negative (-0.57 at ff_cold), while F_loss plus F_active equals the
+  devices' own .noise weighted by the sensitivity function.
+- **The planned primary-loss fault lowers the phase noise.** With
+  rprimary typed four times too large the noise bench read -119.7 to
+  -120.5 dBc/Hz against -118.0 to -118.6 without it, and factors of 2 to
+  80 at ss_hot read -118.6 to -124.8 (revision 96d6bb8). The core term
+  rises from -130.3 to -124.7 dBc/Hz over that range, but the carrier's
+  sensitivity to vb falls from -551 to -65 MHz/V as the primary's Q
+  falls, so the bias term drops faster. The fault stays in as planned,
+  listed in signoff/pending as not caught. The caught fault on the row
+  is the large vb decap typed with m=1 in place of m=4, which read
+  -113.70 dBc/Hz at ss_hot, -114.42 at ss_cold, -114.71 at tt, -114.95
+  at ff_hot and -115.82 at ff_cold, with the oscillator running at every
+  corner.
+
+The sign-off run of revision fb5ae26 judges both model rows at every
+corner. model_agreement reads 0.026 % at ff_hot, 0.071 % at ff_cold,
+0.109 % at tt and ss_hot and 0.199 % at ss_cold, and every code reads a
+little high, about 0.05 % of it from the 5 ps step of the transistor
+runs. phase_noise reads -117.97 dBc/Hz at ss_hot to -118.57 at ff_cold,
+at codes 5 to 11, with the noise factor at 9.7 to 11.0 dB and the tank Q
+at 10.9 to 12.1. The fault bias_decap is caught at ss_hot (-113.71),
+ss_cold, tt and ff_hot, and primary_loss reads -120.0 to -120.8 dBc/Hz,
+so it stays listed as not caught.

@@ -64,10 +64,17 @@ what now covers it. Severity is the reviewers' own.
        and the harmonic shift of the square tank current was missing, so
        the frequency model would miss 0.5 % at code 15 on ss.
      - Serious
-     - The model weights each device capacitance by C[0] - C[2] over the
-       steady cycle and adds the Groszkowski shift.
-     - The model is not built yet. The row model_agreement stands in
-       signoff/pending and is covered when the model lands.
+     - The model weights each column of a tank device's capacitance
+       matrix by the waveform of its own terminal over the steady cycle,
+       which is C[0] - C[2] for a cosine drive, and takes the harmonic
+       shift from the quadrature part of the cycle's channel current.
+       Plain C[0] - C[2] against the tank's phase and the closed-form
+       Groszkowski shift each missed 0.5 % on this core (design notes,
+       Model).
+     - model bench: model_agreement at every code and corner, 0.026 to
+       0.199 % (ss_cold worst; code 15 0.086 % at tt, 0.118 % at
+       ss_cold and 0.085 % at ss_hot), sign-off run of revision fb5ae26;
+       tests/test_frequency.py feeds a rectangular 120 degree C(phi).
    * - R6
      - The every-corner function rows ran code 15 only, while the PA
        driver's half period is shortest at code 0.
@@ -245,17 +252,24 @@ what now covers it. Severity is the reviewers' own.
        of bias noise at 3 MHz gives -137 to -119 dBc/Hz, which the
        planned model leaves out.
      - Minor
-     - None yet. The model adds the bias path.
-     - Open, with the model and row phase_noise in signoff/pending.
+     - The noise bench adds vb's .noise density times the carrier's vb
+       sensitivity, measured at each corner, to the core's term. It is
+       the larger term at every corner, so phase_noise holds by about
+       3 dB and the stretch row is missed.
+     - noise bench: bias_pn_3mhz_dbc -118.2 to -118.8 beside
+       core_pn_3mhz_dbc -130.3 to -132.3, with -468 to -593 MHz/V and
+       8.6 to 11.1 nV/sqrt(Hz), total -117.97 to -118.57 dBc/Hz
+       (sign-off run of revision fb5ae26).
    * - R23
      - The carrier moves 17 kHz per fF of PA-driver load and 2.85 kHz
        per mV of driver supply, so a packet's 50 kHz drift budget allows
        about 3 fF or 18 mV through the PA ramp.
      - Minor
-     - None in the specification's scope. The datasheet is to state the
-       figures and the limits they put on the PA's ramp.
-     - Open, with the datasheet (model in signoff/pending); pulling
-       bench by make corners.
+     - None in the specification's scope. The datasheet states the
+       pulling figures and the load and supply moves that a packet's
+       drift budget allows.
+     - doc/datasheet.md, Pulling, from the pulling bench at tt that
+       make model runs.
    * - R29
      - The post step of startup and stress read the rail net, which the
        change removes, so both benches and their rows would fail.

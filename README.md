@@ -42,6 +42,15 @@ rails, can drive it fully (padriver bench, ss_cold, schematic). The cost is
 reverse isolation, so the carrier moves with the driver's load and supply
 (pulling, below).
 
+The Python model in finsco/ has two command benches of its own. noise
+estimates the phase noise at 3 MHz from one steady cycle of the
+oscillator (Babaie et al., section II-C and eq. (1)), with the devices'
+noise from .noise, and adds vb's noise through the carrier's sensitivity
+to vb. model solves the transformer two-port (section II-E) at every
+code, with capacitances from AC of the IP less its transformer weighted
+over the steady cycle, and compares it with the transistors. The design
+notes (Model) record the attempts behind each part.
+
 ## Ports
 
 | Port | Direction | Meaning |
@@ -145,15 +154,16 @@ taken on 1 ns averages. The typ bench at tt walks code 0 to code 15 from
 a 10 ps step, which reads about 0.2 % low against the range bench's
 5 ps.
 
-The whole of `.ci/run` took 44 min 51 s on 8 cores (311 CPU-minutes of
-user time), 41.6 minutes of it in the spec check of signoff/finsco.toml,
-against a 30-minute aim. Summed over run folders, datastep took 196
-process-minutes, 37 of them in the eight codes read again at 9.85 ps,
-startup 96, stress 53, range 33, typ 22 and pushing 19. The data-step
-runs start two or more ngspice processes each, so up to 13 shared the
-eight cores. A second run on a clean clone of revision 26020e1 gave the same
-figures in 34 min 2 s (240 CPU-minutes), so the time also varies by
-about a quarter from run to run.
+The whole of `.ci/run` on a clean clone of revision fb5ae26 took 54 min
+22 s on 8 cores (368 CPU-minutes of user time), 44.5 minutes of it in
+the spec check of signoff/finsco.toml and 7.1 in its faults, against a
+30-minute aim (signoff/pending). signoff starts the benches in the order
+of the rows they judge, so the model bench, whose row comes last, started
+about 42 minutes in. It took 8.9 to 9.2 minutes of ngspice CPU a corner
+there against its budget of 8 (5.1 to 6.4 when run alone), and the noise
+bench 1.4 to 3.1. Before the two model benches, clean clones of
+revisions 1994d5e and 26020e1 took 44 min 51 s and 34 min 2 s (311 and
+240 CPU-minutes).
 
 ### Corners
 
