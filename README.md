@@ -94,13 +94,13 @@ plots.
 | `data_step_min` smallest data step over every code | at least 375 kHz | 447.2 | 435.6 | 433.2 | 401.4 | 391.6 | met | datastep, ext., S1 |
 | `data_step_max` largest data step over every code | at most 625 kHz | 531.7 | 514.2 | 514.5 | 477.6 | 470.4 | met | datastep, ext., S1 |
 | `terminal_voltage` largest voltage across any MOS terminal pair at 1.1 V | at most 1.95 V | 2.064 | 2.124 | 2.091 | 2.038 | 2.039 | missed | stress, ext., S1 |
-| `phase_noise` model estimate at 3 MHz from 2.44 GHz | at most -115 dBc/Hz | missing | missing | missing | missing | missing | not measured in S1 (there is no [[bench]] named noise yet) | noise, model, S1 |
+| `phase_noise` model estimate at 3 MHz from 2.44 GHz | at most -115 dBc/Hz | -118.1 | -118.2 | -118.0 | -118.6 | -118.1 | met | noise, model, S1 |
 | `power` total power after ready | at most 5 mW | 2.38 |  |  |  |  | met | startup, ext., S1 |
-| `model_agreement` model against transistors, frequency, worst code | at most 0.5 % | missing | missing | missing | missing | missing | not measured in S1 (there is no [[bench]] named model yet) | model, model, S1 |
-| `phase_noise_stretch` model estimate at 3 MHz from 2.44 GHz | at most -120 dBc/Hz (stretch) | missing | missing | missing | missing | missing | not measured in S1 (there is no [[bench]] named noise yet) | noise, model, S1 |
+| `model_agreement` model against transistors, frequency, worst code | at most 0.5 % | 0.11 | 0.20 | 0.11 | 0.07 | 0.03 | met | model, model, S1 |
+| `phase_noise_stretch` model estimate at 3 MHz from 2.44 GHz | at most -120 dBc/Hz (stretch) | -118.1 | -118.2 | -118.0 | -118.6 | -118.1 | missed (stretch) | noise, model, S1 |
 | `pushing_stretch` supply pushing, magnitude | at most 40 MHz/V (stretch) | 23.7 | 11.6 | 12.2 | 62.0 | 67.5 | missed (stretch) | pushing, ext., S1 |
 
-Runs: S1 is the sign-off run (`signoff run signoff/finsco.toml`) of revision 26020e1; M2 and M4 are make model's runs of revision 0864d4e. doc/datasheet.md lists every run with its folder.
+Runs: S1 is the sign-off run (`signoff run signoff/finsco.toml`) of revision fb5ae26; M2 and M4 are make model's runs of revision fb5ae26. doc/datasheet.md lists every run with its folder.
 <!-- End of the generated results table -->
 
 The unmet rows stand in signoff/pending with their reasons. Since

@@ -3,7 +3,7 @@
 
 finsco is the 2.4 GHz local oscillator of a Bluetooth Low Energy radio on SKY130, a switching current-source LC oscillator after Babaie et al., "A Fully Integrated Bluetooth Low-Energy Transmitter in 28 nm CMOS With 36% System Efficiency at 3 dBm" (section II). Its tail pair and upper pair are both driven from the secondary of a 1:2 step-up transformer, so the tail gates swing beyond the rail. It raises ready within 150 ns of enable on a 0.9 to 1.1 V rail at 0 to 70 C, and is then modulated open loop by one small capacitor step.
 
-In the sign-off run of revision 26020e1 (S1), 11 of 14 binding rows hold on the extracted core, and `terminal_voltage` misses (2.124 V at ss_cold against at most 1.95 V). `phase_noise` and `model_agreement` have no figure there, because that run had no model or noise bench.
+In the sign-off run of revision fb5ae26 (S1), 13 of 14 binding rows hold on the extracted core, and `terminal_voltage` misses (2.124 V at ss_cold against at most 1.95 V). Every binding row has a figure.
 
 ```
             en, iref                 vthr, en
@@ -45,15 +45,15 @@ Minimum and maximum are over the five corners of the specification, with the cor
 | Data step, smallest code | 391.6 (ff_hot) | 447.2 | 447.2 (tt) | kHz | datastep, ext., S1 |
 | Data step, largest code | 470.4 (ff_hot) | 531.7 | 531.7 (tt) | kHz | datastep, ext., S1 |
 | Enable to ready | 18.5 (ff_cold) | 29.9 | 93.5 (ss_cold) | ns | startup, ext., S1 |
-| Enable to ready, model, code 15 | missing (no build/model/tt/model/model.json: make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{model}) |  |  | ns | model, M1; startup, ext., S1; bias and detector times as under Start-up time; missing at every corner |
+| Enable to ready, model, code 15 | 15.1 (ff_cold) | 25.1 | 91.3 (ss_cold) | ns | model, M1; startup, ext., S1; bias and detector times as under Start-up time |
 | Loop gain at resonance, worst code | 3.30 (ss_hot) | 3.54 | 3.87 (ss_cold) |  | loopgain, ext., S1 (ss), M4 (tt) |
 | Supply current after ready | 2.26 (ss_hot) | 2.38 | 2.53 (ff_hot) | mA | startup, ext., S1 |
 | Power after ready | 2.03 (ss_hot) | 2.38 | 2.79 (ff_hot) | mW | startup, ext., S1 |
 | Tank amplitude after ready, differential peak | 865 (ss_hot) | 989 | 1098 (ff_cold) | mV | startup, ext., S1 |
 | PA-driver swing while ready is high | 100.0 (tt) | 100.0 | 100.0 (tt) | % | startup, ext., S1 |
-| Phase noise at 3 MHz | missing (no build/model/tt/noise/noise.json: make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{noise}) |  |  | dBc/Hz | noise, model, M1; missing at every corner |
-| Effective noise factor | missing (no build/model/tt/noise/noise.json: make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{noise}) |  |  | dB | noise, model, M1; missing at every corner |
-| Model against transistors, frequency, worst code | missing (no build/model/tt/model/model.json: make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{model}) |  |  | % | model, model, M1; missing at every corner |
+| Phase noise at 3 MHz | -118.6 (ff_cold) | -118.1 | -118.0 (ss_hot) | dBc/Hz | noise, model, S1 |
+| Effective noise factor | 9.7 (ss_hot) | 10.5 | 11.0 (ff_cold) | dB | noise, model, M1 |
+| Model against transistors, frequency, worst code | 0.03 (ff_hot) | 0.11 | 0.20 (ss_cold) | % | model, model, S1 |
 | Supply pushing, magnitude | 11.6 (ss_cold) | 23.7 | 67.5 (ff_hot) | MHz/V | pushing, ext., S1 |
 | Worst MOS terminal pair at 1.1 V | 2.038 (ff_cold) | 2.064 | 2.124 (ss_cold) | V | stress, ext., S1 |
 | Pulling by the PA-driver load | 17.0 (tt) | 17.0 | 17.0 (tt) | kHz/fF | pulling, ext., M3 |
@@ -80,26 +80,23 @@ Each locked row of the specification at every corner it binds, in its unit. A bl
 | `data_step_min` smallest data step over every code | at least 375 kHz | 447.2 | 435.6 | 433.2 | 401.4 | 391.6 | met | datastep, ext., S1 |
 | `data_step_max` largest data step over every code | at most 625 kHz | 531.7 | 514.2 | 514.5 | 477.6 | 470.4 | met | datastep, ext., S1 |
 | `terminal_voltage` largest voltage across any MOS terminal pair at 1.1 V | at most 1.95 V | 2.064 | 2.124 | 2.091 | 2.038 | 2.039 | missed | stress, ext., S1 |
-| `phase_noise` model estimate at 3 MHz from 2.44 GHz | at most -115 dBc/Hz | missing | missing | missing | missing | missing | not measured in S1 (there is no [[bench]] named noise yet) | noise, model, S1 |
+| `phase_noise` model estimate at 3 MHz from 2.44 GHz | at most -115 dBc/Hz | -118.1 | -118.2 | -118.0 | -118.6 | -118.1 | met | noise, model, S1 |
 | `power` total power after ready | at most 5 mW | 2.38 |  |  |  |  | met | startup, ext., S1 |
-| `model_agreement` model against transistors, frequency, worst code | at most 0.5 % | missing | missing | missing | missing | missing | not measured in S1 (there is no [[bench]] named model yet) | model, model, S1 |
-| `phase_noise_stretch` model estimate at 3 MHz from 2.44 GHz | at most -120 dBc/Hz (stretch) | missing | missing | missing | missing | missing | not measured in S1 (there is no [[bench]] named noise yet) | noise, model, S1 |
+| `model_agreement` model against transistors, frequency, worst code | at most 0.5 % | 0.11 | 0.20 | 0.11 | 0.07 | 0.03 | met | model, model, S1 |
+| `phase_noise_stretch` model estimate at 3 MHz from 2.44 GHz | at most -120 dBc/Hz (stretch) | -118.1 | -118.2 | -118.0 | -118.6 | -118.1 | missed (stretch) | noise, model, S1 |
 | `pushing_stretch` supply pushing, magnitude | at most 40 MHz/V (stretch) | 23.7 | 11.6 | 12.2 | 62.0 | 67.5 | missed (stretch) | pushing, ext., S1 |
 
 ### Rows not met
 
 - `terminal_voltage` (binding row, at most 1.95 V): missed, 2.124 V at ss_cold (stress, ext., S1). Pending: the worst MOS terminal pair at 1.1 V is 2.124 V at ss_cold (M2 gate to drain), 2.091 V at ss_hot, 2.064 V at tt and 2.038 to 2.039 V at ff (the PA-driver pfet, gate to source) (at most 1.95, sign-off run of revision 1994d5e); the tank amplitude follows the supply, and three recorded attempts on the bank's off-node bias (0.8 vdd and 7/8 vdd rails, a gated divider) and a 25 % smaller tail current did not bring it under 1.95 V; the fix is amplitude control at high supply, a regulated tank rail (design notes, Corners; design review R18 and R19).
-- `phase_noise` (binding row, at most -115 dBc/Hz): not measured, no figure (there is no [[bench]] named noise yet). Pending: the noise bench is a command of the model, which is not built yet, so no figure exists.
-- `model_agreement` (binding row, at most 0.5 %): not measured, no figure (there is no [[bench]] named model yet). Pending: the model bench and the frequency model are not built yet, so no figure exists.
-- `phase_noise_stretch` (stretch row, at most -120 dBc/Hz): not measured, no figure (there is no [[bench]] named noise yet).
+- `phase_noise_stretch` (stretch row, at most -120 dBc/Hz): missed, -118.0 dBc/Hz at ss_hot (noise, ext., S1).
 - `pushing_stretch` (stretch row, at most 40 MHz/V): missed, 67.5 MHz/V at ff_hot (pushing, ext., S1).
 
 Other items of signoff/pending, with the figures recorded there:
 
 - `bank:off_node_min`: an off switch node dips to -0.567 to -0.671 V in the stress bench at 1.1 V and to -0.576 to -0.604 V in the startup bench, within a few ns of its bit turning off (at least -0.1 V, sign-off run of revision 1994d5e); its junction clamps the trough while its bias resistor lifts it from vss over about 3.5 ns, with an ideal rail as well, and 20 ns after the edge it sits at +0.070 V or above (startup, ss_cold); three recorded attempts (an ideal 7/8 vdd rail, pull-ups from vdd, a precharge path on every switch node) left it at -0.45 to -0.67 V (design notes, Off rail and symmetric core)
-- `ci:time`: the whole .ci/run took 44 min 51 s on 8 cores with 311 CPU-minutes of user time, 41.6 minutes of it in the spec check of signoff/finsco.toml (aim 30 minutes, clean clone of revision 1994d5e); summed over run folders, datastep took 196 process-minutes (37 of them in 8 codes read again at 9.85 ps), startup 96, stress 53, range 33, typ 22 and pushing 19, with up to 13 ngspice runs on the 8 cores
-- `model`: the Python model (noise factor from the g_m and g_ds Fourier terms, frequency per code, start-up time), its tests and make model datasheet are not built yet
-- `fault_primary_loss`: planned circuit fault: the primary loss resistance typed a few times too large, which must move noise.pn_3mhz_dbc past -115 dBc/Hz without stopping the run
+- `ci:time`: the whole .ci/run took 44 min 51 s on 8 cores with 311 CPU-minutes of user time, 41.6 minutes of it in the spec check of signoff/finsco.toml (aim 30 minutes, clean clone of revision 1994d5e); summed over run folders, datastep took 196 process-minutes (37 of them in 8 codes read again at 9.85 ps), startup 96, stress 53, range 33, typ 22 and pushing 19, with up to 13 ngspice runs on the 8 cores; a second run on a clean clone of revision 26020e1, with the same figures, took 34 min 2 s (240 CPU-minutes, spec check 30.8 minutes)
+- `finsco:faults:primary_loss`: the planned primary-loss slip (rprimary typed 18.4 ohm in place of 4.6 ohm) leaves phase_noise met: the noise bench on revision 96d6bb8 read -119.7 to -120.5 dBc/Hz with it against -118.0 to -118.6 without, and factors of 2 to 80 at ss_hot read -118.6 to -124.8, because the carrier's sensitivity to vb falls from -551 to -65 MHz/V as the primary's Q falls while the core term rises from -130.3 to -124.7 dBc/Hz; the vb decap typed a quarter of its size (fault bias_decap) is the caught fault on the row (design notes, Model)
 - `crossed:data_step_min`: 359.4 kHz at ss_cold_low_passives, with the data switch gate at 89.7 % of vdd as a read window opens (at least 375; make crossed on revision a7985fe); the other crossings read 375.6 kHz (ff_hot_low_supply) and more
 - `crossed:loop_gain`: 2.45 at ff_hot_low_supply and 2.48 at ff_hot_high_passives (the row binds 2.5 at ss only); ready still rises in 34 and 46 ns there with the PA driver at 100 %
 - `crossed:iref_headroom`: the iref pin sits 149.3 mV below vdd at ss_cold_low_passives, against the 0.15 V compliance the port table gives (vb 152.4 mV)
@@ -114,11 +111,31 @@ BLE allows the carrier to drift by 50 kHz within a packet (Babaie et al., sectio
 
 The tank grows from the 50 uV differential floor to the amplitude at which ready rises, with time constant tau = 2Q / ((g - 1) omega0), once vb is within 2 % of its final value. Ready follows the threshold crossing after the detector's delay. Q, g and f per code come from the model bench (M1), the amplitude from the startup bench's ready_amplitude_mv (S1), and the bias and detector times from the enable-to-ready waveform at each corner (M5) or, where it has not run, from the enable-to-ready budget (30 ns and 25 ns).
 
-- tt: vb within 2 % after 15.5 ns and ready 5.5 ns after the threshold crossing (measured, M5), ready amplitude 983 mV, start-up time missing (no build/model/tt/model/model.json: make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{model})
-- ss_cold: vb within 2 % after 63.2 ns and ready 25.0 ns after the threshold crossing (measured, M5), ready amplitude 882 mV, start-up time missing (no build/model/ss_cold/model/model.json: make model's commands run failed: no header.spice and cells.spice for ss_cold under /work/finsco-ci/build/signoff/finsco/spec/{model})
-- ss_hot: vb within 2 % after 38.8 ns and ready 9.2 ns after the threshold crossing (measured, M5), ready amplitude 852 mV, start-up time missing (no build/model/ss_hot/model/model.json: make model's commands run failed: no header.spice and cells.spice for ss_hot under /work/finsco-ci/build/signoff/finsco/spec/{model})
-- ff_cold: vb within 2 % after 6.0 ns and ready 3.6 ns after the threshold crossing (measured, M5), ready amplitude 1096 mV, start-up time missing (no build/model/ff_cold/model/model.json: make model's commands run failed: no header.spice and cells.spice for ff_cold under /work/finsco-ci/build/signoff/finsco/spec/{model})
-- ff_hot: vb within 2 % after 15.8 ns and ready 2.0 ns after the threshold crossing (measured, M5), ready amplitude 1079 mV, start-up time missing (no build/model/ff_hot/model/model.json: make model's commands run failed: no header.spice and cells.spice for ff_hot under /work/finsco-ci/build/signoff/finsco/spec/{model})
+- tt: vb within 2 % after 15.5 ns and ready 5.5 ns after the threshold crossing (measured, M5), ready amplitude 983 mV
+- ss_cold: vb within 2 % after 63.2 ns and ready 25.0 ns after the threshold crossing (measured, M5), ready amplitude 882 mV
+- ss_hot: vb within 2 % after 38.8 ns and ready 9.2 ns after the threshold crossing (measured, M5), ready amplitude 852 mV
+- ff_cold: vb within 2 % after 6.0 ns and ready 3.6 ns after the threshold crossing (measured, M5), ready amplitude 1096 mV
+- ff_hot: vb within 2 % after 15.8 ns and ready 2.0 ns after the threshold crossing (measured, M5), ready amplitude 1079 mV
+
+| Code | tt (ns) | ss_cold (ns) | ss_hot (ns) | ff_cold (ns) | ff_hot (ns) |
+|---|---|---|---|---|---|
+| 0 | 24.2 | 90.5 | 51.0 | 14.2 | 23.2 |
+| 1 | 24.3 | 90.5 | 51.0 | 14.2 | 23.2 |
+| 2 | 24.3 | 90.6 | 51.1 | 14.3 | 23.3 |
+| 3 | 24.4 | 90.6 | 51.2 | 14.3 | 23.4 |
+| 4 | 24.4 | 90.7 | 51.3 | 14.4 | 23.5 |
+| 5 | 24.5 | 90.8 | 51.3 | 14.5 | 23.6 |
+| 6 | 24.6 | 90.8 | 51.4 | 14.5 | 23.6 |
+| 7 | 24.6 | 90.9 | 51.5 | 14.6 | 23.7 |
+| 8 | 24.7 | 90.9 | 51.6 | 14.7 | 23.8 |
+| 9 | 24.7 | 91.0 | 51.6 | 14.7 | 23.9 |
+| 10 | 24.8 | 91.1 | 51.7 | 14.8 | 24.0 |
+| 11 | 24.9 | 91.1 | 51.8 | 14.9 | 24.0 |
+| 12 | 24.9 | 91.2 | 51.9 | 14.9 | 24.1 |
+| 13 | 25.0 | 91.2 | 51.9 | 15.0 | 24.2 |
+| 14 | 25.0 | 91.3 | 52.0 | 15.1 | 24.3 |
+| 15 | 25.1 | 91.3 | 52.1 | 15.1 | 24.3 |
+| startup bench, code 15 (ext., S1) | 29.9 | 93.5 | 52.5 | 18.5 | 19.9 |
 
 
 ## Plots
@@ -127,13 +144,15 @@ Each PNG also names its script and its runs in its text chunks.
 
 ![Frequency against code](datasheet_frequency.png)
 
-Frequency against code, range limits dotted: no model bench (make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{model}); typ bench at tt and range bench at every corner (S1, extracted core). Drawn by finsco/plots.py (`make datasheet`).
+Frequency against code, range limits dotted: model bench at tt, ss_cold, ss_hot, ff_cold, ff_hot (M1, model line and transistor points); typ bench at tt and range bench at every corner (S1, extracted core). Drawn by finsco/plots.py (`make datasheet`).
 
 ![Enable to ready](datasheet_waveform.png)
 
 Enable to ready at tt, code 15, with the times the start-up model takes dashed: startup deck at tt on S1's netlist, run M5 (extracted core). Drawn by finsco/plots.py (`make datasheet`).
 
-Phase noise: missing (no build/model/tt/noise/noise.json: make model's commands run failed: no header.spice and cells.spice for tt under /work/finsco-ci/build/signoff/finsco/spec/{noise}).
+![Phase noise](datasheet_phase_noise.png)
+
+Phase noise against offset, total at every corner with the core and bias terms at tt: noise bench at tt, ss_cold, ss_hot, ff_cold, ff_hot (M1, model). Drawn by finsco/plots.py (`make datasheet`).
 
 ![Data step](datasheet_data_step.png)
 
@@ -147,12 +166,12 @@ The drawn core, from layout/finsco_core_png.py (`make picture`), not from a run.
 
 | Run | What ran | Revision | View | Folder |
 |---|---|---|---|---|
-| S1 | sign-off run (`signoff run signoff/finsco.toml`) | 26020e1 | extracted core, other blocks schematic | `/work/finsco-ci/build/signoff/finsco` |
-| M1 | make model: noise and model commands on S1's corner netlists | failed at 0864d4e | model | `build/model/CORNER` |
-| M2 | make model: range and loopgain on the schematic, and the startup deck on it writing tank and vb | 0864d4e | schematic | `build/model/schematic, build/model/schematic_startup` |
-| M3 | make model: pulling at tt on the checkout's extracted core | 0864d4e | extracted core, other blocks schematic | `build/model/pulling` |
-| M4 | make model: loopgain at tt on the checkout's extracted core | 0864d4e | extracted core, other blocks schematic | `build/model/loopgain` |
-| M5 | make model: the startup deck on S1's corner netlists, writing tank and vb | 0864d4e | extracted core, other blocks schematic | `build/model/waveform` |
+| S1 | sign-off run (`signoff run signoff/finsco.toml`) | fb5ae26 | extracted core, other blocks schematic | `/work/finsco-ci/build/signoff/finsco` |
+| M1 | make model: noise and model commands on S1's corner netlists | fb5ae26 | model | `/work/finsco-ci/build/model/CORNER` |
+| M2 | make model: range and loopgain on the schematic, and the startup deck on it writing tank and vb | fb5ae26 | schematic | `/work/finsco-ci/build/model/schematic, /work/finsco-ci/build/model/schematic_startup` |
+| M3 | make model: pulling at tt on the checkout's extracted core | fb5ae26 | extracted core, other blocks schematic | `/work/finsco-ci/build/model/pulling` |
+| M4 | make model: loopgain at tt on the checkout's extracted core | fb5ae26 | extracted core, other blocks schematic | `/work/finsco-ci/build/model/loopgain` |
+| M5 | make model: the startup deck on S1's corner netlists, writing tank and vb | fb5ae26 | extracted core, other blocks schematic | `/work/finsco-ci/build/model/waveform` |
 
 ## Files
 
@@ -166,13 +185,15 @@ The drawn core, from layout/finsco_core_png.py (`make picture`), not from a run.
 | finsco_detector | cell | `cells/finsco_detector.spice` | source-follower peak rectifier, comparator against vthr and ready inverter |
 | finsco_mod | cell, included by another | `cells/finsco_mod.spice` | data step by capacitive division, its ratio set by code[3:2] |
 | finsco_xfmr | cell | `cells/finsco_xfmr.spice` | lumped 1:2 transformer, 3 nH primary of Q 10, never drawn |
+| datastep | bench | `finsco/datastep.py` on `benches/datastep.spice` | finsco data step, one half of the codes |
+| model | bench | `finsco/frequency.py` on `benches/model.spice` | finsco frequency model: port admittance of the IP less its transformer, every code |
 | startup | bench | `benches/startup.spice`, post `finsco/swing.py`, `finsco/rail.py` | finsco start-up: wake at code 15, short sleep, second wake, code 0 and back after ready |
-| typ | bench | `benches/typ.spice`, post `finsco/swing.py` | finsco typical run: wake at code 8, then the code walk |
-| loopgain | bench | `finsco/probes.py` on `benches/loopgain.spice` | finsco start-up loop gain at resonance, every code |
 | stress | bench | `benches/stress.spice`, post `finsco/stress.py`, `finsco/rail.py` | finsco terminal stress: wake at code 0, data toggles, code 15 and back to 0 after vb has settled |
 | range | bench | `benches/range.spice` | finsco coarse range: code 15, then code 0 |
-| datastep | bench | `finsco/datastep.py` on `benches/datastep.spice` | finsco data step, one half of the codes |
+| noise | bench | `finsco/noise.py` on `benches/noise.spice` | finsco phase-noise transient: one code from the operating point, then small steps of vb |
+| typ | bench | `benches/typ.spice`, post `finsco/swing.py` | finsco typical run: wake at code 8, then the code walk |
 | pushing | bench | `benches/pushing.spice` | finsco supply pushing at code 8, vdd plus and minus 25 mV |
+| loopgain | bench | `finsco/probes.py` on `benches/loopgain.spice` | finsco start-up loop gain at resonance, every code |
 | pulling | bench | `benches/pulling.spice` | finsco pulling by the PA drivers at code 8: load 20 to 40 fF, driver supply plus and minus 50 mV |
 | wake | bench | `benches/wake.spice` | finsco repeated wake: sleeps of 3, 5, 8, 12 and 20 ns between 150 ns wakes at code 15 |
 | padriver | bench | `benches/padriver.spice` | PA-driver inverter alone: the input it needs to swing its 20 fF load |
@@ -180,8 +201,10 @@ The drawn core, from layout/finsco_core_png.py (`make picture`), not from a run.
 | datasheet | script | `finsco/datasheet.py` | doc/datasheet.md and its plots, from the sign-off run, make model's runs and signoff/pending. |
 | datastep | script | `finsco/datastep.py` | Data step and carrier drift at every coarse code, from zero crossings. |
 | extraction | script | `finsco/extraction.py` | Parallel MOS fingers of an extracted netlist merged into whole devices. |
+| frequency | script | `finsco/frequency.py` | Carrier frequency per code from the transformer tank, set beside the transistors'. |
 | model | script | `finsco/model.py` | make model: the model commands on the last sign-off run's netlists, and the runs the datasheet sets beside them. |
 | netlist | script | `finsco/netlist.py` | Flattening of a SPICE deck down to its MOS devices. |
+| noise | script | `finsco/noise.py` | Phase noise of the oscillator at 3 MHz from the carrier. |
 | plots | script | `finsco/plots.py` | The datasheet's plots, small PNGs that name their script and runs in their metadata. |
 | probes | script | `finsco/probes.py` | A testbench run on whatever netlist sign-off gives, with device probes mapped onto it. |
 | rail | script | `finsco/rail.py` | The bank's off rail and its off switch nodes through the code edges. |
@@ -190,5 +213,6 @@ The drawn core, from layout/finsco_core_png.py (`make picture`), not from a run.
 | stress | script | `finsco/stress.py` | Largest voltage across any MOS terminal pair in a transient. |
 | swing | script | `finsco/swing.py` | PA-driver swing while ready is high, worst 2 ns window, between the rails. |
 | symmetry | script | `finsco/symmetry.py` | Diffusion and wiring capacitance of da against db and ga against gb in an extracted netlist. |
+| tank | script | `finsco/tank.py` | The transformer tank as a two-port: primary da-db, secondary ga-gb. |
 | finsco_core | script | `layout/finsco_core.py` | the drawn core, written to build/gds/finsco_core.gds |
 | finsco_core_png | script | `layout/finsco_core_png.py` | Generates doc/finsco_core.png from build/gds/finsco_core.gds (run layout/finsco_core.py first). |
