@@ -7,7 +7,8 @@ of a transient. ngspice has no periodic noise analysis and its devices make
 no noise in a transient, so each device's noise comes from .noise of a copy
 held at the cycle's bias points and is weighted by the impulse sensitivity
 function sin(phi). The bias path (vb) adds its .noise times the measured
-vb-to-frequency sensitivity. Flicker upconversion is not modelled.
+vb-to-frequency sensitivity over its whole .noise spectrum, flicker
+included. Flicker upconversion in the core is not modelled.
 """
 
 import argparse
