@@ -35,15 +35,20 @@ def value(text):
     return float(match[1]) * SUFFIX.get(match[2], 1.0)
 
 
-def timing(deck):
-    """t_first, t_code and t_slot from the deck's .param cards."""
-    found = {}
-    for name in ("t_first", "t_code", "t_slot"):
+def parameters(deck, names, error=ValueError, deck_name="the deck"):
+    """Values of the named .param cards of a deck, in the order named."""
+    found = []
+    for name in names:
         match = re.search(rf"^\.param\b.*\b{name}=(\S+)", deck, re.M | re.I)
         if not match:
-            raise ValueError(f"the deck sets no {name}")
-        found[name] = value(match[1])
-    return found["t_first"], found["t_code"], found["t_slot"]
+            raise error(f"{deck_name} sets no {name}")
+        found.append(value(match[1]))
+    return tuple(found)
+
+
+def timing(deck):
+    """t_first, t_code and t_slot from the deck's .param cards."""
+    return parameters(deck, ("t_first", "t_code", "t_slot"))
 
 
 def cubic(times, values, at):
@@ -177,11 +182,11 @@ def gate_drive(time, gate, supply, t_first, t_code, t_slot, codes=CODES):
     return float(np.min(np.interp(opening, time, gate))) / supply
 
 
-def group_deck(template, group):
-    """The deck with code[3:2] held at group."""
+def group_deck(template, group, error=ValueError, deck_name="the deck"):
+    """The deck with its '.param group=0' card set to group."""
     marked, count = GROUP.subn(f".param group={group}", template)
     if count != 1:
-        raise ValueError("the deck needs exactly one '.param group=0' card")
+        raise error(f"{deck_name} needs exactly one '.param group=0' card")
     return marked
 
 

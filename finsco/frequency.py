@@ -31,7 +31,6 @@ SECONDARY = TANK[2:]
 SUPPLY = ("vdd",)
 GROUND = ("0",)
 WALK_DECK = "model_walk.spice"
-GROUP = re.compile(r"^\.param group=0\s*$", re.M | re.I)
 HARMONICS = (3, 5, 7, 9)  # odd only, since the even harmonics of a balanced core are common mode
 
 # BSIM4 reports its intrinsic terms in the channel's own frame, whose drain
@@ -434,21 +433,12 @@ def decks(template, header, cells):
 
 
 def group_deck(deck, group):
-    marked, count = GROUP.subn(f".param group={group}", deck)
-    if count != 1:
-        raise ModelError("the walk deck needs exactly one '.param group=0' card")
-    return marked
+    return datastep.group_deck(deck, group, ModelError, "the walk deck")
 
 
 def timing(deck):
     """t_first, t_code and t_read of the walk deck."""
-    found = {}
-    for name in ("t_first", "t_code", "t_read"):
-        match = re.search(rf"^\.param\b.*\b{name}=(\S+)", deck, re.M | re.I)
-        if not match:
-            raise ModelError(f"the walk deck sets no {name}")
-        found[name] = datastep.value(match[1])
-    return found["t_first"], found["t_code"], found["t_read"]
+    return datastep.parameters(deck, ("t_first", "t_code", "t_read"), ModelError, "the walk deck")
 
 
 def read_window(index, t_first, t_code, t_read):

@@ -257,13 +257,7 @@ def to_db(factor):
 # BIAS SENSITIVITY
 def timing(deck):
     """t_steady, t_slot and t_gap from the deck's .param cards."""
-    found = {}
-    for name in ("t_steady", "t_slot", "t_gap"):
-        match = re.search(rf"^\.param\b.*\b{name}=(\S+)", deck, re.M | re.I)
-        if not match:
-            raise NoiseError(f"the deck sets no {name}")
-        found[name] = datastep.value(match[1])
-    return found["t_steady"], found["t_slot"], found["t_gap"]
+    return datastep.parameters(deck, ("t_steady", "t_slot", "t_gap"), NoiseError)
 
 
 def read_windows(t_steady, t_slot, t_gap, slots=SLOTS):
