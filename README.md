@@ -157,7 +157,8 @@ a 10 ps step, which reads about 0.2 % low against the range bench's
 The whole of `.ci/run` on a clean clone of revision fb5ae26 took 54 min
 22 s on 8 cores (368 CPU-minutes of user time), 44.5 minutes of it in
 the spec check of signoff/finsco.toml and 7.1 in its faults, against a
-30-minute aim (signoff/pending). signoff starts the benches in the order
+30-minute aim (signoff/pending). A clean clone of revision 3c3735c, with
+the same figures, took 40 min 56 s (274 CPU-minutes). signoff starts the benches in the order
 of the rows they judge, so the model bench, whose row comes last, started
 about 42 minutes in. It took 8.9 to 9.2 minutes of ngspice CPU a corner
 there against its budget of 8 (5.1 to 6.4 when run alone), and the noise
