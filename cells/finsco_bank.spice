@@ -54,192 +54,192 @@ xsecond3p biass3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28
 xsecond3n biass3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * PRIMARY UNITS
-* unit is 4.5 um MIM, switch, 4.5 um MIM, about 16.5 fF step
+* unit is 4.56 um MIM, switch, 4.56 um MIM, about 17 fF step
 * 26.6 um switch is about 53 ohm on (unit Q about 55 at tt), wider adds off-state junction
-* The units are no larger than the code 15 row at ff needs, because an off unit still presents
-* its switch node's junction and wiring in series with the MIM, and that held code 0 down on the
-* drawn core.
+* The units are as large as code 15 needs at ff on 0.9 V and 70 C, where it sits highest, and no
+* larger. An off unit still presents its switch node's junction and wiring in series with the MIM,
+* which pulls code 0 down and the data step at codes 0 to 3 with it.
 * bias resistors give every bit about 5 ns at tt, long enough to keep off-state loss low
 * A unit that turns on passes through a partly-on state that loads the tank heavily. Through its bias
 * resistor alone the whole bank spent several ns there at once, and on 0 to 15 the tank nearly stopped
 * at ss. Small pull-downs on gate empty each switch node within a nanosecond.
 xrpx0 xp0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=43.80
 xrpy0 yp0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=43.80
-xcpa0u0 da xp0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpa0u0 da xp0 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp0u0 xp0 gate0 yp0 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx0u0 xp0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy0u0 yp0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb0u0 db yp0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb0u0 db yp0 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 
 xrpx1 xp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=21.41
 xrpy1 yp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=21.41
-xcpa1u0 da xp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpa1u0 da xp1 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp1u0 xp1 gate1 yp1 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx1u0 xp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy1u0 yp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb1u0 db yp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa1u1 da xp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb1u0 db yp1 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa1u1 da xp1 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp1u1 xp1 gate1 yp1 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx1u1 xp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy1u1 yp1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb1u1 db yp1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb1u1 db yp1 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 
 xrpx2 xp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=10.21
 xrpy2 yp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=10.21
-xcpa2u0 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpa2u0 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp2u0 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u0 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u0 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u0 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa2u1 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u0 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa2u1 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp2u1 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u1 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u1 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u1 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa2u2 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u1 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa2u2 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp2u2 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u2 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u2 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u2 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa2u3 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u2 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa2u3 da xp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp2u3 xp2 gate2 yp2 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx2u3 xp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy2u3 yp2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb2u3 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb2u3 db yp2 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 
 xrpx3 xp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=4.62
 xrpy3 yp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=4.62
-xcpa3u0 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpa3u0 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u0 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u0 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u0 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u0 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u1 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u0 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u1 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u1 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u1 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u1 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u1 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u2 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u1 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u2 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u2 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u2 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u2 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u2 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u3 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u2 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u3 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u3 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u3 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u3 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u3 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u4 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u3 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u4 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u4 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u4 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u4 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u4 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u5 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u4 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u5 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u5 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u5 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u5 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u5 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u6 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u5 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u6 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u6 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u6 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u6 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u6 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcpa3u7 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u6 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xcpa3u7 da xp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 xmp3u7 xp3 gate3 yp3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.15 nf=7 ad=4.408 as=4.408 pd=32.16 ps=32.16
 xpdx3u7 xp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdy3u7 yp3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpb3u7 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcpb3u7 db yp3 sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
 
 * SECONDARY UNITS
-* a quarter of the primary step (about 4.1 fF) for L2 = 4 L1, switch scaled to the same Q
-* LSB MIM is 2.36 um, not 2.21 um, to make up for its long bias resistor's parasitic
+* a quarter of the primary step (about 4.2 fF) for L2 = 4 L1, switch scaled to the same Q
+* LSB MIM is 2.39 um, not 2.24 um, to make up for its long bias resistor's parasitic
 * pull-downs as on the primary units, scaled to the node
 xrsx0 xs0 biass0 vss sky130_fd_pr__res_high_po w=0.35 l=175.25
 xrsy0 ys0 biass0 vss sky130_fd_pr__res_high_po w=0.35 l=175.25
-xcsa0u0 ga xs0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xcsa0u0 ga xs0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 xms0u0 xs0 gate0 ys0 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx0u0 xs0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy0u0 ys0 gate0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb0u0 gb ys0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xcsb0u0 gb ys0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 
 xrsx1 xs1 biass1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
 xrsy1 ys1 biass1 vss sky130_fd_pr__res_high_po w=0.35 l=87.13
-xcsa1u0 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsa1u0 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms1u0 xs1 gate1 ys1 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx1u0 xs1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy1u0 ys1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb1u0 gb ys1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa1u1 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb1u0 gb ys1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa1u1 ga xs1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms1u1 xs1 gate1 ys1 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx1u1 xs1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy1u1 ys1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb1u1 gb ys1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb1u1 gb ys1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 xrsx2 xs2 biass2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
 xrsy2 ys2 biass2 vss sky130_fd_pr__res_high_po w=0.35 l=43.08
-xcsa2u0 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsa2u0 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms2u0 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u0 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u0 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u0 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa2u1 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u0 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa2u1 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms2u1 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u1 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u1 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u1 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa2u2 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u1 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa2u2 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms2u2 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u2 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u2 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u2 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa2u3 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u2 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa2u3 ga xs2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms2u3 xs2 gate2 ys2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx2u3 xs2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy2u3 ys2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb2u3 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb2u3 gb ys2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 xrsx3 xs3 biass3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
 xrsy3 ys3 biass3 vss sky130_fd_pr__res_high_po w=0.35 l=21.05
-xcsa3u0 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsa3u0 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u0 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u0 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u0 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u0 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u1 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u0 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u1 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u1 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u1 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u1 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u1 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u2 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u1 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u2 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u2 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u2 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u2 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u2 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u3 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u2 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u3 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u3 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u3 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u3 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u3 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u4 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u3 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u4 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u4 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u4 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u4 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u4 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u5 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u4 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u5 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u5 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u5 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u5 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u5 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u6 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u5 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u6 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u6 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u6 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u6 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u6 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcsa3u7 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u6 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcsa3u7 ga xs3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xms3u7 xs3 gate3 ys3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xsdx3u7 xs3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdy3u7 ys3 gate3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcsb3u7 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcsb3u7 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 * CENTRE TAP CANCELLATION
 * A code edge moves every secondary switch node between vss and vdd, and the winding carries that charge to vb.
@@ -251,89 +251,89 @@ xcsb3u7 gb ys3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
 * and the twin resistor does the rest.
 xrcx0 cx0 cancel0 vss sky130_fd_pr__res_high_po w=0.35 l=210.30
 xrcy0 cy0 cancel0 vss sky130_fd_pr__res_high_po w=0.35 l=210.30
-xcca0u0 vb cx0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xcca0u0 vb cx0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 xmc0u0 cx0 vss cy0 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux0u0 vdd gate0 cx0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy0u0 vdd gate0 cy0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb0u0 vb cy0 sky130_fd_pr__cap_mim_m3_1 w=2.36 l=2.36
+xccb0u0 vb cy0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39
 
 xrcx1 cx1 cancel1 vss sky130_fd_pr__res_high_po w=0.35 l=104.56
 xrcy1 cy1 cancel1 vss sky130_fd_pr__res_high_po w=0.35 l=104.56
-xcca1u0 vb cx1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcca1u0 vb cx1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc1u0 cx1 vss cy1 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux1u0 vdd gate1 cx1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy1u0 vdd gate1 cy1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb1u0 vb cy1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca1u1 vb cx1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb1u0 vb cy1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca1u1 vb cx1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc1u1 cx1 vss cy1 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux1u1 vdd gate1 cx1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy1u1 vdd gate1 cy1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb1u1 vb cy1 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb1u1 vb cy1 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 xrcx2 cx2 cancel2 vss sky130_fd_pr__res_high_po w=0.35 l=51.70
 xrcy2 cy2 cancel2 vss sky130_fd_pr__res_high_po w=0.35 l=51.70
-xcca2u0 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcca2u0 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc2u0 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux2u0 vdd gate2 cx2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy2u0 vdd gate2 cy2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb2u0 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca2u1 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb2u0 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca2u1 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc2u1 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux2u1 vdd gate2 cx2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy2u1 vdd gate2 cy2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb2u1 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca2u2 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb2u1 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca2u2 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc2u2 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux2u2 vdd gate2 cx2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy2u2 vdd gate2 cy2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb2u2 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca2u3 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb2u2 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca2u3 vb cx2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc2u3 cx2 vss cy2 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux2u3 vdd gate2 cx2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy2u3 vdd gate2 cy2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb2u3 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb2u3 vb cy2 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 xrcx3 cx3 cancel3 vss sky130_fd_pr__res_high_po w=0.35 l=25.26
 xrcy3 cy3 cancel3 vss sky130_fd_pr__res_high_po w=0.35 l=25.26
-xcca3u0 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xcca3u0 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u0 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u0 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u0 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u0 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u1 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u0 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u1 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u1 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u1 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u1 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u1 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u2 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u1 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u2 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u2 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u2 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u2 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u2 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u3 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u2 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u3 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u3 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u3 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u3 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u3 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u4 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u3 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u4 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u4 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u4 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u4 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u4 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u5 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u4 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u5 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u5 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u5 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u5 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u5 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u6 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u5 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u6 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u6 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u6 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u6 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u6 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
-xcca3u7 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u6 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xcca3u7 vb cx3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xmc3u7 cx3 vss cy3 vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.15 nf=3 ad=1.276 as=1.276 pd=9.68 ps=9.68
 xcux3u7 vdd gate3 cx3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcuy3u7 vdd gate3 cy3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xccb3u7 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.21 l=2.21
+xccb3u7 vb cy3 sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 
 .ends finsco_bank

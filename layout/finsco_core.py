@@ -25,11 +25,11 @@ FIXED_SECONDARY = None  # the schematic has no secondary trim MIM
 # Per bit: MIM side, switch (w, nf) and bias resistor length; row pitch,
 # the longest straight resistor segment and the width of the nfet beside
 # each end of the switch. Rows are listed from the top.
-PRIMARY = dict(mim=[4.5, 4.5, 4.5, 4.5], switch=(26.6, 7), drive="bias",
+PRIMARY = dict(mim=[4.56, 4.56, 4.56, 4.56], switch=(26.6, 7), drive="bias",
                res=[43.80, 21.41, 10.21, 4.62], pitch=7.2, longest=11.0, pull=2.0)
-SECONDARY = dict(mim=[2.36, 2.21, 2.21, 2.21], switch=(6.6, 3), drive="biass",
+SECONDARY = dict(mim=[2.39, 2.24, 2.24, 2.24], switch=(6.6, 3), drive="biass",
                  res=[175.25, 87.13, 43.08, 21.05], pitch=4.6, longest=22.0, pull=0.5)
-CANCEL = dict(mim=[2.36, 2.21, 2.21, 2.21], switch=(6.6, 3), drive="cancel",
+CANCEL = dict(mim=[2.39, 2.24, 2.24, 2.24], switch=(6.6, 3), drive="cancel",
               res=[210.30, 104.56, 51.70, 25.26], pitch=4.6, longest=22.0, pull=0.5)  # twins of the secondary units
 BANK_ORDER = [3, 3, 3, 3, 2, 2, 1, 0, 1, 2, 2, 3, 3, 3, 3]  # one row per unit
 
