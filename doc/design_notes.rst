@@ -732,6 +732,20 @@ with the other blocks as schematics, unless a line says otherwise.
   both gate bars span the whole row, and the tail's gate bars swap sides
   so that each gate has one outer and one inner bar.
 
+- **Code 15 missed 2.40 GHz at ff, 0.9 V, 70 C.** The symmetric core
+  lifted the whole range by 1.6 to 1.9 %, and the lower supply lifts the
+  carrier a few MHz more, so code 15 read 2.4022 GHz at that crossing with
+  low passives (range bench on revision 39b47bd). The locked corners pair
+  fast process with 1.1 V only, and make crossed had not been run on the
+  symmetric core. Fix: every bank MIM, primary, secondary and twin, grows
+  by 1.3 % in side (2.7 % in area), which keeps the bank binary. Code 15
+  now reads 2.3922 GHz there, code 0 moves by 3 MHz, and the smallest data
+  step at that crossing is 381.8 kHz at code 3 (range and datastep benches
+  on revision 7f8804f). A first cut with 6.2 % more area read 2.3789 GHz,
+  but it pulled code 0 down by 7.1 MHz, and codes 0 to 3 carry the
+  smallest data step there. The row coarse_low_fast_low_supply of
+  signoff/finsco.toml holds code 15 at that crossing.
+
 Model
 -----
 

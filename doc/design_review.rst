@@ -266,8 +266,9 @@ what now covers it. Severity is the reviewers' own.
        about 3 fF or 18 mV through the PA ramp.
      - Minor
      - None in the specification's scope. The datasheet states the
-       pulling figures and the load and supply moves that a packet's
-       drift budget allows.
+       pulling figures with their read window, early in the wake while
+       vb still settles, and the budget they give as resting on that
+       reading.
      - doc/datasheet.md, Pulling, from the pulling bench at tt that
        make model runs.
    * - R29
@@ -310,6 +311,14 @@ what now covers it. Severity is the reviewers' own.
        mismatch samples, 9.1 to 14.0 mV over the corners and 8.4 to
        18.0 mV over the samples (sign-off run of revision 1994d5e).
 
+   * - R33
+     - Code 15 read 2.4022 GHz at ff, 0.9 V, 70 C, a crossing the locked
+       corners do not pair.
+     - Minor
+     - Bank MIMs 2.7 % larger in area, 2.3922 GHz.
+     - Row coarse_low_fast_low_supply (range bench, ff_hot at 0.9 V);
+       make crossed.
+
 Changes after the review
 ------------------------
 
@@ -337,9 +346,9 @@ read again in the review of the first circuit.
 - vb holds 10.7 pF, and the bias fast path, clamp and stop driver are
   about three times larger, so that no code edge moves vb by more than
   20 mV at any corner.
-- The bank's units are 0.76 of the planned capacitance, because on the
-  drawn core an off unit's switch-node parasitics held code 0 below
-  2.48 GHz, and code 15 had room to rise. Its gate pull-ups are twice
+- The bank's units are 0.78 of the planned capacitance. On the drawn
+  core an off unit's switch-node parasitics hold code 0 down, and 0.78 is
+  what code 15 needs at ff on 0.9 V and 70 C. Its gate pull-ups are twice
   the other drivers' so that a 0 to 15 edge does not leave every unit
   partly on for several nanoseconds.
 - The bank's secondary off nodes and twins are pulled up to vdd, not to

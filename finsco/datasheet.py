@@ -25,15 +25,29 @@ DIGITS = {"GHz": 4, "kHz": 1, "ns": 1, "V": 3, "%": 1, "dBc/Hz": 1, "dB": 1, "mW
 ROW_DIGITS = {"model_agreement": 2}  # a 0.5 % limit needs more than the 0.1 % of the unit's default
 # BLE allows the carrier to drift 50 kHz within a packet (Babaie et al., section V)
 DRIFT_BUDGET_HZ = 50e3
+EARLY_READS = ("pushing", "pulling")  # benches that read the carrier while vb still settles
+ENABLE_EDGE = re.compile(r"^venable\s+\S+\s+\S+\s+pwl\(\s*0\s+0\s+(\S+)", re.M | re.I)
+FIRST_CROSSING = re.compile(r"^\s*meas\s+tran\s+first\s+when\s+tank=0\s+rise=1\s+td=(\S+)", re.M | re.I)
+LAST_CROSSING = re.compile(r"^\s*meas\s+tran\s+last\s+when\s+tank=0\s+rise=(\d+)\s+td=(\S+)", re.M | re.I)
+LOOP_GAIN = (
+    "Loop gain is the negative conductance of the two pairs over the primary's loss conductance at resonance, "
+    "Gn / (Gn + Re Y) with Gn = (A0 gm1 + (A0 - 1) gm3) / 2, where Y is the primary's admittance with the loop "
+    "closed, read where Im Y = 0 (Babaie et al., section II-C). It is not a return ratio at one loop break. M3 and "
+    "M4 have their sources on the tank, so a break at their gates counts them as loss and reads lower."
+)
 STEP = re.compile(r"^code (\d+): step ([-+0-9.]+) kHz", re.M)
 PORTS = [  # name, direction, meaning
     ("vdd, vss", "supply", "0.9 to 1.1 V rail and ground."),
-    ("en", "in", "enable (logic level). Low is sleep, with vb and the detector's hold node at vss."),
+    ("en", "in", "enable (logic level). Low is sleep, with vb and the detector's hold node at vss. en must be held "
+     "low while vdd ramps and until vdd is within 0.9 to 1.1 V, and enable to ready counts from its rising edge "
+     "after that. With en high through the ramp, the bias stop latch powers up stopped, the fast start never fires, "
+     "vb charges from iref alone and ready comes late."),
     ("iref", "in", "10 uA into the pin from a pfet_01v8 mirror on vdd. The pin sits 0.15 V or more below vdd."),
     ("vthr", "in", "ready threshold from the chip's reference, 0.25 V at every corner."),
     ("code3 to code0", "in", "coarse code, binary, static during a packet. 0 turns every unit off (highest frequency)."),
     ("data", "in", "data bit. High raises the frequency by the step."),
-    ("ready", "out", "logic level, loaded by one logic input."),
+    ("ready", "out", "logic level, loaded by one logic input. High means the tank swings the PA drivers. It says "
+     "nothing of the carrier, which still settles after ready while iref brings vb the rest of the way."),
     ("lo_p, lo_n", "out", "to the PA-driver inverters."),
 ]
 CELLS = {
@@ -355,7 +369,7 @@ def model_figure(runs, corner, bench):
     return Figure(max(abs(value) for value in record["error_pct"]), "%", runs.commands, "model", corner)
 
 
-def results_rows(signoff, runs):
+def results_rows(signoff, runs, windows):
     """Rows of the results table: one a locked row, with the schematic beside range, loopgain and startup."""
     lines = []
     for spec in signoff.limits.values():
@@ -398,7 +412,10 @@ def results_rows(signoff, runs):
                 label += f", {key} = {value}"
         view = "model" if bench in modelrun.COMMANDS else "extracted"
         run = Run(signoff.run.label, "", "", view, "")
-        lines.append([label, limit_text(spec), *(cells[corner] for corner in CORNERS), shown, source_text(run, bench)])
+        source = source_text(run, bench)
+        if bench in windows:
+            source += f"; {windows[bench]}"
+        lines.append([label, limit_text(spec), *(cells[corner] for corner in CORNERS), shown, source])
         if name in SIDE_BY_SIDE and not samples:
             figure_name = spec["figure"].split(".")[1]
             part = "schematic_startup" if SIDE_BY_SIDE[name] == "startup" else "schematic"
@@ -413,9 +430,9 @@ def markdown_table(heads, rows):
     return text + "".join("| " + " | ".join(str(cell) for cell in row) + " |\n" for row in rows)
 
 
-def results_table(signoff, runs):
+def results_table(signoff, runs, windows):
     heads = ["Row", "Limit", *CORNERS, "Status", "Bench, view, run"]
-    return markdown_table(heads, results_rows(signoff, runs))
+    return markdown_table(heads, results_rows(signoff, runs, windows))
 
 
 # KEY PARAMETERS
@@ -460,7 +477,7 @@ def model_startup(signoff, runs):
     return result
 
 
-def key_rows(signoff, runs, corners_spec, startups, pulling):
+def key_rows(signoff, runs, corners_spec, startups, pulling, windows):
     rows = []
 
     def add(label, unit, figures, source, digits=None):
@@ -523,12 +540,37 @@ def key_rows(signoff, runs, corners_spec, startups, pulling):
                         ("terminal_voltage", "Worst MOS terminal pair at 1.1 V")):
         spec = signoff.limits[name]
         figures, _ = signoff.row_figures(name, spec.get("unit", ""))
-        add(label, spec.get("unit", ""), figures, source_text(signoff.run, spec["figure"].split(".")[0]))
+        bench = spec["figure"].split(".")[0]
+        source = source_text(signoff.run, bench)
+        add(label, spec.get("unit", ""), figures, f"{source}; {windows[bench]}" if bench in windows else source)
     for key, label, unit in (("load_khz_per_ff", "Pulling by the PA-driver load", "kHz/fF"),
                              ("supply_khz_per_mv", "Pulling by the PA-driver supply", "kHz/mV")):
         figure = pulling.get(key) or missing(pulling.get("reason", "no pulling run"), unit)
-        add(label, unit, {"tt": figure}, f"pulling, ext., {runs.pulling.label}")
+        add(label, unit, {"tt": figure}, f"pulling, ext., {runs.pulling.label}; {windows['pulling']}")
     return rows
+
+
+# READ WINDOWS
+def read_window(deck, name="the deck"):
+    """Start of a bench's read window after the enable edge, in ns, and its length in carrier cycles."""
+    edge, first, last = ENABLE_EDGE.search(deck), FIRST_CROSSING.search(deck), LAST_CROSSING.search(deck)
+    if not (edge and first and last) or first[1] != last[2]:
+        raise DatasheetError(f"{name}: no enable edge and first and last tank crossings from one td to read")
+    try:
+        start = (modelrun.datastep.value(first[1]) - modelrun.datastep.value(edge[1])) * 1e9
+    except ValueError as error:
+        raise DatasheetError(f"{name}: {error}") from error
+    return start, int(last[1]) - 1
+
+
+def read_windows(root):
+    """{bench: words on when it reads} for the benches that read the carrier while vb still settles."""
+    words = {}
+    for bench in EARLY_READS:
+        path = Path(root) / "benches" / f"{bench}.spice"
+        start, cycles = read_window(path.read_text(), str(path))
+        words[bench] = f"read over {cycles} cycles from {start:.0f} ns after enable, while vb still settles"
+    return words
 
 
 # PULLING
@@ -741,7 +783,7 @@ def row_key(key):
     return parts[2] if len(parts) == 3 and parts[1] == "spec" else None
 
 
-def unmet_section(signoff, pending):
+def unmet_section(signoff, pending, windows):
     lines = []
     for spec in signoff.limits.values():
         state, reason = signoff.status(spec)
@@ -751,7 +793,11 @@ def unmet_section(signoff, pending):
         if corners:
             high = "max" in spec
             corner, figure = max(corners.items(), key=lambda item: item[1].value * (1 if high else -1))
-            figure_text = f"{figure.text(unit=True)} at {corner} ({source_text(signoff.run, spec['figure'].split('.')[0])})"
+            bench = spec["figure"].split(".")[0]
+            source = source_text(signoff.run, bench)
+            if bench in windows:
+                source += f", {windows[bench]}"
+            figure_text = f"{figure.text(unit=True)} at {corner} ({source})"
         else:
             figure_text = f"no figure ({reason})"
         recorded = [text for _, key, text in pending if row_key(key) == spec["name"]]
@@ -803,19 +849,23 @@ def startup_section(startups, signoff, runs):
     return "\n".join(lines) + "\n"
 
 
-def pulling_section(pulling, runs):
+def pulling_section(pulling, runs, windows):
     if "reason" in pulling:
         return f"The pulling figures are missing ({pulling['reason']}).\n"
     return (
         f"The buffer couples the secondary straight into the PA drivers, so the carrier moves with their load and "
         f"supply. At tt, code 8, the carrier moves by {pulling['load_khz'].text(unit=True)} when each driver's load "
         f"goes up by {pulling['load_step_ff']:.0f} fF and by {pulling['supply_khz'].text(unit=True)} when the driver "
-        f"supply moves by {pulling['supply_step_mv']:.0f} mV (pulling bench, extracted core, run {runs.pulling.label}). "
-        f"That is {pulling['load_khz_per_ff'].text(unit=True)} and {pulling['supply_khz_per_mv'].text(unit=True)}.\n\n"
+        f"supply moves by {pulling['supply_step_mv']:.0f} mV (pulling bench, extracted core, run {runs.pulling.label}, "
+        f"{windows['pulling']}). "
+        f"That is {pulling['load_khz_per_ff'].text(unit=True)} and {pulling['supply_khz_per_mv'].text(unit=True)}. "
+        "Supply pushing is read in the same way.\n\n"
         f"BLE allows the carrier to drift by {DRIFT_BUDGET_HZ / 1e3:.0f} kHz within a packet (Babaie et al., section V), "
-        f"and finsco runs open loop during one, so through the PA ramp the driver's load must move by less than about "
-        f"{pulling['load_ff']:.1f} fF, or its supply by less than about {pulling['supply_mv']:.0f} mV, with every other "
-        "source of drift at zero. These limits fall on the PA and its supply, not on finsco.\n"
+        f"and finsco runs open loop during one. At the pulling read above, the driver's load would have to move by less "
+        f"than about {pulling['load_ff']:.1f} fF through the PA ramp, or its supply by less than about "
+        f"{pulling['supply_mv']:.0f} mV, with every other source of drift at zero. That budget rests on the early "
+        "reading. During a packet vb has settled, and pulling was not read there, so the budget is not a bound for "
+        "the PA.\n"
     )
 
 
@@ -842,8 +892,9 @@ def document(root, signoff, runs, pending, corners_spec, doc):
     check_ports(root)
     startups = model_startup(signoff, runs)
     pulling = pulling_figures(runs)
+    windows = read_windows(root)
     made = plot_all(signoff, runs, doc)
-    results = results_table(signoff, runs)
+    results = results_table(signoff, runs, windows)
     parts = [
         GENERATED,
         "# finsco",
@@ -853,7 +904,8 @@ def document(root, signoff, runs, pending, corners_spec, doc):
         "in 28 nm CMOS With 36% System Efficiency at 3 dBm\" (section II). Its tail pair and upper pair are both "
         "driven from the secondary of a 1:2 step-up transformer, so the tail gates swing beyond the rail. It raises "
         "ready within 150 ns of enable on a 0.9 to 1.1 V rail at 0 to 70 C, and is then modulated open loop by one "
-        "small capacitor step.",
+        "small capacitor step. Ready marks the tank's swing only. The carrier still settles after it while vb "
+        "recovers, so a packet sent open loop from the ready edge starts on a drifting carrier.",
         "",
         status_sentences(signoff),
         "",
@@ -871,7 +923,7 @@ def document(root, signoff, runs, pending, corners_spec, doc):
         "(schematic) and model, and runs by the labels of the Runs table below.",
         "",
         markdown_table(["Parameter", "Min", "Typ", "Max", "Unit", "Bench, view, run"],
-                       key_rows(signoff, runs, corners_spec, startups, pulling)),
+                       key_rows(signoff, runs, corners_spec, startups, pulling, windows)),
         "## Results",
         "",
         "Each locked row of the specification at every corner it binds, in its unit. A blank cell is a corner the "
@@ -879,12 +931,14 @@ def document(root, signoff, runs, pending, corners_spec, doc):
         "ss_cold.",
         "",
         results,
+        LOOP_GAIN,
+        "",
         "### Rows not met",
         "",
-        unmet_section(signoff, pending),
+        unmet_section(signoff, pending, windows),
         "### Pulling",
         "",
-        pulling_section(pulling, runs),
+        pulling_section(pulling, runs, windows),
         "### Start-up time",
         "",
         startup_section(startups, signoff, runs),
@@ -915,7 +969,7 @@ def write_readme(path, results, signoff, runs):
     legend = (f"Runs: {signoff.run.label} is the {signoff.run.what} of revision {signoff.run.revision}; "
               f"{runs.schematic.label} and {runs.loopgain.label} are make model's runs of revision "
               f"{runs.schematic.revision}. doc/datasheet.md lists every run with its folder.\n")
-    block = f"{README_START}\n{results}\n{legend}"
+    block = f"{README_START}\n{results}\n{LOOP_GAIN}\n\n{legend}"
     Path(path).write_text(text[:start] + block + text[end:])
 
 

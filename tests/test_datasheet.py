@@ -137,6 +137,45 @@ def test_pending_keys():
     assert datasheet.row_key("ci:time") is None
 
 
+# READ WINDOWS
+WINDOW_DECK = """* window
+venable endrive 0 pwl(0 0 7n 0 7.1n {vdd})
+.control
+  meas tran first when tank=0 rise=1 td=150n
+  meas tran last when tank=0 rise=41 td=150n
+.endc
+"""
+
+
+def test_read_window_counts_from_the_enable_edge():
+    assert datasheet.read_window(WINDOW_DECK) == (pytest.approx(143.0), 40)
+    assert datasheet.read_window(WINDOW_DECK.replace("pwl(0 0 7n", "pwl(0 0 27n")) == (pytest.approx(123.0), 40)
+
+
+def test_read_windows_of_the_committed_benches():
+    words = datasheet.read_windows(ROOT)
+    assert words["pushing"] == "read over 80 cycles from 115 ns after enable, while vb still settles"
+    assert words["pulling"] == "read over 80 cycles from 125 ns after enable, while vb still settles"
+
+
+@pytest.mark.parametrize("garbled", [
+    WINDOW_DECK.replace("venable", "vstart"),
+    WINDOW_DECK.replace("rise=41 td=150n", "rise=41 td=160n"),
+    WINDOW_DECK.replace("td=150n\n  meas", "td=15x0n\n  meas").replace("rise=41 td=150n", "rise=41 td=15x0n"),
+])
+def test_unreadable_read_window_fails(garbled):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_window(garbled)
+
+
+def test_early_reads_are_named_beside_their_figures(sheet):
+    text = sheet
+    assert line_of(text, "| Supply pushing, magnitude").endswith("from 115 ns after enable, while vb still settles |")
+    assert line_of(text, "| `pushing_stretch`").endswith("from 115 ns after enable, while vb still settles |")
+    assert "from 125 ns after enable, while vb still settles" in line_of(text, "| Pulling by the PA-driver load")
+    assert "Gn / (Gn + Re Y)" in text
+
+
 # README
 def test_readme_block_is_rewritten(tmp_path):
     readme = tmp_path / "README.md"
@@ -145,6 +184,7 @@ def test_readme_block_is_rewritten(tmp_path):
     text = readme.read_text()
     assert "stale table" not in text and text.endswith(f"{datasheet.README_END}\n\nafter\n")
     assert "| `terminal_voltage` largest voltage" in text
+    assert datasheet.LOOP_GAIN in text
 
 
 def test_readme_without_markers_fails(tmp_path):

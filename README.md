@@ -7,7 +7,9 @@ System Efficiency at 3 dBm" (section II): a cross-coupled NMOS pair whose
 tail is a second NMOS pair, both driven from the secondary of a 1:2 step-up
 transformer, so the tail gates swing beyond the rail. finsco raises ready
 within 150 ns of enable on a 0.9 to 1.1 V rail at 0 to 70 C, and is then
-modulated open loop by one small capacitor step.
+modulated open loop by one small capacitor step. Ready marks the tank's
+swing only. The carrier still settles after it while vb recovers, so a
+packet sent open loop from the ready edge starts on a drifting carrier.
 
 ```
             en, iref                 vthr, en
@@ -56,12 +58,12 @@ notes (Model) record the attempts behind each part.
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.1 V rail and ground |
-| en | in | enable; low is sleep, with vb and the detector's hold node at vss |
+| en | in | enable; low is sleep, with vb and the detector's hold node at vss. en must be held low while vdd ramps and until vdd is within 0.9 to 1.1 V, and enable to ready counts from its rising edge after that. With en high through the ramp, the bias stop latch powers up stopped, the fast start never fires, vb charges from iref alone and ready comes late |
 | code3 to code0 | in | coarse code, static during a packet; 0 is the highest frequency |
 | data | in | data bit; high raises the frequency by the step |
 | iref | in | 10 uA into the pin from a pfet_01v8 mirror on vdd; the pin sits at least 0.15 V below vdd at ss_cold |
 | vthr | in | ready threshold, 0.25 V at every corner |
-| ready | out | logic level, loaded by one logic input |
+| ready | out | logic level, loaded by one logic input. High means the tank swings the PA drivers. It says nothing of the carrier, which still settles after ready while iref brings vb the rest of the way |
 | lo_p, lo_n | out | PA-driver inputs |
 
 ## Results
@@ -202,29 +204,27 @@ square at 2.68 GHz 26.3 % at best, and a sine of 0.90 V peak about 0.3 V
 `make crossed` runs the loopgain, range, startup, stress and datastep
 benches where process, supply, temperature and passives cross in ways
 the locked corners do not pair (benches/crossed.toml, extracted core,
-revision a7985fe). No block stopped working there. What it found beyond
+revision 7f8804f). No block stopped working there. What it found beyond
 the locked corners' misses is listed in signoff/pending under crossed.
-These figures predate the bank's vdd pull-ups and the symmetric core,
-which lift the range by 1.6 to 1.9 % at the locked corners, and `make
-crossed` has not been run again since, so code 15 at the fast crossings
-is likely closer to 2.40 GHz than the table shows.
 
 | Crossing | Ready | Swing | Loop gain | Code 15 / code 0 | Stress | Data step |
 |---|---|---|---|---|---|---|
-| ss, 1.1 V, 0 C, high passives | 33.2 ns | 100 % | 4.15 | 2.202 / 2.517 GHz | 2.068 V | 510.1 to 599.0 kHz |
-| ff, 0.9 V, 70 C, low passives | 33.9 ns | 100 % | 2.45 | 2.364 / 2.588 GHz | 1.686 V | 375.6 to 448.9 kHz |
-| ss, 0.9 V, 0 C, low passives | 74.7 ns | 100 % | 4.03 | 2.336 / 2.555 GHz | 1.859 V | 359.4 to 428.1 kHz |
-| ff, 1.1 V, 70 C, high passives | 45.7 ns | 100 % | 2.48 | 2.223 / 2.544 GHz | 1.997 V | 499.4 to 595.1 kHz |
+| ss, 1.1 V, 0 C, high passives | 32.7 ns | 100 % | 4.32 | 2.230 / 2.561 GHz | 2.123 V | 509.8 to 596.6 kHz |
+| ff, 0.9 V, 70 C, low passives | 36.1 ns | 100 % | 2.49 | 2.392 / 2.626 GHz | 1.733 V | 381.8 to 452.2 kHz |
+| ss, 0.9 V, 0 C, low passives | 73.3 ns | 100 % | 4.22 | 2.372 / 2.603 GHz | 1.903 V | 361.5 to 416.9 kHz |
+| ff, 1.1 V, 70 C, high passives | 42.6 ns | 100 % | 2.50 | 2.244 / 2.579 GHz | 2.043 V | 500.1 to 596.5 kHz |
 
-Both range rows hold at every crossing, and the stress row misses at
-both 1.1 V crossings, as at the locked corners. The data step is low at
-ss with low passives (359.4 kHz), where the data switch gate reaches
-89.7 % of vdd as a read window opens, and just holds at ff, 0.9 V, 70 C.
-The loop gain at the two fast, hot crossings is 2.45 and 2.48, below the
-2.5 that the specification binds at slow process only, while ready
-still rises in 34 and 46 ns. At ss with low passives the iref pin sits
-149.3 mV below vdd, just short of the 0.15 V compliance, and vb
-overshoots by 17.6 mV at wake.
+Both range rows hold at every crossing. Code 15 sits highest at ff,
+0.9 V, 70 C, which the row coarse_low_fast_low_supply of
+signoff/finsco.toml also judges in every sign-off run. The stress row
+misses at both 1.1 V crossings, as at the locked corners. The data step
+is low at ss with low passives, 361.5 kHz at code 2 with codes 0 to 3
+and 7 under 375 kHz, where the data switch gate reaches 89.1 % of vdd as
+a read window opens. The loop gain at ff, 0.9 V, 70 C is 2.49, below the
+2.5 that the specification binds at slow process only, while ready still
+rises in 36 ns. At ss with low passives the iref pin sits 149.4 mV below
+vdd, just short of the 0.15 V compliance, and vb overshoots by 17.3 mV
+at wake.
 
 ### Drawn core
 
