@@ -412,9 +412,7 @@ def results_rows(signoff, runs, windows):
                 label += f", {key} = {value}"
         view = "model" if bench in modelrun.COMMANDS else "extracted"
         run = Run(signoff.run.label, "", "", view, "")
-        source = source_text(run, bench)
-        if bench in windows:
-            source += f"; {windows[bench]}"
+        source = with_window(source_text(run, bench), bench, windows)
         lines.append([label, limit_text(spec), *(cells[corner] for corner in CORNERS), shown, source])
         if name in SIDE_BY_SIDE and not samples:
             figure_name = spec["figure"].split(".")[1]
@@ -541,12 +539,11 @@ def key_rows(signoff, runs, corners_spec, startups, pulling, windows):
         spec = signoff.limits[name]
         figures, _ = signoff.row_figures(name, spec.get("unit", ""))
         bench = spec["figure"].split(".")[0]
-        source = source_text(signoff.run, bench)
-        add(label, spec.get("unit", ""), figures, f"{source}; {windows[bench]}" if bench in windows else source)
+        add(label, spec.get("unit", ""), figures, with_window(source_text(signoff.run, bench), bench, windows))
     for key, label, unit in (("load_khz_per_ff", "Pulling by the PA-driver load", "kHz/fF"),
                              ("supply_khz_per_mv", "Pulling by the PA-driver supply", "kHz/mV")):
         figure = pulling.get(key) or missing(pulling.get("reason", "no pulling run"), unit)
-        add(label, unit, {"tt": figure}, f"pulling, ext., {runs.pulling.label}; {windows['pulling']}")
+        add(label, unit, {"tt": figure}, with_window(f"pulling, ext., {runs.pulling.label}", "pulling", windows))
     return rows
 
 
@@ -561,6 +558,11 @@ def read_window(deck, name="the deck"):
     except ValueError as error:
         raise DatasheetError(f"{name}: {error}") from error
     return start, int(last[1]) - 1
+
+
+def with_window(source, bench, windows, joiner="; "):
+    """A figure's source, with its bench's read window where the bench reads while vb still settles."""
+    return f"{source}{joiner}{windows[bench]}" if bench in windows else source
 
 
 def read_windows(root):
@@ -794,9 +796,7 @@ def unmet_section(signoff, pending, windows):
             high = "max" in spec
             corner, figure = max(corners.items(), key=lambda item: item[1].value * (1 if high else -1))
             bench = spec["figure"].split(".")[0]
-            source = source_text(signoff.run, bench)
-            if bench in windows:
-                source += f", {windows[bench]}"
+            source = with_window(source_text(signoff.run, bench), bench, windows, joiner=", ")
             figure_text = f"{figure.text(unit=True)} at {corner} ({source})"
         else:
             figure_text = f"no figure ({reason})"
